@@ -1,0 +1,42 @@
+func: the whole circuit from power-up, low-power mode first, then high mode and a 2 GHz tone
+.include circuits/lna.sp
+.include benches/lib/port.sp
+.include benches/lib/iref.sp
+.include benches/lib/mixer.sp
+
+* The mode pin comes from a logic output with a 1 ns edge through 1 kohm. The tone
+* (-30 dBm available) starts once the high-mode bias has settled.
+vdd vdd 0 pwl(0 0 1u {vdd})
+vmode mode_drv 0 pwl(0 0 15u 0 15.001u {vdd})
+rmode mode_drv mode 1k
+xref iref vdd 0 iref_src
+vsrc src 0 dc 0 sin(0 0.02 2e9 30u)
+xport rfin src rf_port
+xdut rfin outp outn mode iref vdd 0 lna
+xloadp outp vdd 0 mixer_load
+xloadn outn vdd 0 mixer_load
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 1n 30.02u 0 1n uic
+
+* AMPLITUDES OVER THE LAST 20 PERIODS
+let vout = v(outp)-v(outn)
+meas tran out_pp pp vout from=30.01u to=30.02u
+meas tran in_pp pp v(rfin) from=30.01u to=30.02u
+let gain = 20*log10(out_pp/in_pp)
+echo "gain_hp_db = $&gain"
+
+* BIAS BEFORE AND AFTER THE MODE CHANGE
+meas tran vd2_lp avg v(xdut.xcore.vd2) from=14u to=15u
+meas tran vd2_hp avg v(xdut.xcore.vd2) from=29u to=30u
+meas tran vd2_min_v min v(xdut.xcore.vd2) from=15u to=30u
+meas tran i_lp avg i(vdd) from=14u to=15u
+meas tran i_hp avg i(vdd) from=29u to=30u
+let i_lp_ma = -1e3*i_lp
+let i_hp_ma = -1e3*i_hp
+echo "i_lp_ma = $&i_lp_ma"
+echo "i_hp_ma = $&i_hp_ma"
+.endc
+.end

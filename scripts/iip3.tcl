@@ -1,0 +1,269 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "iip3.tcl: $message"
+    exit 1
+}
+
+proc parse_number {text where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+            || [scan $text %g value] != 1 || abs($value) == Inf} {
+        fail "$where: \"$text\" is not a finite number"
+    }
+    return $value
+}
+
+proc read_lines {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "$path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+proc read_settings {path} {
+    set settings {}
+    set lineNumber 0
+    foreach line [read_lines $path] {
+        incr lineNumber
+        if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            fail "$path line $lineNumber: expected \"name = value\", got \"$line\""
+        }
+        if {[dict exists $settings $name]} {
+            fail "$path line $lineNumber: $name is given twice"
+        }
+        dict set settings $name [parse_number $value "$path line $lineNumber"]
+    }
+    foreach name {pin_lo_dbm pin_hi_dbm f1 f2 t_start t_stop} {
+        if {![dict exists $settings $name]} {
+            fail "$path: $name is missing"
+        }
+    }
+    return $settings
+}
+
+proc read_wave {path} {
+    set rows {}
+    set lineNumber 0
+    foreach line [read_lines $path] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 0} {
+            lappend rows [list $lineNumber $fields]
+        }
+    }
+    if {[llength $rows] < 2} {
+        fail "$path: no data rows"
+    }
+
+    set header [string tolower [lindex $rows 0 1]]
+    set width [llength $header]
+    set timeColumn [lsearch -exact $header time]
+    set valueColumn [lsearch -exact $header vout]
+    if {$timeColumn < 0 || $valueColumn < 0} {
+        fail "$path: header must name the columns time and vout, got \"[lindex $rows 0 1]\""
+    }
+
+    set times {}
+    set values {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row lineNumber fields
+        if {[llength $fields] != $width} {
+            fail "$path line $lineNumber: [llength $fields] fields, header has $width"
+        }
+        set time [parse_number [lindex $fields $timeColumn] "$path line $lineNumber"]
+        set value [parse_number [lindex $fields $valueColumn] "$path line $lineNumber"]
+        if {[llength $times] > 0 && $time <= [lindex $times end]} {
+            fail "$path line $lineNumber: time does not increase"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+proc value_at {times values index time} {
+    set t0 [lindex $times $index-1]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values $index-1]
+    set v1 [lindex $values $index]
+    expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}
+}
+
+# Peak amplitude of each frequency over the window, by the trapezoidal rule.
+proc amplitudes {path start stop frequencies} {
+    lassign [read_wave $path] times values
+    set length [expr {$stop - $start}]
+    set slack [expr {1e-6 * $length}]
+    set count [llength $times]
+
+    # WINDOW
+    if {[lindex $times 0] > $start + $slack || [lindex $times end] < $stop - $slack} {
+        fail [format "%s: data cover %g to %g s, window is %g to %g s" \
+                $path [lindex $times 0] [lindex $times end] $start $stop]
+    }
+    set first 0
+    while {$first + 1 < $count && [lindex $times $first+1] <= $start} {
+        incr first
+    }
+    set last [expr {$count - 1}]
+    while {$last > 0 && [lindex $times $last-1] >= $stop} {
+        incr last -1
+    }
+    if {$last - $first < 2} {
+        fail "$path: fewer than 3 samples in the window"
+    }
+
+    # STEP
+    set step [expr {([lindex $times $last] - [lindex $times $first]) / ($last - $first)}]
+    for {set index $first} {$index < $last} {incr index} {
+        set delta [expr {[lindex $times $index+1] - [lindex $times $index]}]
+        if {abs($delta - $step) > 0.01 * $step} {
+            fail [format "%s: time step %g s at %g s differs from the mean %g s by more than 1%% (linearize the data)" \
+                    $path $delta [lindex $times $index] $step]
+        }
+    }
+
+    # Refuse coarser sampling because it folds the harmonics onto the measured bins.
+    set highest [tcl::mathfunc::max {*}$frequencies]
+    if {$step > 1.0 / (20 * $highest)} {
+        fail [format "%s: time step %g s is coarser than 20 samples per period at %g GHz" \
+                $path $step [expr {$highest / 1e9}]]
+    }
+
+    # NODES
+    if {[lindex $times $first] >= $start} {
+        set nodes [list [list $start [lindex $values $first]]]
+    } else {
+        set nodes [list [list $start [value_at $times $values [expr {$first + 1}] $start]]]
+    }
+    for {set index $first} {$index <= $last} {incr index} {
+        set time [lindex $times $index]
+        if {$time > $start && $time < $stop} {
+            lappend nodes [list $time [lindex $values $index]]
+        }
+    }
+    if {[lindex $times $last] <= $stop} {
+        lappend nodes [list $stop [lindex $values $last]]
+    } else {
+        lappend nodes [list $stop [value_at $times $values $last $stop]]
+    }
+
+    # FOURIER COEFFICIENTS
+    set pi [expr {acos(-1)}]
+    set result {}
+    foreach frequency $frequencies {
+        set omega [expr {2 * $pi * $frequency}]
+        set cosine 0.0
+        set sine 0.0
+        lassign [lindex $nodes 0] previousTime previousValue
+        set previousPhase [expr {$omega * ($previousTime - $start)}]
+        foreach node [lrange $nodes 1 end] {
+            lassign $node time value
+            set phase [expr {$omega * ($time - $start)}]
+            set half [expr {0.5 * ($time - $previousTime)}]
+            set cosine [expr {$cosine + $half * ($previousValue * cos($previousPhase) + $value * cos($phase))}]
+            set sine [expr {$sine + $half * ($previousValue * sin($previousPhase) + $value * sin($phase))}]
+            set previousTime $time
+            set previousValue $value
+            set previousPhase $phase
+        }
+        lappend result [expr {2 * hypot($cosine, $sine) / $length}]
+    }
+    return $result
+}
+
+proc decibel {amplitude what} {
+    if {$amplitude <= 0} {
+        fail "$what is exactly zero, so no intercept can be extrapolated"
+    }
+    expr {20 * log10($amplitude)}
+}
+
+# INPUT FOLDER
+if {[llength $argv] > 1} {
+    fail "usage: tclsh scripts/iip3.tcl ?folder?"
+}
+if {[llength $argv] == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    fail "no folder given and SIGNOFF_DIR is not set"
+}
+
+# SETTINGS
+set settingsPath [file join $folder twotone.txt]
+set settings [read_settings $settingsPath]
+foreach name {pin_lo_dbm pin_hi_dbm f1 f2 t_start t_stop} {
+    set $name [dict get $settings $name]
+}
+
+if {$pin_hi_dbm <= $pin_lo_dbm} {
+    fail "$settingsPath: pin_hi_dbm ($pin_hi_dbm) must exceed pin_lo_dbm ($pin_lo_dbm)"
+}
+if {!($f1 > 0 && $f2 > $f1 && 2 * $f1 > $f2)} {
+    fail "$settingsPath: tones need 0 < f1 < f2 < 2 f1, got f1 = $f1, f2 = $f2"
+}
+if {$t_stop <= $t_start} {
+    fail "$settingsPath: t_stop must exceed t_start"
+}
+
+# Whole periods of f1 are required as well, or the tones leak into the IM3 bins.
+set length [expr {$t_stop - $t_start}]
+foreach {label frequency} [list "f2 - f1" [expr {$f2 - $f1}] f1 $f1] {
+    set periods [expr {$length * $frequency}]
+    if {abs($periods - round($periods)) > 1e-6 || round($periods) < 1} {
+        fail [format "%s: window of %g s holds %.9g periods of %s, must be a whole number" \
+                $settingsPath $length $periods $label]
+    }
+}
+
+# TONE AND IM3 LEVELS
+set lower [expr {2 * $f1 - $f2}]
+set upper [expr {2 * $f2 - $f1}]
+foreach level {lo hi} {
+    set path [file join $folder twotone_$level.txt]
+    set bins [amplitudes $path $t_start $t_stop [list $f1 $f2 $lower $upper]]
+    set decibels {}
+    foreach amplitude $bins label {f1 f2 2f1-f2 2f2-f1} {
+        lappend decibels [decibel $amplitude "$path: output at $label"]
+    }
+    lassign $decibels tone1 tone2 im3Lower im3Upper
+    set fund($level) [expr {min($tone1, $tone2)}]
+    set im3($level) [expr {max($im3Lower, $im3Upper)}]
+
+    # IM3 that far below the tones is rounding noise of the printed data, not distortion.
+    set separation [expr {$fund($level) - $im3($level)}]
+    if {$separation > 150} {
+        fail [format "%s: IM3 lies %.0f dB below the tones, below the numerical floor of the data" $path $separation]
+    }
+    set pin($level) [set pin_${level}_dbm]
+    set iip3($level) [expr {$pin($level) + ($fund($level) - $im3($level)) / 2}]
+}
+
+# SLOPES
+set span [expr {$pin(hi) - $pin(lo)}]
+set im3Slope [expr {($im3(hi) - $im3(lo)) / $span}]
+set fundSlope [expr {($fund(hi) - $fund(lo)) / $span}]
+if {$im3Slope < 2 || $im3Slope > 4} {
+    fail [format "IM3 slope %.3f dB/dB lies outside 2 to 4, so the levels are not in the weakly nonlinear region and the intercept is meaningless" $im3Slope]
+}
+if {$fundSlope < 0.7 || $fundSlope > 1.3} {
+    fail [format "fundamental slope %.3f dB/dB lies outside 0.7 to 1.3, so the levels are not in the weakly nonlinear region and the intercept is meaningless" $fundSlope]
+}
+
+# REPORT
+puts [format "iip3_dbm = %.6f" $iip3(lo)]
+puts [format "iip3_hi_dbm = %.6f" $iip3(hi)]
+puts [format "im3_slope = %.6f" $im3Slope]
+puts [format "fund_slope = %.6f" $fundSlope]
+puts [format "out_fund_lo_dbv = %.6f" $fund(lo)]
+puts [format "im3_lo_dbv = %.6f" $im3(lo)]
