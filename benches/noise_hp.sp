@@ -31,33 +31,52 @@ echo "nf_2g_db = $&nf"
 echo "m1_share_pct = $&m1"
 
 * SHARES OF THE OUTPUT NOISE
+let listed = 0
 let share = 100*(onoise_n.xdut.xcore.xm1.nsg13_lv_nmos^2)/total
+let listed = listed + share
 echo "share_m1_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xm1c.nsg13_lv_nmos^2)/total
+let listed = listed + share
 echo "share_m1c_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xm2.nsg13_lv_nmos^2)/total
+let listed = listed + share
 echo "share_m2_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xm2c.nsg13_lv_nmos^2)/total
+let listed = listed + share
 echo "share_m2c_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xmsw.nsg13_lv_pmos^2)/total
+let listed = listed + share
 echo "share_msw_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xr1.nr1^2)/total
+let listed = listed + share
 echo "share_r1_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xr2lp.nr1^2)/total
+let listed = listed + share
 echo "share_r2lp_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xr2hp.nr1^2)/total
+let listed = listed + share
 echo "share_r2hp_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xrb2.nr1^2)/total
+let listed = listed + share
 echo "share_rb2_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xmfp.nsg13_lv_nmos^2+onoise_n.xdut.xcore.xmfn.nsg13_lv_nmos^2)/total
+let listed = listed + share
 echo "share_followers_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xmkp.nsg13_lv_nmos^2+onoise_n.xdut.xcore.xmkn.nsg13_lv_nmos^2)/total
+let listed = listed + share
 echo "share_sinks_pct = $&share"
 let share = 100*(onoise_n.xdut.xcore.xrfp.nr1^2+onoise_n.xdut.xcore.xrfn.nr1^2)/total
+let listed = listed + share
 echo "share_follower_gate_r_pct = $&share"
 let share = 100*source/total
+let listed = listed + share
 echo "share_source_pct = $&share"
 let share = 100*onoise_r.xdut.xls.rloss^2/total
+let listed = listed + share
 echo "share_ls_loss_pct = $&share"
+
+* The rest is the bias lines, the mixer switches and the mode logic.
+let share = 100 - listed
+echo "share_rest_pct = $&share"
 .endc
 .end

@@ -1,0 +1,52 @@
+mode_change: vd2 while the mode pin goes low and back high
+.include circuits/lna.sp
+.include benches/lib/port.sp
+.include benches/lib/iref.sp
+.include benches/lib/mixer.sp
+
+vdd vdd 0 {vdd}
+vmode mode_drv 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 14u 0 14.001u {vdd})
+rmode mode_drv mode 1k
+xref iref vdd 0 iref_src
+vsrc src 0 dc 0
+xport rfin src rf_port
+xdut rfin outp outn mode iref vdd 0 lna
+xloadp outp vdd 0 mixer_load
+xloadn outn vdd 0 mixer_load
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 5n 24u 0 5n
+
+* LEAST VD2 IN EACH CHANGE
+meas tran vd2_hp_v avg v(xdut.xcore.vd2) from=1u to=2u
+meas tran vd2_lp_v avg v(xdut.xcore.vd2) from=13u to=14u
+meas tran vd2_min_to_lp_v min v(xdut.xcore.vd2) from=2u to=14u
+meas tran vd2_min_to_hp_v min v(xdut.xcore.vd2) from=14u to=24u
+let worst = vd2_min_to_lp_v
+if vd2_min_to_hp_v lt worst
+  let worst = vd2_min_to_hp_v
+end
+echo "vd2_min_v = $&worst"
+
+* MSW OPENS LATE, CLOSES EARLY
+meas tran t_open when v(xdut.r2hp_b)=0.5*{vdd} rise=1
+meas tran t_close when v(xdut.r2hp_b)=0.5*{vdd} fall=1
+let open_delay_us = 1e6*(t_open - 2.001u)
+let close_delay_ns = 1e9*(t_close - 14.001u)
+echo "msw_open_delay_us = $&open_delay_us"
+echo "msw_close_delay_ns = $&close_delay_ns"
+
+* M2'S CURRENT HAS FALLEN BEFORE MSW OPENS
+* vb2 within 5% of its low-power level counts as fallen, which takes 3 taus.
+meas tran vb2_hp avg v(xdut.vb2) from=1u to=2u
+meas tran vb2_lp avg v(xdut.vb2) from=13u to=14u
+let level = vb2_lp + 0.05*(vb2_hp - vb2_lp)
+meas tran t_vb2 when v(xdut.vb2)=$&level fall=1
+let vb2_fall_us = 1e6*(t_vb2 - 2.001u)
+let margin = open_delay_us - vb2_fall_us
+echo "vb2_fall_us = $&vb2_fall_us"
+echo "msw_margin_us = $&margin"
+.endc
+.end
