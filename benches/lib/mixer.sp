@@ -5,4 +5,8 @@ xon don vdd out vss sg13_lv_nmos w=5u l=0.13u ng=2
 xoff doff vss out vss sg13_lv_nmos w=5u l=0.13u ng=2
 xcon don vss cap_cmim w=51.6u l=51.6u    ; 4 pF baseband capacitor
 xcoff doff vss cap_cmim w=51.6u l=51.6u
+
+* The off switch's capacitor has no DC path, and at -40 C the operating point then fails
+* to converge. 10 Mohm holds it at the output's level, as a running LO would.
+rdc doff out 10meg
 .ends mixer_load
