@@ -2,11 +2,12 @@
 
 * REFERENCE MIRRORS
 * Long channels for output resistance and matching. Cascodes do not fit, because the vbc
-* leg sits within 0.15 V of vdd at ss_cold (1.08 V).
+* leg sits within 0.15 V of vdd at ss_cold (1.08 V). Currents are the nominal ratios to
+* the 50 uA reference.
 xmr0 iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2
 xmr1 pd iref vss vss sg13_lv_nmos w=10u l=1u ng=2
 xmp0 pd pd vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-xmp1 nb1 pd vdd vdd sg13_lv_pmos w=38u l=1u ng=8          ; 47 uA, trimmed to 1.33 mA in M1
+xmp1 nb1 pd vdd vdd sg13_lv_pmos w=38u l=1u ng=8          ; 47 uA, trimmed for 1.35 mA in M1
 xmp2 nbs pd vdd vdd sg13_lv_pmos w=40u l=1u ng=8          ; 50 uA, I(sink) / 60
 xmp3 nbc pd vdd vdd sg13_lv_pmos w=20u l=1u ng=4          ; 25 uA
 xmp4 nb2 pd vdd vdd sg13_lv_pmos w=20u l=1u ng=4          ; 25 uA, low-power M2 current
@@ -14,19 +15,19 @@ xmp5 nsw pd vdd vdd sg13_lv_pmos w=48u l=1u ng=8          ; 60 uA more in high m
 xmp5s nb2 modeb nsw vdd sg13_lv_pmos w=2u l=0.13u
 
 * REPLICAS
-* Each is one finger of its device. M1's replica carries 30 times the DC resistance of Ls
-* in its source, so that it sees M1's body effect.
+* M1's and M2's replicas are one finger of their device. M1's carries 30 times the DC
+* resistance of Ls in its source, so that it sees M1's body effect.
 xmq1 nb1 nb1 sq1 vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrq1 sq1 vss vss rppd w=2u l=3.8u                          ; 528 ohm, 30 x 17.6 ohm
 xmq2 nb2 nb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1       ; 1 of 80 fingers
 xmqs nbs nbs vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1     ; trimmed to 3.0 mA a sink
-* vbc is a cascode Vgs plus 0.28 V, which leaves M1 and M2 their Vdsat and margin.
+* vbc is a cascode Vgs plus 0.34 V, which leaves M1 and M2 their Vdsat and margin.
 xmqc ndc ndc vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; about M1c's current density
 xrqc nbc ndc vss rppd w=0.5u l=26u                         ; 13.6 kohm at 25 uA
 
 * GATE LINE FILTERS
 * One unit is 50 kohm and 5 pF. vb2 gets one unit of R, because Cc hangs on it through
-* Rb2 and sets its tau near 0.7 us.
+* Rb2 and sets its tau near 0.8 us.
 xrf1 nb1 vb1 vss rppd w=0.5u l=384u
 xcf1 vb1 vss cap_cmim w=58u l=58u
 xrf2 nb2 vb2 vss rppd w=0.5u l=96u
@@ -37,7 +38,8 @@ xrfs nbs vbs vss rppd w=0.5u l=384u
 xcfs vbs vss cap_cmim w=58u l=58u
 
 * MODE INPUT
-* A floating pin is pulled low, to the low-power mode, by a few microamps.
+* A floating pin is pulled low, to the low-power mode. The pull-down takes 9 uA from a
+* pin held high.
 xmpd mode vdd vss vss sg13_lv_nmos w=0.3u l=5u
 xmia modeb mode vss vss sg13_lv_nmos w=1u l=0.13u
 xmib modeb mode vdd vdd sg13_lv_pmos w=2u l=0.13u

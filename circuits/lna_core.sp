@@ -10,7 +10,7 @@ xr1 vdd vd1 vss rppd w=5u l=5.5u                           ; 300 ohm, gm1 R1 nea
 * Cc is ten times M2's input capacitance, so k = v(g2)/v(rfin) is 0.93.
 xcc rfin g2 cap_cmim w=80u l=80u                           ; 9.6 pF
 xrb2 vb2 g2 vss rppd w=0.5u l=9.5u                         ; 5 kohm, corner with Cc at 3 MHz
-* M2 at 600 um put 1.4 pF on rfin and S11 rose to -9.6 dB, so it stays at 400 um.
+* At 600 um, M2 loaded rfin until S11 reached -8.2 dB at tt, so it stays at 400 um.
 xm2 s2 g2 vss vss sg13_lv_nmos w=400u l=0.13u ng=80       ; 5.9 mA high, 2.0 mA low power
 xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60
 

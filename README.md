@@ -1,0 +1,81 @@
+# hagband-nclna
+
+hagband-nclna is a wideband noise-cancelling low-noise amplifier on IHP SG13G2 for the front end of a multi-band software-defined radio. It takes a single-ended 50-ohm input, gives a differential output into the mixer, covers 0.7 to 2.7 GHz and runs from a 1.2 V rail that it shares with baseband logic. A mode pin selects the high mode (full noise cancellation) or the low-power mode (the auxiliary branch scaled back, the match kept).
+
+A cascoded common-gate stage (M1) sets the 50-ohm input match and the gain to vd1. A common-source stage (M2), AC-coupled to the input, senses the same input and M1's noise with opposite signs, so that M1's noise cancels at the differential output while the signal adds (A 1.5-V Wideband, Noise-Cancelling LNA in 0.13um CMOS, section 2.2). The balance is (gm1 + gmb1) R1 = k gm2 R2, with k = v(g2)/v(rfin). Source followers with AC-coupled gates drive the mixer.
+
+```
+              vdd            vdd     vdd
+               |              |       |
+              R1             R2 ---- Msw (open in low-power mode)
+               |              |
+  vbc ---- M1c |         M2c -+------ vbc
+               vd1            vd2
+  vb1 ---- M1  |              |
+               |        g2 -- M2
+ rfin ---------+---- Cc --+   |
+   |                      Rb2 -- vb2
+   Ls                            vd1 -- Cf -- follower -- outp
+   |                             vd2 -- Cf -- follower -- outn
+  vss     lna_bias: iref, mode -> vb1 vb2 vbc vbs r2hp_b
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm. It needs an external DC block (see below). |
+| outp, outn | output | Differential output, source followers, about 0.53 V DC at tt |
+| mode | input | 1 (vdd) selects the high mode. Left open, a weak pull-down gives the low-power mode. |
+| iref | input | 50 uA reference current, sunk into a diode near 0.40 V |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+rfin sits at vss through Ls, which carries all of M1's bias current. A source or filter with a DC path to ground (a balun, a shunt inductor) would take part of that current and move M1's bias, so rfin must be DC-blocked outside the IP. Every bench does the same with 1 nF in series with its 50-ohm port.
+
+## Results
+
+The figures come from one whole run of `signoff run signoff/lna.toml` on the schematic view (kit devices with junction areas and estimated wire loads, Ls as a lumped L with Q = 10, no layout). No figure below comes from an extracted layout or from the model, neither of which exists yet.
+
+| Row | Limit | tt | Worst over the four corners |
+|---|---|---|---|
+| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | 17.8 dB | 15.8 dB (ss_hot) |
+| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | 16.0 dB | 14.0 dB |
+| S11, high mode | at most -8 dB | -11.9 dB | -11.5 dB (ff_cold) |
+| S11, low-power mode | at most -8 dB | -11.6 dB | -11.4 dB (ff_cold) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | 2.35 dB | 3.14 dB (ss_hot) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | 3.31 dB | 4.24 dB (ss_hot) |
+| M1's share of the output noise at 2 GHz, high and low-power mode | reported | 0.07 %, 2.6 % | 0.33 %, 3.2 % |
+| IIP3, high mode, tones at 2.0 and 2.2 GHz | at least -12 dBm | -0.9 dBm | -4.5 dBm (ss_cold) |
+| VDD ripple, 1 to 100 MHz, both modes, 10 mismatch samples | at most -20 dB | -29.7 dB | -29.7 dB (tt) |
+| Supply power, high mode | at most 18 mW | 16.3 mW | tt only |
+| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | 211, 381 | 211, 381 |
+| Greatest abs(Delta), high and low-power mode | below 1 | 0.12, 0.12 | 0.15, 0.15 (ff_cold) |
+| Whole circuit in transient, gain at 2 GHz | at least 12 dB | 18.2 dB | 16.2 dB (ss_hot) |
+| Power-up settling | at most 20 us | 6.2 us | 8.1 us (ss_cold) |
+| Model against transistors | at most 1 dB | not built | not built |
+
+The low-power mode draws 9.6 mA at tt against 13.6 mA in the high mode. The project's own rows (headroom of every stacked device, the mode change, a missing reference and an open mode pin) are met at every corner in the same run. The full table is written to build/signoff/lna/spec/table.md by each run.
+
+## Use
+
+The project needs `signoff` (the sign-off command of this machine), ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, make and tclsh with tcltest.
+
+```
+make main     # assembles the netlist from circuits/ and runs the whole-circuit bench (func) at tt
+make test     # the Tcl measurement tests, then signoff run signoff/lna.toml, whole
+```
+
+`make bench BENCH=noise_lp CORNER=ss_hot` runs one bench at one corner while working.
+
+Only a last line of SIGNOFF PASS from `signoff run` means signed off. Today the run ends in SIGNOFF OPEN, because the items in signoff/pending are not built yet: the real-number model, the drawn core with its own rule decks, and the planted faults.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | lna (top), lna_core, lna_bias and lna_ls, hand-written SPICE |
+| benches/ | one ngspice deck per bench, and the port, reference and mixer load in benches/lib |
+| scripts/ | kdelta.tcl (mixed-mode K and Delta) and iip3.tcl (two-tone IIP3), run after their benches |
+| tests/ | tcltest cases for the scripts |
+| signoff/ | the specification's limits, the configuration and the pending list |
+| doc/ | design review and design notes |
