@@ -48,6 +48,18 @@ echo "m1_gm_gmb_ms = $&gm_1"
 echo "m1_ma = $&id_1"
 echo "m2_ma = $&id_2"
 
+* DC LEVELS AND SMALL-SIGNAL FIGURES
+let gm_2 = 1e3*@n.xdut.xcore.xm2.nsg13_lv_nmos[gm]
+let r2 = (v(vdd) - v(xdut.xcore.vd2))/@n.xdut.xcore.xm2c.nsg13_lv_nmos[ids]
+let gmid_k = @n.xdut.xcore.xmkp.nsg13_lv_nmos[gm]/@n.xdut.xcore.xmkp.nsg13_lv_nmos[ids]
+let out_dc = v(outp)
+let iref_dc = v(iref)
+echo "m2_gm_ms = $&gm_2"
+echo "r2_ohm = $&r2"
+echo "sink_gm_id = $&gmid_k"
+echo "out_dc_v = $&out_dc"
+echo "iref_v = $&iref_dc"
+
 ac dec 40 0.5e9 3e9
 let gain = db((v(outp)-v(outn))/v(rfin))
 let gain_d1 = db(v(xdut.xcore.vd1)/v(rfin))

@@ -31,8 +31,11 @@ end
 echo "vd2_min_v = $&worst"
 
 * MSW OPENS LATE, CLOSES EARLY
-meas tran t_open when v(xdut.r2hp_b)=0.5*{vdd} rise=1
-meas tran t_close when v(xdut.r2hp_b)=0.5*{vdd} fall=1
+* The threshold is computed first, because a brace expression on a meas line is read as
+* the vector v(vdd), which holds only while vdd is constant.
+let half = 0.5*vecmax(v(vdd))
+meas tran t_open when v(xdut.r2hp_b)=$&half rise=1
+meas tran t_close when v(xdut.r2hp_b)=$&half fall=1
 let open_delay_us = 1e6*(t_open - 2.001u)
 let close_delay_ns = 1e9*(t_close - 14.001u)
 echo "msw_open_delay_us = $&open_delay_us"

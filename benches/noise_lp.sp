@@ -75,7 +75,8 @@ let share = 100*onoise_r.xdut.xls.rloss^2/total
 let listed = listed + share
 echo "share_ls_loss_pct = $&share"
 
-* The rest is the bias lines, the mixer switches and the mode logic.
+* The rest is every source not listed: the bias block, the mixer loads and the bench's
+* reference.
 let share = 100 - listed
 echo "share_rest_pct = $&share"
 .endc

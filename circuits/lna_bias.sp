@@ -26,8 +26,9 @@ xmqc ndc ndc vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; about M1c's current 
 xrqc nbc ndc vss rppd w=0.5u l=26u                         ; 13.6 kohm at 25 uA
 
 * GATE LINE FILTERS
-* One unit is 50 kohm and 5 pF. vb2 gets one unit of R, because Cc hangs on it through
-* Rb2 and sets its tau near 0.8 us.
+* One unit is 50 kohm and 5 pF. vb1, vbc and vbs get four units of R, for a tau of 1.4 to
+* 2 us with the core's decoupling. vb2 gets one unit, because Cc hangs on it through Rb2
+* and sets its tau near 0.8 us.
 xrf1 nb1 vb1 vss rppd w=0.5u l=384u
 xcf1 vb1 vss cap_cmim w=58u l=58u
 xrf2 nb2 vb2 vss rppd w=0.5u l=96u

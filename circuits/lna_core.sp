@@ -7,12 +7,12 @@ xm1c vd1 vbc s1 vss sg13_lv_nmos w=100u l=0.13u ng=20     ; shields vd1 from M1'
 xr1 vdd vd1 vss rppd w=5u l=5.5u                           ; 300 ohm, gm1 R1 near 6
 
 * AUXILIARY STAGE
-* Cc is ten times M2's input capacitance, so k = v(g2)/v(rfin) is 0.93.
+* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is 0.93.
 xcc rfin g2 cap_cmim w=80u l=80u                           ; 9.6 pF
 xrb2 vb2 g2 vss rppd w=0.5u l=9.5u                         ; 5 kohm, corner with Cc at 3 MHz
 * At 600 um, M2 loaded rfin until S11 reached -8.2 dB at tt, so it stays at 400 um.
 xm2 s2 g2 vss vss sg13_lv_nmos w=400u l=0.13u ng=80       ; 5.9 mA high, 2.0 mA low power
-xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60
+xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60     ; leaves M2 0.11 V above Vdsat at tt
 
 * R2 AND ITS HIGH-MODE LEG
 * R2 is 205 ohm in low-power mode and 104 ohm with Msw closed, which keeps
@@ -34,7 +34,7 @@ xmfn vdd gfn outn vss sg13_lv_nmos w=100u l=0.13u ng=20
 xmkn outn vbs vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 
 * GATE DECOUPLING
-* vb1 must be M1's AC ground.
+* vb1 must be M1's AC ground, and vbc and vbs the cascodes' and sinks'.
 xcb1 vb1 vss cap_cmim w=58u l=58u                          ; 5 pF
 xcbc vbc vss cap_cmim w=36u l=36u
 xcbs vbs vss cap_cmim w=36u l=36u

@@ -3,7 +3,8 @@ Design notes
 
 Each failure that we met while building the first circuit, with its cause and its fix.
 Figures are from ``signoff sim`` runs of single benches on the schematic view unless a
-note says otherwise.
+note says otherwise. The bias mirror figures came from an operating-point deck run by
+hand at tt and ss_cold while the mirrors were sized, which is not kept in the project.
 
 Input match with a wide M2
 --------------------------
@@ -17,13 +18,15 @@ of 2.35 dB against 2.30 dB at 600 um.
 Follower gate bias above the supply
 -----------------------------------
 
-The plan biased the AC-coupled follower gates from a line vbf referenced to vss. The
-gate must sit at the output level plus the follower's Vgs, about 1.05 V at tt for an
-output that leaves the sink 0.3 V of Vds, and above 1.08 V at ss_cold. No mirror line
-from vss reaches that inside a 1.08 V supply. The gate resistors (20 kohm of rppd) now go
-to vdd, and the port vbf is gone from both blocks. Ripple on vdd then reaches both
-follower gates equally, so it stays common mode, and the ripple row is met with 9.7 dB
-to spare.
+The plan biased the AC-coupled follower gates from a line vbf referenced to vss. With
+the gates at vdd, ac_hp at tt puts the outputs at 0.53 V, a follower Vgs of 0.67 V, and
+the sinks have 0.30 V above Vdsat. Every volt that a gate line sits below vdd comes off
+that headroom. At ss_cold (1.08 V) the sinks have 0.15 V, so a line would have to sit
+within 0.1 V of vdd to keep the 0.05 V of the headroom rows, and a mirror line from vss
+gains nothing there over vdd itself. The gate resistors (20 kohm of rppd) now go to vdd,
+and the port vbf is gone from both blocks. Ripple on vdd then reaches both follower
+gates equally, so it stays common mode, and the ripple row is met with 9.7 dB to spare
+in the whole run.
 
 Noise temperature of the source resistor
 ----------------------------------------
@@ -51,8 +54,8 @@ with the mode pin open. The operating point takes the pwl sources at t = 0, wher
 Operating point at -40 C
 ------------------------
 
-At ss_cold, five benches reached their operating point only through ngspice's transient
-fallback. The capacitor on the open switch of each mixer load had no DC path, and at
+In the first whole signoff run, five benches reached their operating point at ss_cold
+only through ngspice's transient fallback. The capacitor on the open switch of each mixer load had no DC path, and at
 -40 C its leakage is too small for Newton to settle the node. 10 Mohm from that capacitor
 to the output holds it at the level that a running LO gives, and the fallback no longer
 occurs.

@@ -39,7 +39,8 @@ an extracted layout, because the core is not drawn yet.
      - Low-power noise at ss_hot, with devices at 358 K against a 290 K source, could
        exceed 5.5 dB.
      - serious
-     - M2 keeps 2.0 mA in low-power mode (gm2 31 mS) with R2 near 205 ohm.
+     - M2 keeps 2.0 mA in low-power mode. ac_lp at tt prints gm2 = 31.5 mS and
+       R2 = 206 ohm.
      - noise_lp at ss_hot, recorded in doc/runs/noise_lp_ss_hot.txt: 4.24 dB, M1 share
        3.2 %.
    * - DR-4
@@ -70,7 +71,8 @@ an extracted layout, because the core is not drawn yet.
      - Followers, sinks and mixer switches add about 0.15 to F - 1, three times the
        plan's budget.
      - minor
-     - Sinks run at gm/Id 7.5 (the plan asked for about 5). The drain gain is 14 dB.
+     - Sinks run at gm/Id 7.5 (ac_hp at tt), where the plan asked for about 5. The
+       drain gain is 14 dB.
      - noise_hp at tt: followers 3.8 %, sinks 3.3 % of the output noise, NF 2.35 dB.
        ss_hot: NF 3.14 dB.
    * - DR-8

@@ -25,9 +25,9 @@ A cascoded common-gate stage (M1) sets the 50-ohm input match and the gain to vd
 | Port | Direction | Function |
 |---|---|---|
 | rfin | input | RF input, 50 ohm. It needs an external DC block (see below). |
-| outp, outn | output | Differential output, source followers, about 0.53 V DC at tt |
+| outp, outn | output | Differential output, source followers, 0.53 V DC at tt (ac_hp) |
 | mode | input | 1 (vdd) selects the high mode. Left open, a weak pull-down gives the low-power mode. |
-| iref | input | 50 uA reference current, sunk into a diode near 0.40 V |
+| iref | input | 50 uA reference current, sunk into a diode at 0.40 V at tt (ac_hp) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 rfin sits at vss through Ls, which carries all of M1's bias current. A source or filter with a DC path to ground (a balun, a shunt inductor) would take part of that current and move M1's bias, so rfin must be DC-blocked outside the IP. Every bench does the same with 1 nF in series with its 50-ohm port.
