@@ -7,14 +7,15 @@ func: the whole circuit from power-up, low-power mode first, then high mode and 
 * The mode pin comes from a logic output with a 1 ns edge through 1 kohm. The tone
 * (-30 dBm available) starts once the high-mode bias has settled.
 vdd vdd 0 pwl(0 0 1u {vdd})
+vlo lo 0 {vdd}
 vmode mode_drv 0 pwl(0 0 15u 0 15.001u {vdd})
 rmode mode_drv mode 1k
 xref iref vdd 0 iref_src
 vsrc src 0 dc 0 sin(0 0.02 2e9 30u)
 xport rfin src rf_port
 xdut rfin outp outn mode iref vdd 0 lna
-xloadp outp vdd 0 mixer_load
-xloadn outn vdd 0 mixer_load
+xloadp outp lo 0 mixer_load
+xloadn outn lo 0 mixer_load
 
 .option method=gear reltol=1e-4
 .control

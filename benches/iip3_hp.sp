@@ -8,6 +8,7 @@ iip3_hp: two tones at 2.0 and 2.2 GHz from the 50-ohm port, high mode, two input
 .param amp=0.02
 
 vdd vdd 0 {vdd}
+vlo lo 0 {vdd}
 vmode mode_drv 0 {vdd}
 rmode mode_drv mode 1k
 xref iref vdd 0 iref_src
@@ -15,8 +16,8 @@ vtone1 src mid dc 0 sin(0 {amp} 2e9)
 vtone2 mid 0 dc 0 sin(0 {amp} 2.2e9)
 xport rfin src rf_port
 xdut rfin outp outn mode iref vdd 0 lna
-xloadp outp vdd 0 mixer_load
-xloadn outn vdd 0 mixer_load
+xloadp outp lo 0 mixer_load
+xloadn outn lo 0 mixer_load
 
 .option method=gear reltol=1e-4
 .control

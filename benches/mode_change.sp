@@ -1,34 +1,48 @@
-mode_change: vd2 while the mode pin goes low and back high
+mode_change: M2 and its cascode while the mode pin goes low and back high
 .include circuits/lna.sp
 .include benches/lib/port.sp
 .include benches/lib/iref.sp
 .include benches/lib/mixer.sp
+.include benches/lib/probe.sp
 
 vdd vdd 0 {vdd}
+vlo lo 0 {vdd}
 vmode mode_drv 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 14u 0 14.001u {vdd})
 rmode mode_drv mode 1k
 xref iref vdd 0 iref_src
 vsrc src 0 dc 0
 xport rfin src rf_port
 xdut rfin outp outn mode iref vdd 0 lna
-xloadp outp vdd 0 mixer_load
-xloadn outn vdd 0 mixer_load
+xloadp outp lo 0 mixer_load
+xloadn outn lo 0 mixer_load
+xpm2 xdut.xcore.s2 xdut.xcore.g2 0 nmos_probe wf=5.5u
+xpm2c xdut.xcore.vd2 xdut.vbc xdut.xcore.s2 nmos_probe wf=5u
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save all @n.xpm2.xm.nsg13_lv_nmos[vds] @n.xpm2.xm.nsg13_lv_nmos[vdss] @n.xpm2c.xm.nsg13_lv_nmos[vds] @n.xpm2c.xm.nsg13_lv_nmos[vdss]
 tran 5n 24u 0 5n
 
-* LEAST VD2 IN EACH CHANGE
+* LEAST HEADROOM IN EACH CHANGE
+let hr_2c = @n.xpm2c.xm.nsg13_lv_nmos[vds] - @n.xpm2c.xm.nsg13_lv_nmos[vdss]
+let hr_2 = @n.xpm2.xm.nsg13_lv_nmos[vds] - @n.xpm2.xm.nsg13_lv_nmos[vdss]
 meas tran vd2_hp_v avg v(xdut.xcore.vd2) from=1u to=2u
 meas tran vd2_lp_v avg v(xdut.xcore.vd2) from=13u to=14u
-meas tran vd2_min_to_lp_v min v(xdut.xcore.vd2) from=2u to=14u
-meas tran vd2_min_to_hp_v min v(xdut.xcore.vd2) from=14u to=24u
-let worst = vd2_min_to_lp_v
-if vd2_min_to_hp_v lt worst
-  let worst = vd2_min_to_hp_v
+meas tran m2c_min_to_lp min hr_2c from=2u to=14u
+meas tran m2c_min_to_hp min hr_2c from=14u to=24u
+meas tran m2_min_to_lp min hr_2 from=2u to=14u
+meas tran m2_min_to_hp min hr_2 from=14u to=24u
+let worst = m2c_min_to_lp
+if m2c_min_to_hp lt worst
+  let worst = m2c_min_to_hp
 end
-echo "vd2_min_v = $&worst"
+echo "m2c_vds_vdsat_min_v = $&worst"
+let worst = m2_min_to_lp
+if m2_min_to_hp lt worst
+  let worst = m2_min_to_hp
+end
+echo "m2_vds_vdsat_min_v = $&worst"
 
 * MSW OPENS LATE, CLOSES EARLY
 * The threshold is computed first, because a brace expression on a meas line is read as

@@ -5,13 +5,14 @@ power: supply power in high mode, from a transient after power-up
 .include benches/lib/mixer.sp
 
 vdd vdd 0 pwl(0 0 1u {vdd})
+vlo lo 0 {vdd}
 rmode vdd mode 1k
 xref iref vdd 0 iref_src
 vsrc src 0 dc 0
 xport rfin src rf_port
 xdut rfin outp outn mode iref vdd 0 lna
-xloadp outp vdd 0 mixer_load
-xloadn outn vdd 0 mixer_load
+xloadp outp lo 0 mixer_load
+xloadn outn lo 0 mixer_load
 
 .option method=gear reltol=1e-4
 .control

@@ -5,14 +5,15 @@ ripple: gain from a 1 to 100 MHz ripple on vdd to the differential output, both 
 .include benches/lib/mixer.sp
 
 vdd vdd 0 dc {vdd} ac 1
+vlo lo 0 {vdd}
 vmode mode_drv 0 {vdd}
 rmode mode_drv mode 1k
 xref iref vdd 0 iref_src
 vsrc src 0 dc 0 ac 0
 xport rfin src rf_port
 xdut rfin outp outn mode iref vdd 0 lna
-xloadp outp vdd 0 mixer_load
-xloadn outn vdd 0 mixer_load
+xloadp outp lo 0 mixer_load
+xloadn outn lo 0 mixer_load
 
 .control
 set num_threads=1

@@ -1,30 +1,4 @@
 sp_lp: input match with the mixer load, low-power mode
-.include circuits/lna.sp
-.include benches/lib/iref.sp
-.include benches/lib/mixer.sp
-
-vdd vdd 0 {vdd}
-vmode mode_drv 0 0
-rmode mode_drv mode 1k
-xref iref vdd 0 iref_src
-xdut rfin outp outn mode iref vdd 0 lna
-
-* PORTS BEHIND DC BLOCKS
-vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-cb1 p1 rfin 1n
-vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
-cb2 p2 outp 1n
-vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
-cb3 p3 outn 1n
-xloadp outp vdd 0 mixer_load
-xloadn outn vdd 0 mixer_load
-
-.control
-set num_threads=1
-op
-sp lin 241 0.6e9 3.0e9
-let s11 = db(S_1_1)
-meas sp s11_max_db max s11 from=0.7e9 to=2.7e9
-meas sp s11_wide_max_db max s11 from=0.6e9 to=3.0e9
-.endc
+.param mode_hi=0
+.include benches/lib/sp_body.sp
 .end

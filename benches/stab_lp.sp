@@ -1,32 +1,4 @@
 stab_lp: Rollett K and |Delta| from the single-ended input to the differential output, low-power mode
-.include circuits/lna.sp
-.include benches/lib/iref.sp
-
-vdd vdd 0 {vdd}
-vmode mode_drv 0 0
-rmode mode_drv mode 1k
-xref iref vdd 0 iref_src
-xdut rfin outp outn mode iref vdd 0 lna
-
-* PORTS BEHIND DC BLOCKS
-vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
-cb1 p1 rfin 1n
-vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
-cb2 p2 outp 1n
-vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
-cb3 p3 outn 1n
-
-.control
-set num_threads=1
-op
-let id_fp = 1e3*@n.xdut.xcore.xmfp.nsg13_lv_nmos[ids]
-let id_fn = 1e3*@n.xdut.xcore.xmfn.nsg13_lv_nmos[ids]
-echo "follower_p_ma = $&id_fp"
-echo "follower_n_ma = $&id_fn"
-
-sp dec 50 0.1e9 10e9
-set wr_singlescale
-set wr_vecnames
-wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
-.endc
+.param mode_hi=0
+.include benches/lib/stab_body.sp
 .end

@@ -1,25 +1,58 @@
 .subckt lna_core rfin outp outn vb1 vb2 vbc vbs r2hp_b vdd vss
 
 * INPUT STAGE
-* gm1 + gmb1 = 20 mS at 1.35 mA sets Rin = 50 ohm, near gm/Id 15.
-xm1 s1 vb1 rfin vss sg13_lv_nmos w=150u l=0.13u ng=30
+* gm1 + gmb1 = 20 mS at 1.35 mA sets Rin = 50 ohm, near gm/Id 15. Each instance is one
+* RF cell of 10 fingers with its own gate ring, because the RF model adds its gate
+* offset once per instance.
+xm1_0 s1 vb1 rfin vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
+xm1_1 s1 vb1 rfin vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
+xm1_2 s1 vb1 rfin vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 xm1c vd1 vbc s1 vss sg13_lv_nmos w=100u l=0.13u ng=20     ; shields vd1 from M1's Cgd
-xr1 vdd vd1 vss rppd w=5u l=5.5u                           ; 300 ohm, gm1 R1 near 6
+
+* R1 and R2 are parallel units of one rppd cell, so their ratio tracks and the balance
+* can be trimmed a unit at a time.
+xr1 vdd vd1 vss rppd w=1u l=20u m=17                       ; 306 ohm
+
+* LOW-POWER CAPACITOR ON VD1
+* R2 rises in low-power mode and the vd2 pole falls, so vd1 gets the same time constant.
+* The switch sits between the capacitor and vss, which leaves little on vd1 when open.
+xclp vd1 nclp cap_cmim w=8u l=8u
+xmlp nclp r2hp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * AUXILIARY STAGE
-* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is 0.93.
-xcc rfin g2 cap_cmim w=80u l=80u                           ; 9.6 pF
+* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is about 0.93.
+xcc rfin g2 cap_cmim w=80u l=80u                           ; 9.6 pF, drawn as four units
 xrb2 vb2 g2 vss rppd w=0.5u l=9.5u                         ; 5 kohm, corner with Cc at 3 MHz
-* At 600 um, M2 loaded rfin until S11 reached -8.2 dB at tt, so it stays at 400 um.
-xm2 s2 g2 vss vss sg13_lv_nmos w=400u l=0.13u ng=80       ; 5.9 mA high, 2.0 mA low power
-xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60     ; leaves M2 0.11 V above Vdsat at tt
+* Twenty RF cells of four fingers keep M2's gate resistance low, and 440 um at 5.9 mA
+* gives a higher gm/Id than 400 um, so I2 R2 is lower at the same balance.
+xm2_00 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_01 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_02 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_03 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_04 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_05 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_06 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_07 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_08 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_09 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_10 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_11 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_12 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_13 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_14 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_15 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_16 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_17 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_18 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2_19 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
+xm2c vd2 vbc s2 vss sg13_lv_nmos w=450u l=0.13u ng=90     ; low Vdsat for the stack at 1.08 V
 
 * R2 AND ITS HIGH-MODE LEG
-* R2 is 205 ohm in low-power mode and 104 ohm with Msw closed, which keeps
-* (gm1 + gmb1) R1 = k gm2 R2 as gm2 changes with M2's current.
-xr2lp vdd vd2 vss rppd w=5u l=3.7u
+* R2 is R2lp alone in low-power mode and R2lp in parallel with R2hp and Msw in the high
+* mode, which keeps (gm1 + gmb1) R1 = k gm2 R2 as gm2 changes.
+xr2l vdd vd2 vss rppd w=1u l=20u m=24                      ; 217 ohm
 xmsw r2x r2hp_b vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20  ; Ron about a tenth of its leg
-xr2hp r2x vd2 vss rppd w=5u l=3.4u
+xr2h r2x vd2 vss rppd w=1u l=20u m=26                      ; 200 ohm
 
 * FOLLOWERS
 * The gates sit at vdd through 20 kohm, so vdd ripple on them is common mode. Cf is
@@ -38,12 +71,4 @@ xmkn outn vbs vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 xcb1 vb1 vss cap_cmim w=58u l=58u                          ; 5 pF
 xcbc vbc vss cap_cmim w=36u l=36u
 xcbs vbs vss cap_cmim w=36u l=36u
-
-* WIRE LOADS
-xwin rfin vss cparasitic c=20f
-xwg2 g2 vss cparasitic c=10f
-xwd1 vd1 vss cparasitic c=10f
-xwd2 vd2 vss cparasitic c=10f
-xwop outp vss cparasitic c=20f
-xwon outn vss cparasitic c=20f
 .ends lna_core
