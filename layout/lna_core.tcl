@@ -1,0 +1,526 @@
+# UNIT COUNTS
+# R1, R2lp and R2hp are retrimmed after extraction, a unit at a time.
+set units_r1 17
+set units_r2lp 24
+set units_r2hp 26
+set units_dummy 2                        ;# at each end of the array
+set clp_side 8                           ;# low-power capacitor on vd1, um
+
+# SIZE TABLE
+# MOS: cell type, width per finger, fingers, cells. Every nMOS is an RF cell with guard
+# and gate ring, so the rows share one strap pattern.
+set mos_table {
+    m1   {sg13_lv_rfnmos 5   10  3}
+    m1c  {sg13_lv_rfnmos 5   10  2}
+    m2   {sg13_lv_rfnmos 5.5  4 20}
+    m2c  {sg13_lv_rfnmos 5   10  9}
+    mlp  {sg13_lv_rfnmos 5    2  1}
+    msw  {sg13_lv_rfpmos 5   10  2}
+    mfp  {sg13_lv_rfnmos 5   10  2}
+    mkp  {sg13_lv_rfnmos 5   12  1}
+    mfn  {sg13_lv_rfnmos 5   10  2}
+    mkn  {sg13_lv_rfnmos 5   12  1}
+}
+set res_unit {w 1 l 20}                  ;# R1 and R2 array
+set res_bias {w 0.5 l 9.5}               ;# Rb2
+set res_follower {w 0.5 l 38}            ;# Rfp, Rfn
+set cap_cc 40                            ;# one of four units
+set cap_cf 32
+set cap_cb1 58
+set cap_half {36 18}                     ;# Cbc and Cbs, one half beside each follower
+
+set finger_pitch 0.51
+set res_pitch 2.0
+set cap_margin 0.6                       ;# Metal5 beyond the MIM
+
+# PLACEMENT
+set frame {-125 0 125 186}               ;# outer edge of the substrate-tie frame
+set frame_width 2.5
+set row_low 106                          ;# M1, M2, Mlp and the sinks
+set row_high 116                         ;# cascodes and followers
+set array_y 137
+set msw_y 156
+set m1_x -60
+set m2_x 20
+set mlp_x -29
+set msw_x 41
+set follower_x 104                       ;# mirrored about x = 0
+set rf_x 90
+set rail {172 178}                       ;# vdd, Metal5
+set vss_bus {92 97}                      ;# Metal5 under M2
+set rfin_strap {89 94}                   ;# TopMetal1 from M1 to Cc
+set vbs_line {99.2 100.2}                ;# Metal3 across the core
+set r2hp_line {150 151}                  ;# Metal5 from Msw to Mlp
+set r2hp_x -32.5                         ;# Metal4 from Mlp up to that line
+
+# LAYERS
+set metal {0 metal1 metal2 metal3 metal4 metal5 metal6}
+set cut {0 via1 via2 via3 via4 via5}
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# A via between two metals, with both metals grown around it.
+proc via {level x1 y1 x2 y2} {
+    global metal cut
+    set grow [expr {$level == 5 ? 0.35 : 0.06}]
+    rect [lindex $metal $level] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect [lindex $metal [expr {$level + 1}]] [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect [lindex $cut $level] $x1 $y1 $x2 $y2
+}
+
+# Vias from metal 'from' up to metal 'to', centred on x y.
+proc stack {x y from to {size 0.6}} {
+    for {set level $from} {$level < $to} {incr level} {
+        set half [expr {$level == 5 ? 0.5 : $size / 2.0}]
+        if {$level == 4} {
+            # Metal5 pad wide enough for the TopVia1 above
+            set pad [expr {$to > 5 ? 0.56 : $half + 0.06}]
+            rect metal5 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        }
+        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc label_net {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    label_net $name $layer $x1 $y1 $x2 $y2
+    port make $index
+}
+
+# DEVICE PLACEMENT
+# Each parameter set is generated once and placed as often as needed.
+proc device {type parameters name x y} {
+    global generated
+    set key "$type $parameters"
+    if {![info exists generated($key)]} {
+        set merged [dict merge [sg13g2::${type}_defaults] $parameters]
+        set checked [sg13g2::${type}_check $merged]
+        set generated($key) [magic::gencell_makecell sg13g2::$type {*}$checked]
+        load lna_core
+    }
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $generated($key) child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# A row of RF cells. Even diffusion columns (drains) go up by Via2 to an upper Metal3
+# bar, odd ones (sources) to a lower bar, and the Metal2 gate bars at the top and bottom
+# of every cell are joined into two straps. Returns the row's edges.
+proc mos_row {name xc yc} {
+    global mos_table finger_pitch
+    lassign [dict get $mos_table $name] type w nf count
+    set cell_width [expr {$nf * $finger_pitch + 2.46}]
+    set x0 [expr {$xc - ($count - 1) / 2.0 * $cell_width}]
+    set span [expr {$nf / 2.0 * $finger_pitch}]
+    set top [expr {$w / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + $i * $cell_width}]
+        device $type [list w $w l 0.13 nf $nf] ${name}_$i $x $yc
+        for {set column 0} {$column <= $nf} {incr column} {
+            set xcol [expr {$x + ($column - $nf / 2.0) * $finger_pitch}]
+            if {$column % 2 == 0} {
+                rect via2 [expr {$xcol - 0.1}] [expr {$yc + 0.25}] [expr {$xcol + 0.1}] [expr {$yc + $top - 0.25}]
+            } else {
+                rect via2 [expr {$xcol - 0.1}] [expr {$yc - $top + 0.25}] [expr {$xcol + 0.1}] [expr {$yc - 0.25}]
+            }
+        }
+    }
+    set left [expr {$x0 - $span - 0.2}]
+    set right [expr {$x0 + ($count - 1) * $cell_width + $span + 0.2}]
+    rect metal3 $left [expr {$yc + 0.2}] $right [expr {$yc + $top - 0.2}]
+    rect metal3 $left [expr {$yc - $top + 0.2}] $right [expr {$yc - 0.2}]
+    set row [dict create left $left right $right yc $yc \
+        up [list [expr {$yc + 0.2}] [expr {$yc + $top - 0.2}]] \
+        down [list [expr {$yc - $top + 0.2}] [expr {$yc - 0.2}]] \
+        gate_top [list [expr {$yc + $top + 0.12}] [expr {$yc + $top + 0.92}]] \
+        gate_bottom [list [expr {$yc - $top - 0.92}] [expr {$yc - $top - 0.12}]]]
+    gate_straps $row $left $right
+    return $row
+}
+
+proc gate_straps {row x1 x2} {
+    rect metal2 $x1 {*}[lindex [dict get $row gate_bottom] 0] $x2 [lindex [dict get $row gate_bottom] 1]
+    rect metal2 $x1 [lindex [dict get $row gate_top] 0] $x2 [lindex [dict get $row gate_top] 1]
+}
+
+# A Metal2 bar across both gate straps at x, reaching down to y_low and up to y_high.
+proc gate_link {row x {y_low ""} {y_high ""}} {
+    set bottom [lindex [dict get $row gate_bottom] 0]
+    set top [lindex [dict get $row gate_top] 1]
+    if {$y_low ne ""} { set bottom [expr {min($bottom, $y_low)}] }
+    if {$y_high ne ""} { set top [expr {max($top, $y_high)}] }
+    rect metal2 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+}
+
+# STRAP
+# A vertical Metal4 stripe from a row's bar to y, with Via3 on the bar.
+proc strap {row bar x y {width 1.0}} {
+    lassign [dict get $row $bar] y1 y2
+    set half [expr {$width / 2.0}]
+    via 3 [expr {$x - $half + 0.06}] [expr {$y1 + 0.1}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.1}]
+    set y_bar [expr {$bar eq "up" ? $y1 + 0.1 : $y2 - 0.1}]
+    rect metal4 [expr {$x - $half}] [expr {min($y, $y_bar)}] [expr {$x + $half}] [expr {max($y, $y_bar)}]
+}
+
+# A stripe that lands on Metal3 or Metal5 at its far end.
+proc strap_to {row bar x y1 y2 level {width 1.0}} {
+    set half [expr {$width / 2.0}]
+    set y_mid [expr {($y1 + $y2) / 2.0}]
+    strap $row $bar $x $y_mid $width
+    rect metal4 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    via [expr {$level == 3 ? 3 : 4}] [expr {$x - $half + 0.06}] [expr {$y1 + 0.1}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.1}]
+}
+
+# A Metal4 stripe from a row's upper bar to the lower bar of the row above.
+proc link {lower upper x {width 1.0}} {
+    set half [expr {$width / 2.0}]
+    lassign [dict get $lower up] y1 y2
+    lassign [dict get $upper down] y3 y4
+    via 3 [expr {$x - $half + 0.06}] [expr {$y1 + 0.1}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.1}]
+    via 3 [expr {$x - $half + 0.06}] [expr {$y3 + 0.1}] [expr {$x + $half - 0.06}] [expr {$y4 - 0.1}]
+    rect metal4 [expr {$x - $half}] [expr {$y1 + 0.1}] [expr {$x + $half}] [expr {$y4 - 0.1}]
+}
+
+# A capacitor; returns the edges of its Metal5 plate. The generator stops a side at 30 um
+# unless told otherwise, and the kit's deck allows one MIM up to 5625 um2 (MIM.g).
+proc cap {name width length x1 y1} {
+    global cap_margin
+    set x [expr {$x1 + $width / 2.0 + $cap_margin}]
+    set y [expr {$y1 + $length / 2.0 + $cap_margin}]
+    device cap_cmim [list w $width l $length wmax 75 lmax 75] $name $x $y
+    return [list $x1 $y1 [expr {$x1 + $width + 2 * $cap_margin}] [expr {$y1 + $length + 2 * $cap_margin}]]
+}
+
+proc tie {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    sg13g2::subconn_draw
+}
+
+# Edges of a group of array units
+proc group_span {groups names} {
+    set xs {}
+    foreach name $names { lappend xs {*}[dict get $groups $name] }
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
+}
+
+# START
+load lna_core
+box values 0 0 0 0
+snap internal
+
+# SUBSTRATE-TIE FRAME
+# Metal1 to Metal5 over the ties carry vss round the core.
+lassign $frame fx1 fy1 fx2 fy2
+set fw $frame_width
+foreach side [list \
+        [list $fx1 $fy1 $fx2 [expr {$fy1 + $fw}]] \
+        [list $fx1 [expr {$fy2 - $fw}] $fx2 $fy2] \
+        [list $fx1 $fy1 [expr {$fx1 + $fw}] $fy2] \
+        [list [expr {$fx2 - $fw}] $fy1 $fx2 $fy2]] {
+    lassign $side x1 y1 x2 y2
+    tie [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    for {set level 1} {$level <= 4} {incr level} {
+        via $level [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    }
+    rect metal5 $x1 $y1 $x2 $y2
+}
+
+# MOS ROWS
+set m1 [mos_row m1 $m1_x $row_low]
+set m1c [mos_row m1c $m1_x $row_high]
+set m2 [mos_row m2 $m2_x $row_low]
+set m2c [mos_row m2c $m2_x $row_high]
+set mlp [mos_row mlp $mlp_x $row_low]
+set msw [mos_row msw $msw_x $msw_y]
+set mfp [mos_row mfp -$follower_x $row_high]
+set mkp [mos_row mkp -$follower_x $row_low]
+set mfn [mos_row mfn $follower_x $row_high]
+set mkn [mos_row mkn $follower_x $row_low]
+
+# CAPACITORS
+cap cb1 $cap_cb1 $cap_cb1 -74 4
+set cc_pitch [expr {$cap_cc + 2 * $cap_margin + 0.1}]
+set cc_x -8.5
+set cc_y 4
+for {set i 0} {$i < 2} {incr i} {
+    for {set j 0} {$j < 2} {incr j} {
+        cap cc_$i$j $cap_cc $cap_cc [expr {$cc_x + $i * $cc_pitch}] [expr {$cc_y + $j * $cc_pitch}]
+    }
+}
+set cc_size [expr {$cc_pitch + $cap_cc + 2 * $cap_margin}]
+set cc_mid [expr {$cc_pitch - 0.05}]
+# Metal5 fills the 0.1 um gaps between the bottom plates, and TopMetal1 bars join the
+# top plates across the 1.3 um MIM gaps.
+rect metal5 [expr {$cc_x + $cc_mid - 0.2}] $cc_y [expr {$cc_x + $cc_mid + 0.2}] [expr {$cc_y + $cc_size}]
+rect metal5 $cc_x [expr {$cc_y + $cc_mid - 0.2}] [expr {$cc_x + $cc_size}] [expr {$cc_y + $cc_mid + 0.2}]
+foreach centre [list [expr {$cap_cc / 2.0 + $cap_margin}] [expr {$cc_pitch + $cap_cc / 2.0 + $cap_margin}]] {
+    rect metal6 [expr {$cc_x + $cc_mid - 1.2}] [expr {$cc_y + $centre - 2}] [expr {$cc_x + $cc_mid + 1.2}] [expr {$cc_y + $centre + 2}]
+    rect metal6 [expr {$cc_x + $centre - 2}] [expr {$cc_y + $cc_mid - 1.2}] [expr {$cc_x + $centre + 2}] [expr {$cc_y + $cc_mid + 1.2}]
+}
+cap clp $clp_side $clp_side -45.6 101.4
+
+# Followers' capacitors, mirrored
+foreach {side sign} {p -1 n 1} {
+    lassign $cap_half half_w half_l
+    set outer [expr {$sign < 0 ? -83 - $half_w - 2 * $cap_margin : 83}]
+    cap cbc_$side $half_w $half_l $outer 4
+    cap cbs_$side $half_w $half_l $outer 26
+    set inner [expr {$sign < 0 ? -82 - $cap_cf - 2 * $cap_margin : 82}]
+    cap cf_$side $cap_cf $cap_cf $inner 50
+}
+
+# RESISTOR ARRAY
+# One row of rppd units: dummies, R1, R2lp, R2hp, dummies. Head pads get Via2 to the
+# Metal3 buses below (vd1, vd2) and above (vdd, r2x).
+set units [expr {2 * $units_dummy + $units_r1 + $units_r2lp + $units_r2hp}]
+set array_x0 [expr {-($units - 1) / 2.0 * $res_pitch}]
+set head [expr {[dict get $res_unit l] / 2.0 + 0.24}]
+set groups {}
+for {set k 0} {$k < $units} {incr k} {
+    if {$k < $units_dummy || $k >= $units - $units_dummy} {
+        set group dummy
+    } elseif {$k < $units_dummy + $units_r1} {
+        set group r1
+    } elseif {$k < $units_dummy + $units_r1 + $units_r2lp} {
+        set group r2l
+    } else {
+        set group r2h
+    }
+    set x [expr {$array_x0 + $k * $res_pitch}]
+    dict lappend groups $group $x
+    device rppd [concat $res_unit {bar 0 guard 0}] r_$k $x $array_y
+    if {$group eq "dummy"} continue
+    foreach sign {-1 1} {
+        set y_pad [expr {$array_y + $sign * $head}]
+        set y_far [expr {$y_pad + $sign * 1.1}]
+        rect metal2 [expr {$x - 0.43}] [expr {min($y_pad, $y_far)}] [expr {$x + 0.43}] [expr {max($y_pad, $y_far)}]
+        rect via2 [expr {$x - 0.3}] [expr {min($y_pad, $y_far) + 0.35}] [expr {$x + 0.3}] [expr {max($y_pad, $y_far) - 0.35}]
+    }
+}
+set bus_low [list [expr {$array_y - $head - 1.15}] [expr {$array_y - $head + 0.05}]]
+set bus_high [list [expr {$array_y + $head - 0.05}] [expr {$array_y + $head + 1.15}]]
+lassign [group_span $groups r1] r1_x1 r1_x2
+lassign [group_span $groups {r2l r2h}] r2_x1 r2_x2
+lassign [group_span $groups r2l] r2l_x1 r2l_x2
+lassign [group_span $groups r2h] r2h_x1 r2h_x2
+set vd1_bus [list -78.6 [lindex $bus_low 0] $r1_x2 [lindex $bus_low 1]]
+set vd2_bus [list $r2_x1 [lindex $bus_low 0] 78.6 [lindex $bus_low 1]]
+set vdd_bus [list $r1_x1 [lindex $bus_high 0] $r2l_x2 [lindex $bus_high 1]]
+set r2x_bus [list $r2h_x1 [lindex $bus_high 0] $r2h_x2 [lindex $bus_high 1]]
+label_net vd1 metal3 {*}$vd1_bus
+label_net vd2 metal3 {*}$vd2_bus
+rect metal3 {*}$vdd_bus
+label_net r2x metal3 {*}$r2x_bus
+
+# Dummies: both heads on ties beside the array
+foreach {xs tie_x} [list [lrange [dict get $groups dummy] 0 [expr {$units_dummy - 1}]] -1 \
+        [lrange [dict get $groups dummy] $units_dummy end] 1] {
+    set x_in [expr {$tie_x < 0 ? [lindex $xs 0] - 3.0 : [lindex $xs end] + 1.6}]
+    tie $x_in [expr {$array_y - $head - 0.6}] [expr {$x_in + 1.4}] [expr {$array_y + $head + 0.6}]
+    foreach sign {-1 1} {
+        set y [expr {$array_y + $sign * $head}]
+        set x1 [expr {min($x_in, [lindex $xs 0])}]
+        set x2 [expr {max($x_in + 1.4, [lindex $xs end])}]
+        rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    }
+}
+
+# STACKS BETWEEN ROWS
+foreach x {-63 -57} { link $m1 $m1c $x }
+for {set k 0} {$k < 9} {incr k} { link $m2 $m2c [expr {-11 + 7.75 * $k}] }
+label_net s1 metal4 -63.5 110 -62.5 111
+label_net s2 metal4 19.5 110 20.5 111
+
+# VD1 AND VD2
+lassign $bus_low bus_y1 bus_y2
+foreach x {-64 -60 -56} { strap_to $m1c up $x $bus_y1 $bus_y2 3 }
+for {set k 0} {$k < 9} {incr k} { strap_to $m2c up [expr {-10 + 7.5 * $k}] $bus_y1 $bus_y2 3 }
+set bus_mid [expr {($bus_y1 + $bus_y2) / 2.0}]
+foreach {x sign} {-78.6 -1 78.6 1} {
+    stack $x $bus_mid 3 6
+    set inner [expr {$sign * 77.6}]
+    set outer [expr {$sign * 79.6}]
+    rect metal6 [expr {min($inner, $outer)}] 79 [expr {max($inner, $outer)}] [expr {$bus_mid + 0.85}]
+    rect metal6 [expr {min($inner, $sign * 84)}] 79 [expr {max($inner, $sign * 84)}] 81
+}
+
+# LOW-POWER CAPACITOR AND ITS SWITCH
+stack -41 $bus_mid 3 6
+rect metal6 -42 108 -40 [expr {$bus_mid + 0.85}]
+set mlp_up [dict get $mlp up]
+rect metal3 -36.2 [lindex $mlp_up 0] [dict get $mlp left] [lindex $mlp_up 1]
+set y_nclp [expr {([lindex $mlp_up 0] + [lindex $mlp_up 1]) / 2.0}]
+stack -35.6 $y_nclp 3 5
+label_net nclp metal5 -36.6 [expr {$y_nclp - 0.56}] -35.04 [expr {$y_nclp + 0.56}]
+strap_to $mlp down $mlp_x [lindex $vss_bus 0] [lindex $vss_bus 1] 5 0.8
+gate_straps $mlp [expr {$r2hp_x - 0.5}] [dict get $mlp right]
+gate_link $mlp $r2hp_x "" 110.6
+stack $r2hp_x 110.1 2 4
+rect metal4 [expr {$r2hp_x - 0.5}] 110 [expr {$r2hp_x + 0.5}] [lindex $r2hp_line 1]
+set r2hp_mid [expr {([lindex $r2hp_line 0] + [lindex $r2hp_line 1]) / 2.0}]
+stack $r2hp_x $r2hp_mid 4 5
+rect metal5 [expr {$r2hp_x - 0.5}] [lindex $r2hp_line 0] 32 [lindex $r2hp_line 1]
+
+# MSW
+gate_straps $msw 31 [dict get $msw right]
+gate_link $msw 31.5 [lindex $r2hp_line 0]
+stack 31.5 $r2hp_mid 2 5
+lassign $bus_high top_y1 top_y2
+foreach x {36.5 41 45.5} {
+    strap_to $msw down $x $top_y1 $top_y2 3
+    strap_to $msw up $x {*}$rail 5
+}
+# N-well ring to vdd, at the row's right end beyond the gate straps
+set ring_x [expr {[dict get $msw right] + 0.95}]
+rect metal1 [expr {$ring_x - 0.46}] [expr {$msw_y - 0.45}] [expr {$ring_x + 0.5}] [expr {$msw_y + 0.45}]
+stack $ring_x $msw_y 1 4
+rect metal4 [expr {$ring_x - 0.5}] $msw_y [expr {$ring_x + 0.5}] [lindex $rail 1]
+via 4 [expr {$ring_x - 0.44}] [expr {[lindex $rail 0] + 0.1}] [expr {$ring_x + 0.44}] [expr {[lindex $rail 1] - 0.1}]
+
+# VDD
+rect metal5 -121 [lindex $rail 0] 121 [lindex $rail 1]
+# Stripes every 8 um along the bus, clear of the r2hp_b riser
+set x_end [expr {[lindex $vdd_bus 2] - 1}]
+for {set x [expr {[lindex $vdd_bus 0] + 4}]} {$x < $x_end} {set x [expr {$x + 8}]} {
+    if {abs($x - $r2hp_x) < 2.5} continue
+    rect metal4 [expr {$x - 0.5}] [expr {$top_y1 + 0.1}] [expr {$x + 0.5}] [lindex $rail 1]
+    via 3 [expr {$x - 0.44}] [expr {$top_y1 + 0.1}] [expr {$x + 0.44}] [expr {$top_y2 - 0.1}]
+    via 4 [expr {$x - 0.44}] [expr {[lindex $rail 0] + 0.1}] [expr {$x + 0.44}] [expr {[lindex $rail 1] - 0.1}]
+}
+
+# RFIN
+foreach x {-66 -60 -54} {
+    strap $m1 down $x [lindex $rfin_strap 0]
+    stack $x [expr {([lindex $rfin_strap 0] + [lindex $rfin_strap 1]) / 2.0}] 4 6
+}
+rect metal6 -67.5 [lindex $rfin_strap 0] -4 [lindex $rfin_strap 1]
+rect metal6 -7 84 -4 [lindex $rfin_strap 1]
+
+# VSS UNDER M2
+rect metal5 -31 [lindex $vss_bus 0] 66 [lindex $vss_bus 1]
+for {set k 0} {$k < 11} {incr k} { strap_to $m2 down [expr {-21 + 8.2 * $k}] {*}$vss_bus 5 }
+rect metal5 -31 62 -25 [lindex $vss_bus 1]
+rect metal5 -60 1 -30 4.5
+
+# VB1
+gate_straps $m1 -74 [dict get $m1 right]
+gate_link $m1 -73.5
+stack -73.5 $row_low 2 6
+rect metal6 -74.5 55 -72.65 [expr {$row_low + 0.85}]
+
+# G2 AND RB2
+gate_straps $m2 [dict get $m2 left] 70
+gate_link $m2 69.5
+stack 69.5 $row_low 2 5
+set g2_tab [list 67.5 86 71.5 [expr {$row_low + 0.56}]]
+rect metal5 {*}$g2_tab
+label g2 c metal5
+set rb2_y 96
+device rppd [concat $res_bias {bar 0 guard 0}] rb2 72.5 $rb2_y
+set rb2_head [expr {[dict get $res_bias l] / 2.0 + 0.24}]
+set y_low [expr {$rb2_y - $rb2_head}]
+rect metal2 69.1 [expr {$y_low - 0.4}] 72.68 [expr {$y_low + 0.18}]
+stack 69.5 [expr {$y_low - 0.1}] 2 5
+set y_high [expr {$rb2_y + $rb2_head}]
+rect metal2 72.1 [expr {$y_high - 0.18}] 72.9 [expr {$y_high + 1.6}]
+
+# VBC
+gate_straps $m1c -81.5 81.5
+foreach sign {-1 1} {
+    set x [expr {$sign * 81}]
+    gate_link $m1c $x
+    stack $x $row_high 2 4
+    rect metal4 [expr {$x - 0.5}] 14 [expr {$x + 0.5}] $row_high
+    stack $x 14 4 6
+    rect metal6 [expr {min($x, $sign * 84.5)}] 13 [expr {max($x, $sign * 84.5)}] 15
+}
+
+# VBS
+lassign $vbs_line vbs_y1 vbs_y2
+set vbs_mid [expr {($vbs_y1 + $vbs_y2) / 2.0}]
+rect metal3 -99 $vbs_y1 99 $vbs_y2
+foreach {row sign} [list $mkp -1 $mkn 1] {
+    set x [expr {$sign * 98}]
+    if {$sign < 0} {
+        gate_straps $row [dict get $row left] [expr {$x + 0.5}]
+    } else {
+        gate_straps $row [expr {$x - 0.5}] [dict get $row right]
+    }
+    gate_link $row $x $vbs_y1
+    via 2 [expr {$x - 0.3}] [expr {$vbs_mid - 0.3}] [expr {$x + 0.3}] [expr {$vbs_mid + 0.3}]
+    set x [expr {$sign * 79}]
+    via 3 [expr {$x - 0.3}] [expr {$vbs_mid - 0.3}] [expr {$x + 0.3}] [expr {$vbs_mid + 0.3}]
+    rect metal4 [expr {$x - 0.5}] 35 [expr {$x + 0.5}] $vbs_y2
+    stack $x 35 4 6
+    rect metal6 [expr {min($x, $sign * 84.5)}] 34 [expr {max($x, $sign * 84.5)}] 36
+}
+
+# FOLLOWERS
+# Mirrored about x = 0: every coordinate below takes the side's sign.
+foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
+    foreach x {108 104 100} { strap_to $mf up [expr {$sign * $x}] {*}$rail 5 }
+    foreach x {106 102} { link $mk $mf [expr {$sign * $x}] }
+    # sink source to the frame
+    set down [dict get $mk down]
+    if {$sign < 0} {
+        rect metal3 [lindex $frame 0] [lindex $down 0] [dict get $mk left] [lindex $down 1]
+        gate_straps $mf [dict get $mf left] -86
+    } else {
+        rect metal3 [dict get $mk right] [lindex $down 0] [lindex $frame 2] [lindex $down 1]
+        gate_straps $mf 86 [dict get $mf right]
+    }
+    # gate: Cf's bottom plate and Rf
+    set x [expr {$sign * 86.5}]
+    set rf [expr {$sign * $rf_x}]
+    set rf_y 141
+    set rf_head [expr {[dict get $res_follower l] / 2.0 + 0.24}]
+    device rppd [concat $res_follower {bar 0 guard 0}] rf$side $rf $rf_y
+    gate_link $mf $x 84 [expr {$rf_y - $rf_head + 0.45}]
+    label_net gf$side metal2 [expr {$x - 0.5}] 95 [expr {$x + 0.5}] 96
+    rect metal2 [expr {min($rf, $x) - 0.18}] [expr {$rf_y - $rf_head - 0.2}] [expr {max($rf, $x) + 0.18}] [expr {$rf_y - $rf_head + 0.45}]
+    stack $x 84.6 2 5
+    rect metal5 [expr {$x - 0.7}] 83 [expr {$x + 0.7}] 85.2
+    set y_top [expr {$rf_y + $rf_head}]
+    rect metal2 [expr {$rf - 0.4}] [expr {$y_top - 0.15}] [expr {$rf + 0.4}] [expr {$y_top + 0.95}]
+    stack $rf [expr {$y_top + 0.56}] 2 4
+    rect metal4 [expr {$rf - 0.5}] [expr {$y_top + 0.56}] [expr {$rf + 0.5}] [lindex $rail 1]
+    via 4 [expr {$rf - 0.44}] [expr {[lindex $rail 0] + 0.1}] [expr {$rf + 0.44}] [expr {[lindex $rail 1] - 0.1}]
+    # decoupling plates to the frame
+    set edge [expr {$sign * 123}]
+    set inner [expr {$sign * 119}]
+    rect metal5 [expr {min($edge, $inner)}] 8 [expr {max($edge, $inner)}] 18
+    rect metal5 [expr {min($edge, $inner)}] 30 [expr {max($edge, $inner)}] 40
+}
+
+# PORTS
+# In the schematic's order; every pin box lies inside its metal.
+pin rfin metal6 -50 [expr {[lindex $rfin_strap 0] + 0.5}] -46 [expr {[lindex $rfin_strap 1] - 0.5}] 1
+pin outp metal4 -106.4 110 -105.6 112 2
+pin outn metal4 105.6 110 106.4 112 3
+pin vb1 metal6 -74.4 70 -72.8 72 4
+pin vb2 metal2 72.2 [expr {$y_high + 0.8}] 72.8 [expr {$y_high + 1.5}] 5
+pin vbc metal4 -81.4 60 -80.6 62 6
+pin vbs metal3 -1 [expr {$vbs_y1 + 0.1}] 1 [expr {$vbs_y2 - 0.1}] 7
+pin r2hp_b metal5 0 [expr {[lindex $r2hp_line 0] + 0.1}] 2 [expr {[lindex $r2hp_line 1] - 0.1}] 8
+pin vdd metal5 -2 [expr {[lindex $rail 0] + 0.5}] 2 [expr {[lindex $rail 1] - 0.5}] 9
+pin vss metal5 -2 0.3 2 2.2 10
+
+# OUTPUT
+select top cell
+expand
+file mkdir build/layout
+cd build/layout
+writeall force
+gds write lna_core.gds
+quit -noprompt
