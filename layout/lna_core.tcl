@@ -470,7 +470,7 @@ foreach {row sign} [list $mkp -1 $mkn 1] {
 # Mirrored about x = 0: every coordinate below takes the side's sign.
 foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
     foreach x {108 104 100} { strap_to $mf up [expr {$sign * $x}] {*}$rail 5 }
-    foreach x {106 102} { link $mk $mf [expr {$sign * $x}] }
+    foreach x {106 104 102} { link $mk $mf [expr {$sign * $x}] }
     # sink source to the frame
     set down [dict get $mk down]
     if {$sign < 0} {
