@@ -45,7 +45,7 @@ xm2_16 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
 xm2_17 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
 xm2_18 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
 xm2_19 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
-xm2c vd2 vbc s2 vss sg13_lv_nmos w=450u l=0.13u ng=90     ; low Vdsat for the stack at 1.08 V
+xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60     ; drain capacitance against Vdsat, see the notes
 
 * R2 AND ITS HIGH-MODE LEG
 * R2 is R2lp alone in low-power mode and R2lp in parallel with R2hp and Msw in the high

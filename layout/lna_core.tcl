@@ -13,7 +13,7 @@ set mos_table {
     m1   {sg13_lv_rfnmos 5   10  3}
     m1c  {sg13_lv_rfnmos 5   10  2}
     m2   {sg13_lv_rfnmos 5.5  4 20}
-    m2c  {sg13_lv_rfnmos 5   10  9}
+    m2c  {sg13_lv_rfnmos 5   10  6}
     mlp  {sg13_lv_rfnmos 5    2  1}
     msw  {sg13_lv_rfpmos 5   10  2}
     mfp  {sg13_lv_rfnmos 5   10  2}
@@ -338,14 +338,17 @@ foreach {xs tie_x} [list [lrange [dict get $groups dummy] 0 [expr {$units_dummy 
 
 # STACKS BETWEEN ROWS
 foreach x {-63 -57} { link $m1 $m1c $x }
-for {set k 0} {$k < 9} {incr k} { link $m2 $m2c [expr {-11 + 7.75 * $k}] }
+lassign [dict get $mos_table m2c] - - m2c_fingers m2c_count
+set m2c_pitch [expr {$m2c_fingers * $finger_pitch + 2.46}]
+set m2c_x0 [expr {$m2_x - ($m2c_count - 1) / 2.0 * $m2c_pitch}]
+for {set k 0} {$k < $m2c_count} {incr k} { link $m2 $m2c [expr {$m2c_x0 + $k * $m2c_pitch - 0.5}] }
 label_net s1 metal4 -63.5 110 -62.5 111
-label_net s2 metal4 19.5 110 20.5 111
+label_net s2 metal4 [expr {$m2c_x0 - 1}] 110 $m2c_x0 111
 
 # VD1 AND VD2
 lassign $bus_low bus_y1 bus_y2
 foreach x {-64 -60 -56} { strap_to $m1c up $x $bus_y1 $bus_y2 3 }
-for {set k 0} {$k < 9} {incr k} { strap_to $m2c up [expr {-10 + 7.5 * $k}] $bus_y1 $bus_y2 3 }
+for {set k 0} {$k < $m2c_count} {incr k} { strap_to $m2c up [expr {$m2c_x0 + $k * $m2c_pitch}] $bus_y1 $bus_y2 3 }
 set bus_mid [expr {($bus_y1 + $bus_y2) / 2.0}]
 foreach {x sign} {-78.6 -1 78.6 1} {
     stack $x $bus_mid 3 6
