@@ -1,29 +1,70 @@
 .subckt lna_bias iref mode vb1 vb2 vbc vbs r2hp_b vdd vss
 
-* REFERENCE MIRRORS
-* Long channels for output resistance and matching. Cascodes do not fit, because the vbc
-* leg sits within 0.15 V of vdd at ss_cold (1.08 V). Currents are the nominal ratios to
-* the 50 uA reference.
-xmr0 iref iref vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmr1 pd iref vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmp0 pd pd vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-xmp1 nb1 pd vdd vdd sg13_lv_pmos w=38u l=1u ng=8          ; 47 uA, trimmed for 1.35 mA in M1
-xmp2 nbs pd vdd vdd sg13_lv_pmos w=40u l=1u ng=8          ; 50 uA, I(sink) / 60
-xmp3 nbc pd vdd vdd sg13_lv_pmos w=20u l=1u ng=4          ; 25 uA
-xmp4 nb2 pd vdd vdd sg13_lv_pmos w=20u l=1u ng=4          ; 25 uA, low-power M2 current
-xmp5 nsw pd vdd vdd sg13_lv_pmos w=48u l=1u ng=8          ; 60 uA more in high mode
-xmp5s nb2 modeb nsw vdd sg13_lv_pmos w=2u l=0.13u
+* NMOS REFERENCE
+* The reference enters the cascode gate line iref and crosses xrn to the diode ng, so
+* the output mirror devices sit about 0.2 V above their Vdsat without a bias leg of
+* their own. The iref pin then sits near 0.74 V at tt.
+xrn iref ng vss rppd w=0.5u l=12u                          ; 6.2 kohm
+xmn0 ng ng vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmn1 nn1 ng vss vss sg13_lv_nmos w=8.12u l=1u ng=2         ; 48.7 uA at tt, trimmed for M1 and M2
+xmnc1 pg iref nn1 vss sg13_lv_nmos w=20u l=0.3u ng=4
+xmn3 vcp ng vss vss sg13_lv_nmos w=1.6u l=1u ng=1          ; 8.9 uA
+
+* PMOS CASCODE BIAS
+* vcp sits one cascode Vsg below the drop across xrp, and that drop is the Vsd of every
+* PMOS mirror device (0.28 V at tt). It is sized between the mirror devices at ss_hot
+* (0.067 V above Vdsat) and the master cascode xmpc0 at tt (0.062 V).
+xrp vdd npb vss rppd w=0.5u l=62u
+xmpb vcp vcp npb vdd sg13_lv_pmos w=32u l=0.3u ng=4
+
+* PMOS MIRRORS
+* One finger of 4 um carries 2.4 uA. The cascodes are twice as wide as their mirror
+* devices and run at the density of xmpb.
+xmp0 np0 pg vdd vdd sg13_lv_pmos w=80u l=1u ng=20
+xmpc0 pg vcp np0 vdd sg13_lv_pmos w=160u l=0.3u ng=20
+xmp1 np1 pg vdd vdd sg13_lv_pmos w=72.8u l=1u ng=18       ; 44.3 uA, 1.35 mA in M1
+xmpc1 nb1 vcp np1 vdd sg13_lv_pmos w=145.6u l=0.3u ng=18
+xmp4 np4 pg vdd vdd sg13_lv_pmos w=40u l=1u ng=10         ; 24.3 uA, 2.25 mA in M2 low-power
+xmpc4 nb2 vcp np4 vdd sg13_lv_pmos w=80u l=0.3u ng=10
+xmp5 np5 pg vdd vdd sg13_lv_pmos w=82.6u l=1u ng=20       ; 50.2 uA more, 6.0 mA in M2 high
+xmpc5 nb2 ncg np5 vdd sg13_lv_pmos w=165.2u l=0.3u ng=20
+xmp7 nx pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4           ; 10 uA, vbc loop
+* nbs sits 0.32 V below vdd at ss_cold and 0.36 V at ss_hot, where a cascode leg would
+* need about 0.41 V (Vdsat 0.17 V and 0.14 V, and 0.05 V each), so the sink leg keeps
+* a simple mirror.
+xmp2 nbs pg vdd vdd sg13_lv_pmos w=88u l=1u ng=22         ; 55.2 uA, 3.04 mA a sink
+
+* MODE SWITCHES
+* The high-mode leg is switched at its cascode gate, so no switch sits in series with
+* the leg. In low-power mode xmq2d is also cut off and leaves the narrow xmq2c, whose
+* higher Vgs keeps it 0.057 V above Vdsat at M2's low current (tt).
+xmsa ncg modebuf vcp vss sg13_lv_nmos w=1u l=0.13u
+xmsb ncg modebuf vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsc ncd modeb nbc vdd sg13_lv_pmos w=1u l=0.13u
+xmsd ncd modeb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * REPLICAS
-* M1's and M2's replicas are one finger of their device. M1's carries 30 times the DC
-* resistance of Ls in its source, so that it sees M1's body effect.
-xmq1 nb1 nb1 sq1 vss sg13_lv_nmos w=5u l=0.13u ng=1
+* Each replica is one finger of its device under a cascode at the density of M1c or
+* M2c with its gate on vbc, so the replica's drain sits at s1 or s2. M1's carries 30
+* times the DC resistance of Ls in its source, so that it sees M1's body effect.
+xmq1c nb1 vbc nq1 vss sg13_lv_nmos w=3.33u l=0.13u ng=1
+xmq1 nq1 nb1 sq1 vss sg13_lv_nmos w=5u l=0.13u ng=1       ; 1 of 30 fingers
 xrq1 sq1 vss vss rppd w=2u l=3.8u                          ; 528 ohm, 30 x 17.6 ohm
-xmq2 nb2 nb2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1       ; 1 of 80 fingers
-xmqs nbs nbs vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1     ; trimmed to 3.0 mA a sink
-* vbc is a cascode Vgs plus 0.34 V, which leaves M1 and M2 their Vdsat and margin.
-xmqc ndc ndc vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; about M1c's current density
-xrqc nbc ndc vss rppd w=0.5u l=26u                         ; 13.6 kohm at 25 uA
+xmq2c nb2 vbc nq2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1
+xmq2d nb2 ncd nq2 vss sg13_lv_nmos w=4.025u l=0.13u ng=1
+xmq2 nq2 nb2 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=1     ; 1 of 80 fingers
+xmqs nbs nbs vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1     ; one sink finger at 1.3 um
+
+* VBC
+* vbc is the Vgs of xmr, a copy of M2c at its density, above nr, and the loop holds nr
+* at V(nbs) less the Vgs of xmg at 10 uA. xmg's width sets the offset. At 3.2 um it
+* gives vbc = 0.869 V at tt and leaves M1 and M2 0.085 to 0.127 V above Vdsat at the
+* four corners. xmh is a pass device and may leave saturation at 1.08 V, since the loop
+* sets its gate, so no PMOS source works near vdd.
+xmr nbc nbc nr vss sg13_lv_nmos w=3.75u l=0.13u ng=1      ; 55 uA
+xmk nr nb1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmg nx nbs nr vss sg13_lv_nmos w=3.2u l=0.3u ng=1
+xmh nbc nx vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * GATE LINE FILTERS
 * One unit is 50 kohm and 5 pF. vb1, vbc and vbs get four units of R, for a tau of 1.4 to

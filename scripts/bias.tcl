@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "bias.tcl: $message"
+    exit 1
+}
+
+proc parse_number {text where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+            || [scan $text %g value] != 1 || abs($value) == Inf} {
+        fail "$where: \"$text\" is not a finite number"
+    }
+    return $value
+}
+
+# INPUT FOLDER
+if {[llength $argv] > 1} {
+    fail "usage: tclsh scripts/bias.tcl ?folder?"
+}
+if {[llength $argv] == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    fail "no folder given and SIGNOFF_DIR is not set"
+}
+
+set path [file join $folder bias_op.txt]
+if {![file isfile $path]} {
+    fail "$path: no such file"
+}
+if {[catch {open $path r} channel]} {
+    fail "$path: $channel"
+}
+set text [read $channel]
+close $channel
+
+# LINES
+# A line is "POINT NAME VALUE" or "POINT device NAME VDS VDSAT". Lines starting with *
+# are comments.
+set points {run_hp run_lp ref_hp}
+set figures [dict create]
+set devices [dict create]
+set lineNumber 0
+foreach line [split $text \n] {
+    incr lineNumber
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {
+        continue
+    }
+    set where "$path line $lineNumber"
+    set point [lindex $fields 0]
+    if {$point ni $points} {
+        fail "$where: unknown operating point \"$point\""
+    }
+    if {[lindex $fields 1] eq "device"} {
+        if {[llength $fields] != 5} {
+            fail "$where: a device line needs a name, Vds and Vdsat"
+        }
+        lassign $fields point - name vds vdsat
+        set key [list $point $name]
+        if {[dict exists $devices $key]} {
+            fail "$where: device $name appears twice at $point"
+        }
+        dict set devices $key [list [parse_number $vds $where] [parse_number $vdsat $where]]
+    } else {
+        if {[llength $fields] != 3} {
+            fail "$where: a figure line needs a name and one value"
+        }
+        lassign $fields point name value
+        set key [list $point $name]
+        if {[dict exists $figures $key]} {
+            fail "$where: $name appears twice at $point"
+        }
+        dict set figures $key [parse_number $value $where]
+    }
+}
+
+proc figure {point name} {
+    if {![dict exists $::figures [list $point $name]]} {
+        fail "$::path: $name is missing at $point"
+    }
+    return [dict get $::figures [list $point $name]]
+}
+
+# SUPPLY CHANGE
+set m1Run [figure run_hp m1_ma]
+set m1Ref [figure ref_hp m1_ma]
+set referenceSupply [figure ref_hp vdd_v]
+if {abs($referenceSupply - 1.2) > 1e-6} {
+    fail "$path: the reference point sits at $referenceSupply V, not 1.2 V"
+}
+if {$m1Ref <= 0} {
+    fail "$path: M1's current at 1.2 V is $m1Ref mA"
+}
+set change [expr {100.0 * ($m1Run / $m1Ref - 1)}]
+
+# LEAST HEADROOM
+foreach point {run_hp run_lp} {
+    set count 0
+    dict for {key values} $devices {
+        if {[lindex $key 0] eq $point} {
+            incr count
+        }
+    }
+    if {$count == 0} {
+        fail "$path: no device lines at $point"
+    }
+}
+set least Inf
+dict for {key values} $devices {
+    lassign $values vds vdsat
+    set margin [expr {$vds - $vdsat}]
+    if {$margin < $least} {
+        set least $margin
+        set worst $key
+    }
+}
+
+# REPORT
+puts [format "vdd_v = %.10g" [figure run_hp vdd_v]]
+puts [format "m1_ma = %.10g" $m1Run]
+puts [format "m2_hp_ma = %.10g" [figure run_hp m2_ma]]
+puts [format "m2_lp_ma = %.10g" [figure run_lp m2_ma]]
+puts [format "sink_ma = %.10g" [figure run_hp sink_ma]]
+puts [format "vbc_v = %.10g" [figure run_hp vbc_v]]
+puts [format "m1_ref_ma = %.10g" $m1Ref]
+puts [format "m1_change_pct = %.10g" $change]
+puts [format "bias_headroom_min_v = %.10g" $least]
+puts "least headroom: [lindex $worst 1] at [lindex $worst 0]"
