@@ -2,8 +2,8 @@
 
 * NMOS REFERENCE
 * The reference enters the cascode gate line iref and crosses xrn to the diode ng, so
-* the output mirror devices sit about 0.2 V above their Vdsat without a bias leg of
-* their own. The iref pin then sits near 0.74 V at tt.
+* the output mirror devices sit 0.11 to 0.18 V above their Vdsat without a bias leg of
+* their own. The iref pin then sits at 0.74 V at tt.
 xrn iref ng vss rppd w=0.5u l=12u                          ; 6.2 kohm
 xmn0 ng ng vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmn1 nn1 ng vss vss sg13_lv_nmos w=8.12u l=1u ng=2         ; 48.7 uA at tt, trimmed for M1 and M2

@@ -3,8 +3,7 @@ Design notes
 
 Each failure that we met while building the first circuit, with its cause and its fix.
 Figures are from ``signoff sim`` runs of single benches on the schematic view unless a
-note says otherwise. The bias mirror figures came from an operating-point deck run by
-hand at tt and ss_cold while the mirrors were sized, which is not kept in the project.
+note says otherwise.
 
 Input match with a wide M2
 --------------------------
@@ -63,20 +62,38 @@ occurs.
 Bias mirrors
 ------------
 
-- Sink replica. One sink finger at 1.0 um width gave 3.8 mA per sink instead of 3.0 mA,
-  because the narrow device needs a higher Vgs at the same current density. The replica
-  is trimmed to 1.3 um.
-- PMOS headroom. The vbc leg sits within 0.3 V of vdd. At 20 um per 50 uA its PMOS had
-  only 0.07 V above Vdsat at tt, so every mirror PMOS width was doubled, which gives
-  0.10 V at tt. At ss_cold (vbc 0.95 V on 1.08 V) the leg is still 0.03 V short of
-  saturation and vbc droops a little. The cascode headroom rows hold there (M1c 0.25 V,
-  M2c 0.08 V above Vdsat).
-- M2's ratio. M2's replica diode sits at Vds = 0.57 V while M2 sees about 0.27 V, so
-  the mirror gives about 70 instead of 80 times its input in the high mode. The
-  high-mode leg is sized from the simulated current (60 uA) rather than from the ratio.
-- Cascode mirrors do not fit. The vbc leg sits within 0.15 V of vdd at ss_cold, so the
-  mirrors are simple ones with 1 um channels. vdd ripple that they pass is filtered by
-  the gate line filters (tau 0.8 to 2 us).
+The reference enters the NMOS cascode gate line and crosses 6.2 kohm of rppd to the
+diode, which sets the NMOS output mirrors 0.11 to 0.18 V above Vdsat without a bias leg.
+The PMOS side is a low-voltage cascode mirror whose cascode line comes from a diode
+under 31 kohm of rppd. That drop is the Vsd of every PMOS mirror device (0.28 V at tt),
+and it is set between two limits: the mirror devices at ss_hot (0.067 V above Vdsat)
+and the master cascode at tt (0.062 V). The figures below are from ``signoff sim`` of
+ac_hp and bias on the schematic, except the bcs and wcs currents and the replica
+cascode before the split, which came from an operating-point deck run by hand and not
+kept in the project.
+
+- Replicas. M1's and M2's replicas are one finger under a cascode with its gate on vbc
+  and at the density of M1c or M2c, so the replica's drain sits at s1 or s2 and the
+  mirror ratio does not depend on vbc to first order. M1 takes 1.35 mA at tt, 1.32 mA
+  at ss_cold, 1.30 mA at ss_hot and 1.31 mA at ff_cold, and moves -0.9 % to +0.8 %
+  over 1.08 to 1.32 V at the four corners (+12.6 % with the simple mirrors).
+- M1's replica still carries 30 times the DC resistance of Ls as rppd. At tt M1 takes
+  1.311 mA with bcs and 1.394 mA with wcs passives, and at ff, 1.08 V, 85 C 1.360 and
+  1.439 mA. We keep it, because without it M1 would lose Ls's 24 mV of Vgs in a way that
+  changes with gm/Id.
+- M2 in low-power mode. With the full cascode replica, the replica cascode was 0.003 V
+  below Vdsat at M2's low current (tt). The cascode is split in two and the wide part
+  is cut off in low-power mode, which leaves 0.057 V. M2 then takes 2.25 mA at tt.
+- Sink leg. nbs sits 0.32 V below vdd at ss_cold and 0.36 V at ss_hot, while a cascode
+  leg needs about 0.41 V there, so the sink leg keeps a simple mirror. The sinks move
+  -6 % to +5 % over the supply range at tt.
+- vbc. A PMOS source into a diode stack would sit within 0.16 V of vdd at ss_cold. vbc
+  is instead the Vgs of a copy of M2c above a node that a loop holds at V(nbs) less the
+  Vgs of a small NMOS, and a PMOS pass device closes the loop. Its gate is set by the
+  loop, so it may leave saturation at 1.08 V. The NMOS width sets the offset. At 3.2 um
+  vbc is 0.869 V at tt (0.911 V before), and M1 and M2 stay 0.085 to 0.127 V above
+  Vdsat at the four corners. The two headrooms stay within 0.011 V of each other at
+  every corner, because s1 and s2 both follow the replica node.
 
 Msw opened too early
 --------------------

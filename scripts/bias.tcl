@@ -118,13 +118,18 @@ dict for {key values} $devices {
 }
 
 # REPORT
-puts [format "vdd_v = %.10g" [figure run_hp vdd_v]]
-puts [format "m1_ma = %.10g" $m1Run]
-puts [format "m2_hp_ma = %.10g" [figure run_hp m2_ma]]
-puts [format "m2_lp_ma = %.10g" [figure run_lp m2_ma]]
-puts [format "sink_ma = %.10g" [figure run_hp sink_ma]]
-puts [format "vbc_v = %.10g" [figure run_hp vbc_v]]
-puts [format "m1_ref_ma = %.10g" $m1Ref]
-puts [format "m1_change_pct = %.10g" $change]
-puts [format "bias_headroom_min_v = %.10g" $least]
+# Every figure is read before the first line is printed, so a missing one prints nothing.
+set report [list \
+    vdd_v [figure run_hp vdd_v] \
+    m1_ma $m1Run \
+    m2_hp_ma [figure run_hp m2_ma] \
+    m2_lp_ma [figure run_lp m2_ma] \
+    sink_ma [figure run_hp sink_ma] \
+    vbc_v [figure run_hp vbc_v] \
+    m1_ref_ma $m1Ref \
+    m1_change_pct $change \
+    bias_headroom_min_v $least]
+foreach {name value} $report {
+    puts [format "%s = %.10g" $name $value]
+}
 puts "least headroom: [lindex $worst 1] at [lindex $worst 0]"

@@ -79,7 +79,7 @@ Only a last line of SIGNOFF PASS from `signoff run` means signed off. Today the 
 |---|---|
 | circuits/ | lna (top), lna_core, lna_bias and lna_ls, hand-written SPICE |
 | benches/ | one ngspice deck per bench, and the port, reference and mixer load in benches/lib |
-| scripts/ | kdelta.tcl (mixed-mode K and Delta) and iip3.tcl (two-tone IIP3), run after their benches |
+| scripts/ | kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3) and bias.tcl (bias supply change and mirror headroom), run after their benches |
 | tests/ | tcltest cases for the scripts |
 | layout/ | lna_core.tcl (Magic script of the core), extblock.py (adds EXTBlock over rppd) and render.py (draws doc/lna_core.png) |
 | signoff/ | the specification's limits, the configurations (lna and the drawn lna_core) and the pending list |
