@@ -36,8 +36,8 @@ xpm2b xdutb.xcore.s2 xdutb.xcore.g2 0 nmos_probe wf=5.5u
 set num_threads=1
 
 * POWER-UP
-save all @n.xpm2a.xm.nsg13_lv_nmos[ids] @n.xpm2b.xm.nsg13_lv_nmos[ids]
-tran 10n 40u 0 10n uic
+save vdda#branch vddb#branch v(modeb) @n.xpm2a.xm.nsg13_lv_nmos[ids] @n.xpm2b.xm.nsg13_lv_nmos[ids]
+tran 10n 40u 0 50n uic
 meas tran ia avg i(vdda) from=35u to=40u
 meas tran ib avg i(vddb) from=35u to=40u
 meas tran m2a avg @n.xpm2a.xm.nsg13_lv_nmos[ids] from=35u to=40u

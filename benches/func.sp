@@ -20,7 +20,8 @@ xloadn outn lo 0 mixer_load
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 1n 30.02u 0 1n uic
+save v(outp) v(outn) v(rfin) v(xdut.xcore.vd2) vdd#branch
+tran 1n 30.02u 0 20n uic
 
 * AMPLITUDES OVER THE LAST 20 PERIODS
 let vout = v(outp)-v(outn)

@@ -21,8 +21,8 @@ xpm2c xdut.xcore.vd2 xdut.vbc xdut.xcore.s2 nmos_probe wf=5u
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save all @n.xpm2.xm.nsg13_lv_nmos[vds] @n.xpm2.xm.nsg13_lv_nmos[vdss] @n.xpm2c.xm.nsg13_lv_nmos[vds] @n.xpm2c.xm.nsg13_lv_nmos[vdss]
-tran 5n 24u 0 5n
+save v(vdd) v(xdut.xcore.vd2) v(xdut.r2hp_b) v(xdut.vb2) @n.xpm2.xm.nsg13_lv_nmos[vds] @n.xpm2.xm.nsg13_lv_nmos[vdss] @n.xpm2c.xm.nsg13_lv_nmos[vds] @n.xpm2c.xm.nsg13_lv_nmos[vdss]
+tran 5n 24u 0 20n
 
 * LEAST HEADROOM IN EACH CHANGE
 let hr_2c = @n.xpm2c.xm.nsg13_lv_nmos[vds] - @n.xpm2c.xm.nsg13_lv_nmos[vdss]

@@ -17,7 +17,7 @@ xloadn outn lo 0 mixer_load
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 10n 30u 0 10n uic
+tran 10n 30u 0 50n uic
 let supply = -i(vdd)
 meas tran i_idle avg supply from=25u to=30u
 meas tran v_idle avg v(vdd) from=25u to=30u

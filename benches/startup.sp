@@ -21,7 +21,7 @@ set num_threads=1
 
 * The settling time runs from vdd at 90% to the last moment the supply current lies
 * outside 5% of its mean over the last 5 us.
-tran 10n 40u 0 10n uic
+tran 10n 40u 0 50n uic
 let supply = -i(vdd)
 let below = v(vdd) lt 0.9*vecmax(v(vdd))
 let t90 = vecmax(time*below)
@@ -34,7 +34,7 @@ echo "settle_hp_us = $&hp"
 echo "i_hp_ma = $&i_ma"
 
 alter vmode pwl = [ 0 0 40u 0 ]
-tran 10n 40u 0 10n uic
+tran 10n 40u 0 50n uic
 let supply = -i(vdd)
 let below = v(vdd) lt 0.9*vecmax(v(vdd))
 let t90 = vecmax(time*below)

@@ -61,9 +61,9 @@ xmqs nbs nbs vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1     ; one sink finger at 1
 * gives vbc = 0.869 V at tt and leaves M1 and M2 0.085 to 0.127 V above Vdsat at the
 * four corners. xmh is a pass device and may leave saturation at 1.08 V, since the loop
 * sets its gate, so no PMOS source works near vdd.
-xmr nbc nbc nr vss sg13_lv_nmos w=3.75u l=0.13u ng=1      ; 55 uA
+xmr nbc nbc nr vss sg13_lv_nmos w=2.75u l=0.13u ng=1      ; 55 uA
 xmk nr nb1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xmg nx nbs nr vss sg13_lv_nmos w=3.2u l=0.3u ng=1
+xmg nx nbs nr vss sg13_lv_nmos w=2.0u l=0.3u ng=1
 xmh nbc nx vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * GATE LINE FILTERS

@@ -9,18 +9,19 @@ xm1_1 s1 vb1 rfin vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 xm1_2 s1 vb1 rfin vss sg13_lv_nmos w=50u l=0.13u ng=10 rfmode=1
 xm1c vd1 vbc s1 vss sg13_lv_nmos w=100u l=0.13u ng=20     ; shields vd1 from M1's Cgd
 
-* R1 and R2 are parallel units of one rppd cell, so their ratio tracks and the balance
-* can be trimmed a unit at a time.
+* R1 and R2 are parallel units of one rppd cell in one array, so their ratio tracks and
+* the balance is trimmed a unit at a time on the extracted core.
 xr1 vdd vd1 vss rppd w=1u l=20u m=17                       ; 306 ohm
 
 * LOW-POWER CAPACITOR ON VD1
-* R2 rises in low-power mode and the vd2 pole falls, so vd1 gets the same time constant.
-* The switch sits between the capacitor and vss, which leaves little on vd1 when open.
-xclp vd1 nclp cap_cmim w=8u l=8u
+* R2 rises in low-power mode and the vd2 pole falls, so vd1 is slowed towards it. The
+* switch sits between the capacitor and vss, which leaves little on vd1 when open. A
+* larger capacitor cuts M1's share further but costs more vd1 gain than it saves noise.
+xclp vd1 nclp cap_cmim w=8u l=8u                           ; 0.14 pF
 xmlp nclp r2hp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * AUXILIARY STAGE
-* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is about 0.93.
+* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is 0.91 to 0.92.
 xcc rfin g2 cap_cmim w=80u l=80u                           ; 9.6 pF, drawn as four units
 xrb2 vb2 g2 vss rppd w=0.5u l=9.5u                         ; 5 kohm, corner with Cc at 3 MHz
 * Twenty RF cells of four fingers keep M2's gate resistance low, and 440 um at 5.9 mA
@@ -45,14 +46,16 @@ xm2_16 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
 xm2_17 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
 xm2_18 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
 xm2_19 s2 g2 vss vss sg13_lv_nmos w=22u l=0.13u ng=4 rfmode=1
-xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60     ; drain capacitance against Vdsat, see the notes
+xm2c vd2 vbc s2 vss sg13_lv_nmos w=300u l=0.13u ng=60     ; 450 um put more C on vd2 for no stack headroom
 
 * R2 AND ITS HIGH-MODE LEG
 * R2 is R2lp alone in low-power mode and R2lp in parallel with R2hp and Msw in the high
-* mode, which keeps (gm1 + gmb1) R1 = k gm2 R2 as gm2 changes.
-xr2l vdd vd2 vss rppd w=1u l=20u m=24                      ; 217 ohm
+* mode, which keeps (gm1 + gmb1) R1 = k gm2 R2 as gm2 changes. R2 sits below the least
+* M1 share in high mode, where the optimum is flat, because I2 R2 sets M2's stack
+* headroom at 1.08 V with wcs rppd.
+xr2l vdd vd2 vss rppd w=1u l=20u m=28                      ; 186 ohm
 xmsw r2x r2hp_b vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20  ; Ron about a tenth of its leg
-xr2h r2x vd2 vss rppd w=1u l=20u m=26                      ; 200 ohm
+xr2h r2x vd2 vss rppd w=1u l=20u m=40                      ; 130 ohm
 
 * FOLLOWERS
 * The gates sit at vdd through 20 kohm, so vdd ripple on them is common mode. Cf is

@@ -1,8 +1,8 @@
 # UNIT COUNTS
 # R1, R2lp and R2hp are retrimmed after extraction, a unit at a time.
 set units_r1 17
-set units_r2lp 24
-set units_r2hp 26
+set units_r2lp 28
+set units_r2hp 40
 set units_dummy 2                        ;# at each end of the array
 set clp_side 8                           ;# low-power capacitor on vd1, um
 
@@ -30,7 +30,7 @@ set cap_cb1 58
 set cap_half {36 18}                     ;# Cbc and Cbs, one half beside each follower
 
 set finger_pitch 0.51
-set res_pitch 2.0
+set res_pitch 1.8
 set cap_margin 0.6                       ;# Metal5 beyond the MIM
 
 # PLACEMENT
@@ -314,8 +314,8 @@ lassign [group_span $groups r1] r1_x1 r1_x2
 lassign [group_span $groups {r2l r2h}] r2_x1 r2_x2
 lassign [group_span $groups r2l] r2l_x1 r2l_x2
 lassign [group_span $groups r2h] r2h_x1 r2h_x2
-set vd1_bus [list -78.6 [lindex $bus_low 0] $r1_x2 [lindex $bus_low 1]]
-set vd2_bus [list $r2_x1 [lindex $bus_low 0] 78.6 [lindex $bus_low 1]]
+set vd1_bus [list [expr {min(-78.6, $r1_x1)}] [lindex $bus_low 0] $r1_x2 [lindex $bus_low 1]]
+set vd2_bus [list $r2_x1 [lindex $bus_low 0] [expr {max(78.6, $r2_x2)}] [lindex $bus_low 1]]
 set vdd_bus [list $r1_x1 [lindex $bus_high 0] $r2l_x2 [lindex $bus_high 1]]
 set r2x_bus [list $r2h_x1 [lindex $bus_high 0] $r2h_x2 [lindex $bus_high 1]]
 label_net vd1 metal3 {*}$vd1_bus
@@ -359,8 +359,11 @@ foreach {x sign} {-78.6 -1 78.6 1} {
 }
 
 # LOW-POWER CAPACITOR AND ITS SWITCH
-stack -41 $bus_mid 3 6
-rect metal6 -42 108 -40 [expr {$bus_mid + 0.85}]
+# The tap sits under R1's end of the vd1 bus, wherever the array puts it.
+set clp_tap [expr {min(-41, $r1_x2 - 1.2)}]
+stack $clp_tap $bus_mid 3 6
+rect metal6 [expr {$clp_tap - 1}] 108 [expr {$clp_tap + 1}] [expr {$bus_mid + 0.85}]
+rect metal6 [expr {$clp_tap - 1}] 108 -40 110
 set mlp_up [dict get $mlp up]
 rect metal3 -36.2 [lindex $mlp_up 0] [dict get $mlp left] [lindex $mlp_up 1]
 set y_nclp [expr {([lindex $mlp_up 0] + [lindex $mlp_up 1]) / 2.0}]
