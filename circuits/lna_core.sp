@@ -17,7 +17,7 @@ xr1 vdd vd1 vss rppd w=1u l=20u m=17                       ; 306 ohm
 * R2 rises in low-power mode and the vd2 pole falls, so vd1 is slowed towards it. The
 * switch sits between the capacitor and vss, which leaves little on vd1 when open. A
 * larger capacitor cuts M1's share further but costs more vd1 gain than it saves noise.
-xclp vd1 nclp cap_cmim w=8u l=8u                           ; 0.14 pF
+xclp vd1 nclp cap_cmim w=8u l=8u                           ; 0.1 pF
 xmlp nclp r2hp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * AUXILIARY STAGE
