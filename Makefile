@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: main bench layout render test clean
+.PHONY: main bench layout render crossings test clean
 
 main:
 	$(SIGNOFF) sim signoff/lna.toml func --corner tt
@@ -25,6 +25,18 @@ layout:
 
 render: layout
 	$(PYTHON_EXE) layout/render.py build/layout/lna_core.gds lna_core doc/lna_core.png
+
+# Each block's shortest bench at the crossings of the specification's ranges, once,
+# outside CI. The output is kept as a recorded run.
+CROSSINGS := ss_cold ff_hot_lo_wcs ff_hot_lo_bcs ss_cold_hi fs sf tt_hot_lo_wcs tt_lo_wcs tt_bcs tt_wcs
+crossings: layout
+	mkdir -p doc/runs
+	@# Every corner runs even after a miss, so the record is whole; the target fails at the end.
+	{ echo "Recorded by make crossings: signoff sim crossings/lna_crossings.toml on the extracted core"; \
+	  status=0; \
+	  for corner in $(CROSSINGS); do for bench in ac_hp bias; do \
+	    $(SIGNOFF) sim crossings/lna_crossings.toml $$bench --corner $$corner || status=1; \
+	  done; done; exit $$status; } > doc/runs/crossings.txt 2>&1
 
 test: layout
 	tclsh tests/all.tcl
