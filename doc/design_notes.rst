@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each failure that we met while building the first circuit, with its cause and its fix.
-Figures are from ``signoff sim`` runs of single benches on the schematic view unless a
-note says otherwise.
+Each failure that we met while building the circuit and drawing its core, with its cause
+and its fix. Figures are from ``signoff sim`` runs of single benches. Each note says
+whether they come from the schematic view (``--schematic`` or signoff/lna_schematic.toml)
+or from the extracted core (signoff/lna.toml, which simulates lna_core as Magic extracts
+it from build/layout/lna_core.gds).
 
 Input match with a wide M2
 --------------------------
@@ -113,3 +115,156 @@ intercept depends on the level: -0.9 dBm from the lower level, -2.2 dBm from the
 The cancellation removes much of the third-order term, so higher orders show early. The
 row is judged at the lower level, which is the weakly nonlinear one, and iip3.tcl refuses
 a slope outside 2 to 4.
+
+Gate resistance of M1 and M2
+----------------------------
+
+The kit's RF model (rfmode=1) gives every instance a gate resistance of
+RGO + RSHG (W/(3 NGCON)) / (NGCON L NF), with RGO = 40 ohm, RSHG = 3 ohm per square and
+NGCON = 2 (sg13g2_moslv_parm.lib). A finger of M2 (5.5 um by 0.13 um) has 10.6 ohm of
+poly in that term. The three readings of M2 are:
+
+- schematic, twenty instances of four fingers: (40 + 10.6/4) / 20 = 2.1 ohm;
+- extracted, where signoff gives every finger its own instance with rfmode=1:
+  (40 + 10.6) / 80 = 0.63 ohm;
+- drawn, poly alone: 10.6 / 80 = 0.13 ohm. Each cell has its own gate ring, and the
+  Metal2 gate bars and the feed from Cc are not in either netlist, because the
+  extraction is capacitance only.
+
+RGO stands for the ring and access resistance of the 10-finger cell that the model was
+fitted to. Our cells carry the same kind of ring at four fingers, so the schematic view
+with one instance per cell is the pessimistic reading and the extracted view the
+optimistic one. Both are held to the noise limits. M1 (three cells of ten 5 um fingers)
+reads (40 + 9.6/10) / 3 = 13.7 ohm on the schematic and 1.7 ohm extracted. With M1 and
+M2 as one instance each, the schematic read 41 ohm at M2 and noise_hp gave 5.13 dB at
+tt, which is why the cells are separate instances.
+
+M2's cascode out of saturation at the crossings
+-----------------------------------------------
+
+With the first bias and 450 um of M2c, ac_hp gave M2c -0.017 V of headroom at tt on the
+schematic, and -0.13 V at tt, 1.08 V, 27 C with wcs passives. The stack has
+vd2 = vdd - I2 R2 to share between M2 and M2c, and a low supply with wcs rppd takes it
+away. vbc only moves s2 between the two devices. Figures from ac_hp on
+signoff/lna_schematic.toml:
+
+- A wider M2c did not help the sum: with the first bias at tt, 1.08 V, 27 C, wcs, the
+  two margins added up to 0.163 V at 450 um and 0.164 V at 300 um, because M2's current
+  rose with its Vds. 300 um puts less capacitance on vd2, so M2c is 300 um (six cells).
+- A wider M2 (26 um instances, 520 um) added 6 mV to M2 and nothing to M2c.
+- A PMOS bleeder from vdd to vd2 (40 um by 0.5 um, gate held by an ideal source in a
+  scratch deck) raised vd2 by 80 mV for 0.07 dB of noise figure at tt. It was not kept,
+  because lowering R2 was cheaper.
+- Lowering R2 in high mode. The least M1 share is flat in R2: on the schematic at tt,
+  R2hp from 28 to 40 units moved nf_hp from 2.535 to 2.572 dB and M2c's headroom from
+  0.156 to 0.236 V.
+  R2hp is 40 units (130 ohm, R2 about 83 ohm with R2lp and Msw).
+- The vbc offset (xmg in lna_bias) went from 3.2 to 2.0 um, which moves vbc 33 mV down
+  and shares the stack evenly at the hot, low-supply crossings.
+
+The least margins over the thirteen corners of signoff/lna_schematic.toml are now M2
+0.056 V (tt, 1.08 V, 85 C, wcs) and M2c 0.061 V (ff, 1.08 V, 85 C, wcs), and every one of
+those corners is a corner of that configuration.
+
+Resistor array wider than its buses
+-----------------------------------
+
+With R2lp and R2hp at 34 and 30 units, the array of 85 units ran past the fixed ends of
+the vd1 and vd2 buses. LVS reported 8 rppd in the layout against 6 and the Clp top plate
+on vd2, because the tap from Clp to vd1 sat at a fixed x that was now under vd2's bus,
+while DRC stayed clean. The buses now follow the array, the array pitch is 1.8 um, and
+the Clp tap moves with R1's end of the vd1 bus. Note that ``signoff sim`` on lna.toml
+simulates whatever Magic extracts, so every trim step ran ``signoff extract`` first and
+stopped on an LVS failure.
+
+Drain gains on the extracted core
+---------------------------------
+
+The first extraction (the layout at the schematic's trim) gave a least high-mode gain
+of 15.5 dB against 17.4 dB on the schematic, with vd1 1.4 dB and vd2 1.0 dB lower at
+2 GHz, k down from 0.921 to 0.907 and the follower from 0.775 to 0.752. vd2 carries 224 fF
+of wiring and vd1 68 fF. The gain rows keep their margin (least
+gain_hp 13.8 dB at ss_hot), so the layout was kept and the balance retrimmed on the
+extracted core. With the built trim and M2c at six cells, vd2 carries 167 fF of wiring
+(97 fF of it to s2, along M2c's drain and source bars) and vd1 67 fF.
+
+Balance on the extracted core
+-----------------------------
+
+The units were trimmed one bench at a time on the extracted core at tt (ac_hp, noise_hp,
+ac_lp and noise_lp after ``make layout`` and ``signoff extract``), with the final bias:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R1, R2lp, R2hp units
+     - M1 share, high mode
+     - nf_hp
+     - M2c headroom
+     - M1 share, low-power
+     - nf_lp
+   * - 17, 24, 26 (schematic trim)
+     - 0.73 %
+     - 2.61 dB
+     - 0.124 V
+     - 5.8 %
+     - 3.71 dB
+   * - 17, 28, 30 (least share)
+     - 0.56 %
+     - 2.63 dB
+     - 0.204 V
+     - 5.8 %
+     - 3.70 dB
+   * - 17, 28, 40 (built)
+     - 0.85 %
+     - 2.67 dB
+     - 0.268 V
+     - 6.6 %
+     - 3.73 dB
+
+The built trim lies past the least share, because the stack needs the lower I2 R2 at the
+crossings (see above), and it costs 0.04 dB of noise figure at tt. The schematic carries
+the same unit counts. M1's share is the bench's transfer method (a test current from s1
+to rfin, times the drain noise of a probe of M1's three cells), which works on both
+views. On the schematic it reads about 1.7 times the sum of M1's own noise sources that
+ngspice reports per device, because the probe's gate is held by an ideal source and
+misses the induced gate noise that correlates with the drain noise.
+
+Low-power cancellation
+----------------------
+
+In low-power mode R2 rises to 186 ohm and vd2's pole falls below vd1's. The switched
+capacitor on vd1 (Clp, switch between the capacitor and vss) slows vd1 towards vd2.
+On the extracted core at tt:
+
+- Clp 8 um: M1 share 5.8 %, nf_lp 3.70 dB;
+- Clp 10 um: 3.7 %, 3.83 dB;
+- Clp 12 um: 2.4 %, 4.02 dB.
+
+All three are with R2lp at 28 units. The last two ran with the earlier vbc trim (xmg at
+3.2 um). At Clp 8 um the two trims gave nf_lp of 3.71 and 3.70 dB.
+
+A share below 1 % would need still more capacitance, and each step costs more vd1 gain
+than it removes of M1's noise, so the noise figure rises. The vd2 pole is set by vd2's
+own capacitance (M2c, the R2hp leg with Msw's open drain, and the wiring), which no
+capacitor on vd1 can raise. Clp stays at 8 um (about 0.1 pF). A Clp of 6 um did not
+connect in the drawn layout (LVS failed), so 8 um is also the smallest that the script
+draws.
+
+Transient run time on the extracted core
+----------------------------------------
+
+The first whole run of signoff/lna.toml on the extracted core took 11 minutes on 8 cores
+and 76 CPU minutes. func alone took over 4.5 CPU minutes a corner at its 1 ns step limit
+over 30 us. The step limits
+went to 20 ns (func, mode_change) and 50 ns (startup, bad_inputs, power), and func and
+mode_change save only the nets they measure. At tt on the extracted core, startup
+settles in 5.15 us at a 10 ns limit and 5.14 us at 50 ns, and power reads 16.42 mW at
+both.
+
+func then read 15.56 dB at tt, 0.5 dB under ac_hp's 16.06 dB at 2 GHz, and at ss_cold it
+printed no gain at all (in_pp of 0), because the step control stepped over the tone. A
+5 ns limit gave 15.53 dB, so the step limit alone was not the fix. A repeating ramp with a
+corner every 25 ps, starting 5 ns before the measured window, now forces the step there:
+func reads 16.04 dB at tt and 17.29 dB at ss_cold. The power-up and mode change were
+shortened to 10 us each.
