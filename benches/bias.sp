@@ -30,6 +30,7 @@ set num_threads=1
 echo "* bias operating points" > bias_op.txt
 
 * HIGH MODE AT THE RUN'S SUPPLY
+* xmpr works in triode by design and xmt3 is switched off in this mode, so both are left out.
 op
 let m1 = 1e3*v(rfin)/@r.xdut.xls.rloss[resistance]
 let m2 = 80e3*@n.xpm2.xm.nsg13_lv_nmos[ids]
@@ -52,6 +53,8 @@ echo "run_hp device xmp5 $&@n.xdut.xbias.xmp5.nsg13_lv_pmos[vds] $&@n.xdut.xbias
 echo "run_hp device xmpc5 $&@n.xdut.xbias.xmpc5.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmpc5.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_hp device xmp2 $&@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_hp device xmp7 $&@n.xdut.xbias.xmp7.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp7.nsg13_lv_pmos[vdss]" >> bias_op.txt
+echo "run_hp device xmpg $&@n.xdut.xbias.xmpg.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmpg.nsg13_lv_pmos[vdss]" >> bias_op.txt
+echo "run_hp device xmp8 $&@n.xdut.xbias.xmp8.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp8.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_hp device xmn0 $&@n.xdut.xbias.xmn0.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmn0.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmn1 $&@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmnc1 $&@n.xdut.xbias.xmnc1.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmnc1.nsg13_lv_nmos[vdss]" >> bias_op.txt
@@ -62,6 +65,9 @@ echo "run_hp device xmq2 $&@n.xdut.xbias.xmq2.nsg13_lv_nmos[vds] $&@n.xdut.xbias
 echo "run_hp device xmq2c $&@n.xdut.xbias.xmq2c.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmq2c.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmq2d $&@n.xdut.xbias.xmq2d.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmq2d.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmqs $&@n.xdut.xbias.xmqs.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmqs.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_hp device xmt0 $&@n.xdut.xbias.xmt0.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt0.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_hp device xmt1 $&@n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_hp device xmt2 $&@n.xdut.xbias.xmt2.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt2.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmr $&@n.xdut.xbias.xmr.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmr.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmk $&@n.xdut.xbias.xmk.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmk.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_hp device xmg $&@n.xdut.xbias.xmg.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmg.nsg13_lv_nmos[vdss]" >> bias_op.txt
@@ -81,6 +87,8 @@ echo "run_lp device xmp4 $&@n.xdut.xbias.xmp4.nsg13_lv_pmos[vds] $&@n.xdut.xbias
 echo "run_lp device xmpc4 $&@n.xdut.xbias.xmpc4.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmpc4.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_lp device xmp2 $&@n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_lp device xmp7 $&@n.xdut.xbias.xmp7.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp7.nsg13_lv_pmos[vdss]" >> bias_op.txt
+echo "run_lp device xmpg $&@n.xdut.xbias.xmpg.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmpg.nsg13_lv_pmos[vdss]" >> bias_op.txt
+echo "run_lp device xmp8 $&@n.xdut.xbias.xmp8.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp8.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_lp device xmn0 $&@n.xdut.xbias.xmn0.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmn0.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmn1 $&@n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmnc1 $&@n.xdut.xbias.xmnc1.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmnc1.nsg13_lv_nmos[vdss]" >> bias_op.txt
@@ -90,6 +98,10 @@ echo "run_lp device xmq1c $&@n.xdut.xbias.xmq1c.nsg13_lv_nmos[vds] $&@n.xdut.xbi
 echo "run_lp device xmq2 $&@n.xdut.xbias.xmq2.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmq2.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmq2c $&@n.xdut.xbias.xmq2c.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmq2c.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmqs $&@n.xdut.xbias.xmqs.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmqs.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_lp device xmt0 $&@n.xdut.xbias.xmt0.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt0.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_lp device xmt1 $&@n.xdut.xbias.xmt1.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt1.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_lp device xmt2 $&@n.xdut.xbias.xmt2.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt2.nsg13_lv_nmos[vdss]" >> bias_op.txt
+echo "run_lp device xmt3 $&@n.xdut.xbias.xmt3.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmt3.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmr $&@n.xdut.xbias.xmr.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmr.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmk $&@n.xdut.xbias.xmk.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmk.nsg13_lv_nmos[vdss]" >> bias_op.txt
 echo "run_lp device xmg $&@n.xdut.xbias.xmg.nsg13_lv_nmos[vds] $&@n.xdut.xbias.xmg.nsg13_lv_nmos[vdss]" >> bias_op.txt

@@ -64,38 +64,91 @@ occurs.
 Bias mirrors
 ------------
 
-The reference enters the NMOS cascode gate line and crosses 6.2 kohm of rppd to the
-diode, which sets the NMOS output mirrors 0.11 to 0.18 V above Vdsat without a bias leg.
-The PMOS side is a low-voltage cascode mirror whose cascode line comes from a diode
-under 31 kohm of rppd. That drop is the Vsd of every PMOS mirror device (0.28 V at tt),
-and it is set between two limits: the mirror devices at ss_hot (0.067 V above Vdsat)
-and the master cascode at tt (0.062 V). The figures below are from ``signoff sim`` of
-ac_hp and bias on the schematic, except the bcs and wcs currents and the replica
-cascode before the split, which came from an operating-point deck run by hand and not
-kept in the project.
+The reference enters the NMOS cascode gate line and crosses 5.2 kohm of rppd to the
+diode, which sets the NMOS output mirrors above Vdsat without a bias leg. The PMOS side
+is a low-voltage cascode mirror. Its cascode line comes from a diode under a stack of
+18 kohm of rppd and a PMOS mirror device in triode with its gate on the cascode line.
+The drop across the stack is the Vsd of every PMOS mirror device, 0.245 V at tt. The
+triode device's part of it follows the mirrors' Vdsat, and the resistor's part follows
+the res corner as the old line of 31 kohm did. That old line gave a drop that did not
+follow the PMOS threshold, which falls when hot, so the master cascode was 0.073 V below
+Vdsat at ff, 1.08 V, 85 C with wcs rppd.
+
+The master cascode's drain does not sit on the mirror line. A diode on the mirror line
+(5 uA) feeds 18 kohm into that drain, so the drain sits 0.089 V below the line at tt and
+0.101 V below it at ff, 1.08 V, 85 C, wcs. The master stack then has the mirrors' Vsg
+plus that drop, which it needs when the PMOS Vsg falls to 0.38 V. The NMOS cascode of the
+reference leg works below the same node, and the reference resistor was shortened from
+6.2 to 5.2 kohm to share the room between it and its mirror device.
+
+The figures below are from ``signoff sim`` of bias on the schematic at the thirteen
+corners of the schematic configuration, and of every bench of the locked configuration
+with ``--schematic --samples 0`` at tt, ss_cold, ss_hot and ff_cold.
 
 - Replicas. M1's and M2's replicas are one finger under a cascode with its gate on vbc
-  and at the density of M1c or M2c, so the replica's drain sits at s1 or s2 and the
-  mirror ratio does not depend on vbc to first order. M1 takes 1.35 mA at tt, 1.32 mA
-  at ss_cold, 1.30 mA at ss_hot and 1.31 mA at ff_cold, and moves -0.9 % to +0.8 %
-  over 1.08 to 1.32 V at the four corners (+12.6 % with the simple mirrors).
-- M1's replica still carries 30 times the DC resistance of Ls as rppd. At tt M1 takes
-  1.311 mA with bcs and 1.394 mA with wcs passives, and at ff, 1.08 V, 85 C 1.360 and
-  1.439 mA. We keep it, because without it M1 would lose Ls's 24 mV of Vgs in a way that
-  changes with gm/Id.
-- M2 in low-power mode. With the full cascode replica, the replica cascode was 0.003 V
-  below Vdsat at M2's low current (tt). The cascode is split in two and the wide part
-  is cut off in low-power mode, which leaves 0.057 V. M2 then takes 2.25 mA at tt.
-- Sink leg. nbs sits 0.32 V below vdd at ss_cold and 0.36 V at ss_hot, while a cascode
-  leg needs about 0.41 V there, so the sink leg keeps a simple mirror. The sinks move
-  -6 % to +5 % over the supply range at tt.
+  and at the density of M1c or M2c, so the replica's source sits at s1 or s2 and the
+  mirror ratio does not depend on vbc to first order. With the cascode's drain on the
+  replica's gate, the cascode had only Vgs less s1 or s2, and when hot the NMOS Vgs
+  falls while s1 and s2 stay. At ff, 1.08 V, 85 C the cascodes were 0.007 V (M1) and
+  -0.054 V (M2 in low-power mode) above Vdsat. The cascode's drain is now lifted above
+  the gate by a sink's current in 24 or 25 kohm: 0.061 V for M1 and 0.064 V for M2 at
+  tt, and 0.125 V for M2 in low-power mode, where a second sink is switched in.
+- Shift sinks. The sinks copy one PMOS finger (2.6 uA) through an NMOS diode of their own
+  size (1 by 4 um), so each takes a fixed share of its leg, and the PMOS legs are trimmed
+  for what is left. Sinks of 0.3 um mirrored from the reference diode moved by -28 % to
+  +23 % over the corners and moved M2's low-power current by -2.6 % to +3.8 % at the
+  locked corners.
+- Sink leg. nbs sits 0.32 V below vdd at ss_cold and 0.37 V at ss_hot, while a cascode
+  leg needs about 0.41 V there, so the sink leg keeps a simple mirror. Its current then
+  follows the mirrors' Vsd. With the triode device alone in the stack (no resistor) the
+  sinks moved -1.0 % at ss_hot and +0.9 % at ss_cold against the old design, because the
+  old drop was lowest at ss_hot with bcs rppd. With the resistor they stay within 0.6 %.
+- M1's replica still carries 30 times the DC resistance of Ls as rppd. M1 takes
+  1.313 mA at tt with bcs and 1.394 mA with wcs passives, and at ff, 1.08 V, 85 C 1.360
+  and 1.436 mA. We keep it, because without it M1 would lose Ls's 24 mV of Vgs in a way
+  that changes with gm/Id.
 - vbc. A PMOS source into a diode stack would sit within 0.16 V of vdd at ss_cold. vbc
   is instead the Vgs of a copy of M2c above a node that a loop holds at V(nbs) less the
   Vgs of a small NMOS, and a PMOS pass device closes the loop. Its gate is set by the
-  loop, so it may leave saturation at 1.08 V. The NMOS width sets the offset. At 3.2 um
-  vbc is 0.869 V at tt (0.911 V before), and M1 and M2 stay 0.085 to 0.127 V above
-  Vdsat at the four corners. The two headrooms stay within 0.011 V of each other at
-  every corner, because s1 and s2 both follow the replica node.
+  loop, so it may leave saturation at 1.08 V. The NMOS width (2.0 um) sets the offset.
+  vbc is 0.865 V at tt and moves by at most 0.4 mV from the old design at any of the
+  thirteen corners, and M1 and M2 stay 0.060 to 0.125 V above Vdsat at the four corners.
+
+The least headroom over the bias's mirror and cascode devices, before and after:
+
+============== ================= ===============
+Corner         Before (V)        After (V)
+============== ================= ===============
+tt             0.061 (xmq2c, lp) 0.080 (xmk)
+ss_cold        0.078 (xmk)       0.064 (xmpc4)
+ss_hot         0.067 (xmp0)      0.056 (xmn1)
+ff_cold        0.056 (xmq2c, lp) 0.093 (xmk)
+tt_lo_wcs      0.051 (xmpc0)     0.071 (xmk)
+tt_hot_lo_wcs  -0.010 (xmpc0)    0.059 (xmnc1)
+ff_hot_lo_wcs  -0.073 (xmpc0)    0.057 (xmpc0)
+ff_hot_lo_bcs  -0.048 (xmq2c, lp) 0.059 (xmq2c, lp)
+ss_cold_hi     0.093 (xmk)       0.093 (xmk)
+fs             0.035 (xmq2c, lp) 0.076 (xmk)
+sf             0.039 (xmpc0)     0.086 (xmk)
+tt_bcs         0.064 (xmq2c, lp) 0.081 (xmn1)
+tt_wcs         0.038 (xmpc0)     0.079 (xmk)
+============== ================= ===============
+
+The currents at the four locked corners, in mA, with the old design's in parentheses:
+
+========= ============== ============== ============== ==============
+Corner    M1             M2, high mode  M2, low-power  Each sink
+========= ============== ============== ============== ==============
+tt        1.353 (1.352)  5.895 (5.893)  2.211 (2.209)  3.045 (3.043)
+ss_cold   1.322 (1.322)  5.648 (5.647)  2.067 (2.065)  2.737 (2.726)
+ss_hot    1.301 (1.299)  5.765 (5.758)  2.187 (2.175)  2.762 (2.772)
+ff_cold   1.313 (1.312)  5.909 (5.904)  2.173 (2.180)  3.261 (3.248)
+========= ============== ============== ============== ==============
+
+M1 moves -0.93 % to +0.83 % over 1.08 to 1.32 V at the four corners. The extra legs
+(the master's diode and the shift sinks' finger) take the high-mode power at tt from
+16.42 to 16.45 mW, and the settling time at power-up grows from 6.6 to 7.1 us at
+ss_cold.
 
 Msw opened too early
 --------------------
