@@ -14,7 +14,7 @@ echo "vd1_v = $&vd1_dc"
 echo "vd2_v = $&vd2_dc"
 
 * BALANCE
-* Noise cancelling needs equal drain gains: (gm1 + gmb1) R1 = k gm2 R2.
+* Cancellation needs (gm1 + gmb1) R1 = k gm2 R2, so the drain gains nearly agree.
 ac dec 20 1e9 3e9
 let gain_d1 = db(v(xdut.xcore.vd1)/v(rfin))
 let gain_d2 = db(v(xdut.xcore.vd2)/v(rfin))
