@@ -33,14 +33,16 @@ echo "f2 = 2.2e9" >> twotone.txt
 echo "t_start = 15e-9" >> twotone.txt
 echo "t_stop = 25e-9" >> twotone.txt
 
-tran 5p 25n 0 5p
+save v(outp) v(outn)
+tran 10p 25n 0 10p
 linearize v(outp) v(outn)
 let vout = v(outp)-v(outn)
 wrdata twotone_lo.txt vout
 
 alterparam amp = 0.0355656          ; -25 dBm
 reset
-tran 5p 25n 0 5p
+save v(outp) v(outn)
+tran 10p 25n 0 10p
 linearize v(outp) v(outn)
 let vout = v(outp)-v(outn)
 wrdata twotone_hi.txt vout

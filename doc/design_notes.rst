@@ -116,23 +116,23 @@ with ``--schematic --samples 0`` at tt, ss_cold, ss_hot and ff_cold.
 
 The least headroom over the bias's mirror and cascode devices, before and after:
 
-============== ================= ===============
-Corner         Before (V)        After (V)
-============== ================= ===============
-tt             0.061 (xmq2c, lp) 0.080 (xmk)
-ss_cold        0.078 (xmk)       0.064 (xmpc4)
-ss_hot         0.067 (xmp0)      0.056 (xmn1)
-ff_cold        0.056 (xmq2c, lp) 0.093 (xmk)
-tt_lo_wcs      0.051 (xmpc0)     0.071 (xmk)
-tt_hot_lo_wcs  -0.010 (xmpc0)    0.059 (xmnc1)
-ff_hot_lo_wcs  -0.073 (xmpc0)    0.057 (xmpc0)
-ff_hot_lo_bcs  -0.048 (xmq2c, lp) 0.059 (xmq2c, lp)
-ss_cold_hi     0.093 (xmk)       0.093 (xmk)
-fs             0.035 (xmq2c, lp) 0.076 (xmk)
-sf             0.039 (xmpc0)     0.086 (xmk)
-tt_bcs         0.064 (xmq2c, lp) 0.081 (xmn1)
-tt_wcs         0.038 (xmpc0)     0.079 (xmk)
-============== ================= ===============
+============== =================== =================
+Corner         Before (V)          After (V)
+============== =================== =================
+tt             0.061 (xmq2c, lp)   0.080 (xmk)
+ss_cold        0.078 (xmk)         0.064 (xmpc4)
+ss_hot         0.067 (xmp0)        0.056 (xmn1)
+ff_cold        0.056 (xmq2c, lp)   0.093 (xmk)
+tt_lo_wcs      0.051 (xmpc0)       0.071 (xmk)
+tt_hot_lo_wcs  -0.010 (xmpc0)      0.059 (xmnc1)
+ff_hot_lo_wcs  -0.073 (xmpc0)      0.057 (xmpc0)
+ff_hot_lo_bcs  -0.048 (xmq2c, lp)  0.059 (xmq2c, lp)
+ss_cold_hi     0.093 (xmk)         0.093 (xmk)
+fs             0.035 (xmq2c, lp)   0.076 (xmk)
+sf             0.039 (xmpc0)       0.086 (xmk)
+tt_bcs         0.064 (xmq2c, lp)   0.081 (xmn1)
+tt_wcs         0.038 (xmpc0)       0.079 (xmk)
+============== =================== =================
 
 The currents at the four locked corners, in mA, with the old design's in parentheses:
 
@@ -321,3 +321,10 @@ printed no gain at all (in_pp of 0), because the step control stepped over the t
 corner every 25 ps, starting 5 ns before the measured window, now forces the step there:
 func reads 16.04 dB at tt and 17.29 dB at ss_cold. The power-up and mode change were
 shortened to 10 us each.
+
+The whole run in CI then took 592 s on 8 cores and 65 CPU minutes, too much for 2 cores.
+iip3_hp alone took 227 s a corner at its 5 ps step. At 10 ps it takes 98 s and reads
+3.392 against 3.385 dBm at tt; at 20 ps it read 3.501 dBm with the fundamental 0.2 dB
+off, so the step is 10 ps. ripple spends most of its 30 s a sample in two operating
+points (gmin stepping on the extracted core), and a .nodeset of the bias lines cut a
+single operating point only from 14 to 11.5 s, so it was not kept.

@@ -3,11 +3,18 @@ Design review
 
 The plan was reviewed before design work for faults that show in a worked case, and a
 second reading of the plan and the specification added three more (DR-13 to DR-15). The
-table keeps each finding, its severity, what the design does about it, and the test or
-run that covers it. Unless a line says otherwise, every figure comes from one whole run
-of ``signoff run signoff/lna.toml`` on the schematic view (kit devices with junction
-areas, estimated wire loads, Ls as a lumped L with Q = 10). Nothing here has been run on
-an extracted layout, because the core is not drawn yet.
+first circuit and the revised plan were then reviewed again (DR-16 to DR-27). The table
+keeps each finding, its severity, what the design does about it, and the test or run
+that covers it.
+
+The figures of DR-1 to DR-15 come from the whole run of ``signoff run signoff/lna.toml``
+on the first circuit's schematic view (estimated wire loads, no layout), except where
+DR-4 and DR-11 point to later rows. The figures of DR-16 to DR-27 come from the whole run
+of ``signoff run signoff/lna.toml`` in CI, which simulates lna_core as extracted from its
+layout (lna_bias and lna_ls as schematics), from the whole run of
+``signoff run signoff/lna_schematic.toml`` (schematic view at thirteen corners), and from
+doc/runs/crossings.txt (``make crossings``), as each line says. Ls is a lumped L with
+Q = 10 in every view.
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +54,8 @@ an extracted layout, because the core is not drawn yet.
      - In low-power mode R2 rises while vd2 keeps the capacitance of the high mode, so
        the vd2 pole falls and M1's noise is no longer cancelled at 2 GHz.
      - serious
-     - No switched capacitor has been added. The measured remainder is small, so the
-       drain time constants are left unequal in this mode for now.
-     - ac_lp at tt: vd1 14.2 dB, vd2 12.2 dB at 2 GHz, gain 17.0 dB at 2 GHz and
-       16.0 dB at 2.7 GHz. noise_lp: M1 share 2.6 % at tt, 3.2 % at ss_hot.
+     - Answered under DR-26: a switched capacitor on vd1 in low-power mode.
+     - See DR-26.
    * - DR-5
      - A follower fed at DC from vd1 leaves its sink without headroom, and a bleeder
        adds uncancelled noise.
@@ -101,9 +106,9 @@ an extracted layout, because the core is not drawn yet.
        filter. It closes Msw within about 10 ns. A weak pull-down makes an open pin
        the low-power mode.
      - mode_change at tt: Msw opens 4.4 us after the pin falls, vb2 has settled within
-       5 % after 2.4 us (own row msw_late, least margin 1.5 us at ff_cold). Least vd2
-       during both changes 0.50 V at ss_cold (own row vd2_mode_change). bad_inputs: an
-       open pin gives 1.96 mA in M2 at tt (own row mode_open_lp).
+       5 % after 2.4 us (own row msw_late, least margin 1.5 us at ff_cold). The
+       headroom during both changes is held by the rows of DR-20. bad_inputs: an open
+       pin gives 1.96 mA in M2 at tt (own row mode_open_lp).
    * - DR-12
      - func at a 10 ps step needs millions of points.
      - minor
@@ -138,3 +143,110 @@ an extracted layout, because the core is not drawn yet.
        filtered, referenced to vss and independent of the mode.
      - ac_hp and ac_lp at tt: 2.9987 mA per follower in both modes. Sink headroom rows
        as for DR-5.
+   * - DR-16
+     - M2's cascode leaves saturation at crossings that the specification allows
+       (-0.025 V at tt, 1.08 V, 27 C with wcs passives; -0.121 V at ff, 1.08 V, 85 C,
+       wcs), because vd2 = vdd - I2 R2 falls with supply and rppd while vbc does not.
+     - serious
+     - R2 in high mode is lower than the least M1 share asks (R2hp 40 units, R2 83 ohm
+       at tt), because that optimum is flat and I2 R2 sets the stack. M2c is 300 um.
+       vbc's offset trim shares the stack between M2 and M2c. See the design notes
+       (M2's cascode out of saturation at the crossings).
+     - lna_schematic.toml, own rows m2_headroom and m2c_headroom at thirteen corners,
+       among them every crossing: least M2 0.056 V (tt, 1.08 V, 85 C, wcs), least M2c
+       0.061 V (ff, 1.08 V, 85 C, wcs). lna.toml at the locked corners (extracted):
+       M2 M2_HR, M2c M2C_HR. doc/runs/crossings.txt: every headroom row met.
+   * - DR-17
+     - No gate resistance anywhere: the default model has none and capacitance-only
+       extraction adds none.
+     - serious
+     - The kit's RF model (rfmode=1) on M1 and M2, drawn as gate-ring cells (M1 three
+       cells of ten fingers, M2 twenty cells of four), one schematic instance per cell.
+       The design notes give M2's gate resistance in each view (Gate resistance of M1
+       and M2).
+     - nf_hp on the schematic (lna_schematic.toml): 2.58 dB at tt, 3.27 dB at ss_hot,
+       worst 3.28 dB (ff, 1.08 V, 85 C, bcs). On the extracted core (lna.toml): NF_TT at
+       tt, NF_SSHOT at ss_hot. The aim of 3.3 dB at ss_hot is met on the schematic and
+       not on the extracted core, where the wiring capacitance lowers the drain gains.
+   * - DR-18
+     - Simple mirrors where the specification asks for cascode mirrors; M1's current
+       moved +12.6 % over the supply; two PMOS devices of the vbc and high-mode legs left
+       saturation at ss_cold.
+     - serious
+     - Low-voltage cascode mirrors on the PMOS legs and the replicas, a cascode line that
+       follows the PMOS devices, and a vbc loop with no PMOS source near vdd. The sink leg
+       keeps a simple mirror, which has no room for a cascode at ss_cold. See the design
+       notes (Bias mirrors).
+     - bias bench, own rows m1_supply_change (at 1.08 and 1.32 V) and bias_headroom:
+       M1 moves M1CHG over the supply range, least bias headroom BIASHR (lna.toml).
+       The thirteen corners of the schematic configuration: least 0.056 V (ss_hot).
+   * - DR-19
+     - The extracted core renames its devices, so device probes and per-device noise
+       names of the core fail there.
+     - serious
+     - Inner nets s1, s2, g2, vd1, vd2, gfp, gfn, r2x and nclp are labelled in the core's
+       top cell. Every device figure of the core comes from a one-finger probe held at
+       the labelled nets' voltages. M1's share is the transfer of a test current from s1
+       to rfin times the drain noise of a probe of M1's three cells, stated in the noise
+       bench.
+     - The whole run of lna.toml in CI: every row prints on the extracted core at every
+       corner.
+   * - DR-20
+     - The mode-change row held vd2 above 0.35 V, which passes with M2c in triode.
+     - minor
+     - The rows hold M2c's and M2's own headroom during both changes.
+     - mode_change, own rows m2c_mode_change (least MC_2C) and m2_mode_change (least
+       MC_2), extracted.
+   * - DR-21
+     - The mixer load's on-gate was the LNA's own vdd, so the ripple bench rippled the
+       mixer too.
+     - minor
+     - A bench LO-high source (vlo) at the corner's supply level drives the on-gate.
+     - ripple, 10 mismatch samples at four corners: worst RIPPLE (extracted).
+   * - DR-22
+     - M1's replica carries 30 times Ls's resistance as rppd, which follows the res corner
+       while Ls does not.
+     - minor
+     - Kept and stated: at tt M1 takes 1.313 mA with bcs and 1.394 mA with wcs passives,
+       at ff, 1.08 V, 85 C 1.360 and 1.436 mA. Without it M1 would lose Ls's 24 mV of
+       Vgs in a way that changes with gm/Id.
+     - Design notes (Bias mirrors), from an operating-point deck run by hand.
+   * - DR-23
+     - Comments and notes disagreed with the runs.
+     - minor
+     - The bias was redesigned, and its comments give the figures of its runs. The
+       design notes and this table name the run behind each figure.
+     - Reading.
+   * - DR-24
+     - The extracted view gives every finger the RF model's 40-ohm offset, so it reads
+       far less gate resistance than the drawn cells.
+     - serious
+     - Both views are held: the locked rows on the extracted core, and nf_hp and nf_lp at
+       the same limits on the schematic view with one instance per drawn cell.
+     - lna_schematic.toml: nf_hp worst 3.28 dB, nf_lp worst 4.23 dB (ss_hot). lna.toml:
+       nf_hp worst NF_SSHOT, nf_lp worst NFLP_SSHOT (ss_hot). Design notes: M2 reads
+       2.1 ohm on the schematic, 0.63 ohm extracted, 0.13 ohm of drawn poly.
+   * - DR-25
+     - At ff, 1.08 V, 85 C with wcs passives vd2 was 145 mV short of what M2 and M2c
+       need, and vbc tracking only moves s2.
+     - serious
+     - Mended: the lower R2 of DR-16 costs 0.04 dB of nf_hp at tt on the extracted core
+       against the least-share trim. Routes tried and their costs are in the design
+       notes (a wider M2c, a wider M2, a PMOS bleeder).
+     - lna_schematic.toml corner ff_hot_lo_wcs: M2 0.058 V, M2c 0.061 V.
+       doc/runs/crossings.txt.
+   * - DR-26
+     - Of DR-4's options, a smaller Msw barely moves the low-power vd2 pole and a smaller
+       M2c costs stack headroom.
+     - minor
+     - Clp (8 by 8 um, about 0.1 pF) switched onto vd1 in low-power mode, with its switch
+       between the capacitor and vss. A larger Clp lowers M1's share further but raises
+       nf_lp, so the aim of a share below 1 % is not reached (design notes, Low-power
+       cancellation).
+     - noise_lp, M1 share at tt SHARE_LP (extracted), nf_lp at tt NFLP_TT.
+   * - DR-27
+     - The per-finger extracted core makes the transients about 13 times slower.
+     - minor
+     - Step limits of 20 to 50 ns, breakpoints only over func's measured window, few
+       saved nets. See the design notes (Transient run time on the extracted core).
+     - CI wall time in the README.

@@ -292,10 +292,15 @@ test rule_decks-6.10 {two arguments} -body {
     fails [folder twoargs] "*usage:*" a.gds b.gds
 } -result {}
 
-testConstraint noLayout [expr {![file exists [file join $root build layout lna_core.gds]]}]
-test rule_decks-6.11 {no argument reads build/layout/lna_core.gds} -constraints noLayout -body {
-    fails [folder default] "*build/layout/lna_core.gds: no such file"
-} -result {}
+# The script's default layout lies under its own root, so a copy of the script in an
+# empty tree stands for a checkout that has not run make layout.
+test rule_decks-6.11 {no argument reads build/layout/lna_core.gds} -body {
+    set tree [folder tree]
+    file mkdir [file join $tree scripts]
+    file copy -force [file join $root scripts rule_decks.tcl] [file join $tree scripts]
+    set failed [catch {exec [info nameofexecutable] [file join $tree scripts rule_decks.tcl]} message]
+    list $failed [string match "*build/layout/lna_core.gds: no such file*" $message]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests
