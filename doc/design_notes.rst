@@ -216,7 +216,7 @@ signoff/lna_schematic.toml:
   and shares the stack evenly at the hot, low-supply crossings.
 
 The least margins over the thirteen corners of signoff/lna_schematic.toml are now M2
-0.056 V (tt, 1.08 V, 85 C, wcs) and M2c 0.061 V (ff, 1.08 V, 85 C, wcs), and every one of
+0.056 V (tt, 1.08 V, 85 C, wcs) and M2c 0.063 V (ff, 1.08 V, 85 C, wcs), and every one of
 those corners is a corner of that configuration.
 
 Resistor array wider than its buses

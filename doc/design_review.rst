@@ -154,8 +154,8 @@ Q = 10 in every view.
        (M2's cascode out of saturation at the crossings).
      - lna_schematic.toml, own rows m2_headroom and m2c_headroom at thirteen corners,
        among them every crossing: least M2 0.056 V (tt, 1.08 V, 85 C, wcs), least M2c
-       0.061 V (ff, 1.08 V, 85 C, wcs). lna.toml at the locked corners (extracted):
-       M2 M2_HR, M2c M2C_HR. doc/runs/crossings.txt: every headroom row met.
+       0.063 V (ff, 1.08 V, 85 C, wcs). lna.toml at the locked corners (extracted):
+       M2 0.060 V (ss_hot), M2c 0.162 V (ss_cold). doc/runs/crossings.txt: every headroom row met.
    * - DR-17
      - No gate resistance anywhere: the default model has none and capacitance-only
        extraction adds none.
@@ -165,8 +165,8 @@ Q = 10 in every view.
        The design notes give M2's gate resistance in each view (Gate resistance of M1
        and M2).
      - nf_hp on the schematic (lna_schematic.toml): 2.58 dB at tt, 3.27 dB at ss_hot,
-       worst 3.28 dB (ff, 1.08 V, 85 C, bcs). On the extracted core (lna.toml): NF_TT at
-       tt, NF_SSHOT at ss_hot. The aim of 3.3 dB at ss_hot is met on the schematic and
+       worst 3.28 dB (ff, 1.08 V, 85 C, bcs). On the extracted core (lna.toml): 2.67 dB at
+       tt, 3.40 dB at ss_hot. The aim of 3.3 dB at ss_hot is met on the schematic and
        not on the extracted core, where the wiring capacitance lowers the drain gains.
    * - DR-18
      - Simple mirrors where the specification asks for cascode mirrors; M1's current
@@ -178,7 +178,8 @@ Q = 10 in every view.
        keeps a simple mirror, which has no room for a cascode at ss_cold. See the design
        notes (Bias mirrors).
      - bias bench, own rows m1_supply_change (at 1.08 and 1.32 V) and bias_headroom:
-       M1 moves M1CHG over the supply range, least bias headroom BIASHR (lna.toml).
+       M1 moves -0.93 % to +0.83 % over the supply range, least bias headroom 0.056 V
+       (ss_hot) (lna.toml).
        The thirteen corners of the schematic configuration: least 0.056 V (ss_hot).
    * - DR-19
      - The extracted core renames its devices, so device probes and per-device noise
@@ -195,14 +196,14 @@ Q = 10 in every view.
      - The mode-change row held vd2 above 0.35 V, which passes with M2c in triode.
      - minor
      - The rows hold M2c's and M2's own headroom during both changes.
-     - mode_change, own rows m2c_mode_change (least MC_2C) and m2_mode_change (least
-       MC_2), extracted.
+     - mode_change, own rows m2c_mode_change (least 0.162 V, ss_cold) and m2_mode_change (least
+       0.060 V, ss_hot), extracted.
    * - DR-21
      - The mixer load's on-gate was the LNA's own vdd, so the ripple bench rippled the
        mixer too.
      - minor
      - A bench LO-high source (vlo) at the corner's supply level drives the on-gate.
-     - ripple, 10 mismatch samples at four corners: worst RIPPLE (extracted).
+     - ripple, 10 mismatch samples at four corners: worst -25.4 dB (ss_cold, sample 4, extracted).
    * - DR-22
      - M1's replica carries 30 times Ls's resistance as rppd, which follows the res corner
        while Ls does not.
@@ -223,8 +224,8 @@ Q = 10 in every view.
      - serious
      - Both views are held: the locked rows on the extracted core, and nf_hp and nf_lp at
        the same limits on the schematic view with one instance per drawn cell.
-     - lna_schematic.toml: nf_hp worst 3.28 dB, nf_lp worst 4.23 dB (ss_hot). lna.toml:
-       nf_hp worst NF_SSHOT, nf_lp worst NFLP_SSHOT (ss_hot). Design notes: M2 reads
+     - lna_schematic.toml: nf_hp worst 3.28 dB, nf_lp worst 4.22 dB (ss_hot). lna.toml:
+       nf_hp worst 3.40 dB, nf_lp worst 4.59 dB (ss_hot). Design notes: M2 reads
        2.1 ohm on the schematic, 0.63 ohm extracted, 0.13 ohm of drawn poly.
    * - DR-25
      - At ff, 1.08 V, 85 C with wcs passives vd2 was 145 mV short of what M2 and M2c
@@ -233,7 +234,7 @@ Q = 10 in every view.
      - Mended: the lower R2 of DR-16 costs 0.04 dB of nf_hp at tt on the extracted core
        against the least-share trim. Routes tried and their costs are in the design
        notes (a wider M2c, a wider M2, a PMOS bleeder).
-     - lna_schematic.toml corner ff_hot_lo_wcs: M2 0.058 V, M2c 0.061 V.
+     - lna_schematic.toml corner ff_hot_lo_wcs: M2 0.058 V, M2c 0.063 V.
        doc/runs/crossings.txt.
    * - DR-26
      - Of DR-4's options, a smaller Msw barely moves the low-power vd2 pole and a smaller
@@ -243,7 +244,7 @@ Q = 10 in every view.
        between the capacitor and vss. A larger Clp lowers M1's share further but raises
        nf_lp, so the aim of a share below 1 % is not reached (design notes, Low-power
        cancellation).
-     - noise_lp, M1 share at tt SHARE_LP (extracted), nf_lp at tt NFLP_TT.
+     - noise_lp, M1 share at tt 6.6 % (extracted), nf_lp at tt 3.73 dB.
    * - DR-27
      - The per-finger extracted core makes the transients about 13 times slower.
      - minor

@@ -17,6 +17,7 @@ A cascoded common-gate stage (M1) sets the 50-ohm input match and the gain to vd
    |                      Rb2 -- vb2
    Ls                            vd1 -- Cf -- follower -- outp
    |                             vd2 -- Cf -- follower -- outn
+   |                             vd1 -- Clp -- switch -- vss (closed in low-power mode)
   vss     lna_bias: iref, mode -> vb1 vb2 vbc vbs r2hp_b
 ```
 
@@ -27,34 +28,39 @@ A cascoded common-gate stage (M1) sets the 50-ohm input match and the gain to vd
 | rfin | input | RF input, 50 ohm. It needs an external DC block (see below). |
 | outp, outn | output | Differential output, source followers, 0.53 V DC at tt (ac_hp) |
 | mode | input | 1 (vdd) selects the high mode. Left open, a weak pull-down gives the low-power mode. |
-| iref | input | 50 uA reference current, sunk into a diode at 0.40 V at tt (ac_hp) |
+| iref | input | 50 uA reference current, sunk into the bias at 0.69 V at tt (ac_hp) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 rfin sits at vss through Ls, which carries all of M1's bias current. A source or filter with a DC path to ground (a balun, a shunt inductor) would take part of that current and move M1's bias, so rfin must be DC-blocked outside the IP. Every bench does the same with 1 nF in series with its 50-ohm port.
 
 ## Results
 
-The figures come from one whole run of `signoff run signoff/lna.toml` on the schematic view (kit devices with junction areas and estimated wire loads, Ls as a lumped L with Q = 10, no layout). No figure below comes from an extracted layout or from the model, neither of which exists yet.
+The figures come from the whole CI run (`signoff run` on each configuration in signoff/). In the extracted view, lna_core is simulated as Magic extracts it from its layout (capacitance only, one device per finger, the kit's RF model on M1 and M2), while lna_bias and Ls stay schematic; signoff labels those rows "on the schematic" for that reason. The schematic view is signoff/lna_schematic.toml, with one RF-model instance per drawn gate-ring cell, at the four corners and nine crossings. Ls is a lumped L with Q = 10 in both. No figure comes from the model, which is not built.
 
-| Row | Limit | tt | Worst over the four corners |
-|---|---|---|---|
-| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | 17.8 dB | 15.8 dB (ss_hot) |
-| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | 16.0 dB | 14.0 dB |
-| S11, high mode | at most -8 dB | -11.9 dB | -11.5 dB (ff_cold) |
-| S11, low-power mode | at most -8 dB | -11.6 dB | -11.4 dB (ff_cold) |
-| Noise figure at 2 GHz, high mode | at most 4.0 dB | 2.35 dB | 3.14 dB (ss_hot) |
-| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | 3.31 dB | 4.24 dB (ss_hot) |
-| M1's share of the output noise at 2 GHz, high and low-power mode | reported | 0.07 %, 2.6 % | 0.33 %, 3.2 % |
-| IIP3, high mode, tones at 2.0 and 2.2 GHz | at least -12 dBm | -0.9 dBm | -4.5 dBm (ss_cold) |
-| VDD ripple, 1 to 100 MHz, both modes, 10 mismatch samples | at most -20 dB | -29.7 dB | -29.7 dB (tt) |
-| Supply power, high mode | at most 18 mW | 16.3 mW | tt only |
-| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | 211, 381 | 211, 381 |
-| Greatest abs(Delta), high and low-power mode | below 1 | 0.12, 0.12 | 0.15, 0.15 (ff_cold) |
-| Whole circuit in transient, gain at 2 GHz | at least 12 dB | 18.2 dB | 16.2 dB (ss_hot) |
-| Power-up settling | at most 20 us | 6.2 us | 8.1 us (ss_cold) |
-| Model against transistors | at most 1 dB | not built | not built |
+| Row | Limit | View | tt | Worst corner |
+|---|---|---|---|---|
+| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 15.0 dB | 13.8 dB (ss_hot) |
+| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 11.8 dB | 10.6 dB (ss_hot) |
+| S11, high mode | at most -8 dB | extracted | -10.2 dB | -10.0 dB (ff_cold) |
+| S11, low-power mode | at most -8 dB | extracted | -11.3 dB | -11.0 dB (ff_cold) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted | 2.67 dB | 3.40 dB (ss_hot) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | schematic | 2.58 dB | 3.28 dB (ff, 1.08 V, 85 C, bcs) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted | 3.73 dB | 4.59 dB (ss_hot) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | schematic | 3.46 dB | 4.22 dB (ss_hot) |
+| Noise figure, high mode, 10 mismatch samples | at most 4.0 dB | extracted | 2.76 dB (worst sample) | tt only |
+| M1's share of the output noise at 2 GHz, high and low-power mode | reported | extracted | 0.84 %, 6.6 % | 1.38 % (ss_hot), 6.6 % (tt) |
+| IIP3, high mode, tones at 2.0 and 2.2 GHz | at least -12 dBm | extracted | IIP3_TT | IIP3_WORST |
+| VDD ripple, 1 to 100 MHz, both modes, 10 mismatch samples | at most -20 dB | extracted | -30.5 dB | -25.4 dB (ss_cold) |
+| Supply power, high mode | at most 18 mW | extracted | 16.4 mW | tt only |
+| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | extracted | 610, 1174 | 610, 1174 (tt) |
+| Greatest abs(Delta), high and low-power mode | below 1 | extracted | 0.20, 0.19 | 0.21, 0.21 (ff_cold) |
+| Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 16.0 dB | 14.9 dB (ss_hot) |
+| Power-up settling | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
+| Model against transistors | at most 1 dB | model | not built | not built |
 
-The low-power mode draws 9.6 mA at tt against 13.6 mA in the high mode. The project's own rows (headroom of every stacked device, the mode change, a missing reference and an open mode pin) are met at every corner in the same run. The full table is written to build/signoff/lna/spec/table.md by each run.
+The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). The project's own rows are met at every corner of their configurations: the headroom of every stacked device (least M2 0.056 V at tt, 1.08 V, 85 C, wcs, on the schematic view), the bias mirrors (least 0.056 V), M1's current over the supply (-0.93 % to +0.83 %), the mode change, a missing reference, an open mode pin, the follower gates' real impedance, and our own rule decks on the layout (zero markers). The stretch row on S11 over 0.6 to 3 GHz in high mode is missed (-9.0 dB against -10 dB, extracted, tt).
+
+The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). CI took CI_8 s on 8 cores and CI_2 s with its processes held to 2 cores.
 
 ## Use
 
