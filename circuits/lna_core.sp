@@ -21,7 +21,7 @@ xclp vd1 nclp cap_cmim w=8u l=8u                           ; 0.1 pF
 xmlp nclp r2hp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * AUXILIARY STAGE
-* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is 0.91 to 0.92.
+* Cc is about 13 times M2's input capacitance, so k = v(g2)/v(rfin) is 0.90 to 0.92.
 xcc rfin g2 cap_cmim w=80u l=80u                           ; 9.6 pF, drawn as four units
 xrb2 vb2 g2 vss rppd w=0.5u l=9.5u                         ; 5 kohm, corner with Cc at 3 MHz
 * Twenty RF cells of four fingers keep M2's gate resistance low, and 440 um at 5.9 mA
@@ -62,7 +62,7 @@ xr2h r2x vd2 vss rppd w=1u l=20u m=40                      ; 130 ohm
 * ten times the follower's Cgs.
 xcfp vd1 gfp cap_cmim w=32u l=32u                          ; 1.5 pF
 xrfp vdd gfp vss rppd w=0.5u l=38u
-xmfp vdd gfp outp vss sg13_lv_nmos w=100u l=0.13u ng=20   ; 3 mA, Af 0.77 into the mixer
+xmfp vdd gfp outp vss sg13_lv_nmos w=100u l=0.13u ng=20   ; 3 mA, Af 0.75 into the mixer (extracted)
 xmkp outp vbs vss vss sg13_lv_nmos w=60u l=0.13u ng=12    ; 3 mA at gm/Id 7.5
 xcfn vd2 gfn cap_cmim w=32u l=32u
 xrfn vdd gfn vss rppd w=0.5u l=38u
