@@ -60,7 +60,7 @@ The figures come from the whole CI run (`signoff run` on each configuration in s
 
 The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). The project's own rows are met at every corner of their configurations: the headroom of every stacked device (least M2 0.056 V at tt, 1.08 V, 85 C, wcs, on the schematic view), the bias mirrors (least 0.056 V), M1's current over the supply (-0.93 % to +0.83 %), the mode change, a missing reference, an open mode pin, the follower gates' real impedance, and our own rule decks on the layout (zero markers). The stretch row on S11 over 0.6 to 3 GHz in high mode is missed (-9.0 dB against -10 dB, extracted, tt).
 
-The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). `.ci/run` took 1585 s (26.4 minutes) with its processes held to 2 cores, and CI_8 s on 8 cores, both on this machine and each printed as its last line.
+The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). `.ci/run` took 1585 s (26.4 minutes) with its processes held to 2 cores, and 371 s (6.2 minutes) on 8 cores, both on this machine and each printed as its last line.
 
 ## Use
 
