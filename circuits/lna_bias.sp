@@ -56,9 +56,12 @@ xmsc ncd modeb nbc vdd sg13_lv_pmos w=1u l=0.13u
 xmsd ncd modeb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * REPLICAS
-* Each replica is one finger of its device under a cascode at the density of M1c or
-* M2c with its gate on vbc, so the replica's source sits at s1 or s2. M1's carries 30
-* times the DC resistance of Ls in its source, so that it sees M1's body effect.
+* Each replica is one finger of its device under a cascode with its gate on vbc, so
+* the replica's drain follows s1 or s2. At tt in high mode it sits 18 mV below s1 and
+* 15 mV above s2, and in low-power mode 83 mV below s2. M1's cascode runs at M1c's
+* density. M2's pair runs at 13 uA/um, two thirds of M2c's since M2c went to 300 um,
+* and the legs were trimmed with it in place. M1's replica carries 30 times the DC
+* resistance of Ls in its source, so that it sees M1's body effect.
 * The replica cascode's drain can't be the replica's gate. When hot, M1's and M2's Vgs
 * fall while s1 and s2 stay, and the cascodes were left 0.007 V (M1) and -0.054 V (M2
 * in low-power mode) above Vdsat at ff, 1.08 V, 85 C. The drain is lifted

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work for faults that show in a worked case, and a
 second reading of the plan and the specification added three more (DR-13 to DR-15). The
-first circuit and the revised plan were then reviewed again (DR-16 to DR-27). The table
-keeps each finding, its severity, what the design does about it, and the test or run
-that covers it.
+findings DR-16 to DR-27 come from a review of the first circuit and of the revised plan.
+The table keeps each finding, its severity, what the design does about it, and the test
+or run that covers it.
 
 The figures of DR-1 to DR-15 come from the whole run of ``signoff run signoff/lna.toml``
 on the first circuit's schematic view (estimated wire loads, no layout), except where
@@ -96,7 +96,7 @@ Q = 10 in every view.
        in n, misses model_gain.
      - serious
      - To be answered by the model, which is not built yet.
-     - Covered by the model later. The row model_gain is pending.
+     - Not run: the model is not built, and the row model_gain is pending.
    * - DR-11
      - A clocked mode sequencer starts every operating point in reset, never lets the
        supply current settle and can stop half-switched.
@@ -211,7 +211,8 @@ Q = 10 in every view.
      - Kept and stated: at tt M1 takes 1.313 mA with bcs and 1.394 mA with wcs passives,
        at ff, 1.08 V, 85 C 1.360 and 1.436 mA. Without it M1 would lose Ls's 24 mV of
        Vgs in a way that changes with gm/Id.
-     - Design notes (Bias mirrors), from an operating-point deck run by hand.
+     - Design notes (Bias mirrors). These figures come from a scratch operating-point
+       deck that is not kept in the project, not from signoff.
    * - DR-23
      - Comments and notes disagreed with the runs.
      - minor

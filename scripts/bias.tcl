@@ -1,39 +1,13 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "bias.tcl: $message"
-    exit 1
-}
-
-proc parse_number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            || [scan $text %g value] != 1 || abs($value) == Inf} {
-        fail "$where: \"$text\" is not a finite number"
-    }
-    return $value
-}
+set script_name {bias.tcl}
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
 # INPUT FOLDER
-if {[llength $argv] > 1} {
-    fail "usage: tclsh scripts/bias.tcl ?folder?"
-}
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "no folder given and SIGNOFF_DIR is not set"
-}
+set folder [input_folder]
 
 set path [file join $folder bias_op.txt]
-if {![file isfile $path]} {
-    fail "$path: no such file"
-}
-if {[catch {open $path r} channel]} {
-    fail "$path: $channel"
-}
-set text [read $channel]
-close $channel
+set lines [read_lines $path]
 
 # LINES
 # A line is "POINT NAME VALUE" or "POINT device NAME VDS VDSAT". Lines starting with *
@@ -42,7 +16,7 @@ set points {run_hp run_lp ref_hp}
 set figures [dict create]
 set devices [dict create]
 set lineNumber 0
-foreach line [split $text \n] {
+foreach line $lines {
     incr lineNumber
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "*"} {

@@ -1,29 +1,7 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "iip3.tcl: $message"
-    exit 1
-}
-
-proc parse_number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            || [scan $text %g value] != 1 || abs($value) == Inf} {
-        fail "$where: \"$text\" is not a finite number"
-    }
-    return $value
-}
-
-proc read_lines {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "$path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
+set script_name {iip3.tcl}
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
 proc read_settings {path} {
     set settings {}
@@ -188,16 +166,7 @@ proc decibel {amplitude what} {
 }
 
 # INPUT FOLDER
-if {[llength $argv] > 1} {
-    fail "usage: tclsh scripts/iip3.tcl ?folder?"
-}
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "no folder given and SIGNOFF_DIR is not set"
-}
+set folder [input_folder]
 
 # SETTINGS
 set settingsPath [file join $folder twotone.txt]

@@ -13,6 +13,10 @@ xpfn vdd xdut.xcore.gfn outn nmos_probe wf=5u
 xpkp outp xdut.vbs 0 nmos_probe wf=5u
 xpkn outn xdut.vbs 0 nmos_probe wf=5u
 
+* TEST CURRENTS INTO THE FOLLOWER GATES
+itp 0 xdut.xcore.gfp dc 0 ac 0
+itn 0 xdut.xcore.gfn dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -88,4 +92,23 @@ meas ac gain_vd1_2g_db find gain_d1 at=2e9
 meas ac gain_vd2_2g_db find gain_d2 at=2e9
 meas ac k_2g find divider at=2e9
 meas ac outp_over_vd1_2g find follower at=2e9
+
+* FOLLOWER GATES
+* A source follower with a capacitive load shows negative resistance at its gate. The
+* real part of the impedance at each gate node, with the mixer load on the outputs and
+* the input on its port, must stay positive from 0.1 to 10 GHz.
+alter @vsrc[acmag] = 0
+alter @itp[acmag] = 1
+ac dec 50 0.1e9 10e9
+let re_p = vecmin(real(v(xdut.xcore.gfp)))
+set re_p_min = "$&re_p"
+alter @itp[acmag] = 0
+alter @itn[acmag] = 1
+ac dec 50 0.1e9 10e9
+let re_n = real(v(xdut.xcore.gfn))
+let least = vecmin(re_n)
+if $re_p_min lt least
+  let least = $re_p_min
+end
+echo "follower_gate_re_min_ohm = $&least"
 .endc

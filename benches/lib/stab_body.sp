@@ -24,10 +24,6 @@ cb3 p3 outn 1n
 xpfp vdd xdut.xcore.gfp outp nmos_probe wf=5u
 xpfn vdd xdut.xcore.gfn outn nmos_probe wf=5u
 
-* TEST CURRENTS INTO THE FOLLOWER GATES
-itp 0 xdut.xcore.gfp dc 0 ac 0
-itn 0 xdut.xcore.gfn dc 0 ac 0
-
 .control
 set num_threads=1
 op
@@ -40,22 +36,4 @@ sp dec 50 0.1e9 10e9
 set wr_singlescale
 set wr_vecnames
 wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
-
-* FOLLOWER GATES
-* A source follower with a capacitive load shows negative resistance at its gate. The
-* real part of the impedance at each gate node, with the input and outputs on their
-* ports, must stay positive over the band of the K run.
-alter @vp1[acmag] = 0
-alter @itp[acmag] = 1
-ac dec 50 0.1e9 10e9
-let re_p = real(v(xdut.xcore.gfp))
-alter @itp[acmag] = 0
-alter @itn[acmag] = 1
-ac dec 50 0.1e9 10e9
-let re_n = real(v(xdut.xcore.gfn))
-let least = vecmin(ac1.re_p)
-if vecmin(re_n) lt least
-  let least = vecmin(re_n)
-end
-echo "follower_gate_re_min_ohm = $&least"
 .endc

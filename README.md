@@ -84,9 +84,9 @@ The drawn core is signed off on its own with `signoff run signoff/lna_core.toml`
 
 | Path | Contents |
 |---|---|
-| circuits/ | lna (top), lna_core, lna_bias and lna_ls, hand-written SPICE |
+| circuits/ | lna (top), lna_core, lna_bias and lna_ls in SPICE, written by hand except the repeated lines of lna_core (one per rppd unit of R1 and R2 and per gate-ring cell of M1 and M2), which were typed out by a one-off edit that is not kept |
 | benches/ | one ngspice deck per bench, and the port, reference and mixer load in benches/lib |
-| scripts/ | kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3) and bias.tcl (bias supply change and mirror headroom), run after their benches, and rule_decks.tcl (counts of the own rule decks) |
+| scripts/ | kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3) and bias.tcl (bias supply change and mirror headroom), run after their benches with the helpers they share in post_common.tcl, and rule_decks.tcl (counts of the own rule decks) |
 | tests/ | tcltest cases for the scripts and the rule decks, and the planted faults in tests/faults |
 | layout/ | lna_core.tcl (Magic script of the core), extblock.py (adds EXTBlock over rppd) and render.py (draws doc/lna_core.png) |
 | signoff/ | the specification's limits, the configurations (lna, lna_schematic and the drawn lna_core) and the pending list |
