@@ -1,0 +1,343 @@
+#!/usr/bin/env tclsh
+
+set script_name {model.tcl}
+set scripts [file dirname [file normalize [info script]]]
+source [file join $scripts post_common.tcl]
+source [file join $scripts fourier.tcl]
+source [file join $scripts model_fit.tcl]
+
+# ENVIRONMENT
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set: run this bench through signoff"
+    }
+}
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root benches lib port.sp]] {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+}
+
+# DECKS
+# Every deck has the benches' supply, mode pin, reference, 50-ohm port and mixer loads.
+# The block decks place lna_bias, lna_core and lna_ls on their own, so the core's drains
+# and Ls's current can be reached. The comparison deck places the whole lna.
+proc deck_text {title mode body} {
+    global env root
+    set text "$title\n"
+    foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+            [file join $root circuits lna.sp] [file join $root benches lib port.sp] \
+            [file join $root benches lib iref.sp] [file join $root benches lib mixer.sp]] {
+        append text ".include $path\n"
+    }
+    append text [string map [list @MODE@ $mode] {
+vdd vdd 0 dc {vdd} ac 0
+vlo lo 0 {vdd}
+vmode mode_drv 0 {@MODE@*vdd}
+rmode mode_drv mode 1k
+xref iref vdd 0 iref_src
+xport rfin src rf_port
+xloadp outp lo 0 mixer_load
+xloadn outn lo 0 mixer_load
+}]
+    append text $body
+    append text "\n.end\n"
+    return $text
+}
+
+set blocks {
+xbias iref mode vb1 vb2 vbc vbs r2hp_b vdd 0 lna_bias
+xcore rfin outp outn vb1 vb2 vbc vbs r2hp_b vdd 0 lna_core
+xls rfin ls_return lna_ls
+vls ls_return 0 dc 0
+}
+
+set smallSignal [string cat $blocks {
+vsrc src 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* CORE AND FOLLOWERS
+* The drains' transfers are the core's, and outp over vd1 and outn over vd2 are the
+* followers' into the mixer load. Every transfer is taken from the pin voltage.
+ac lin 21 0.7e9 2.7e9
+let d1 = v(xcore.vd1)/v(rfin)
+let d2 = v(xcore.vd2)/v(rfin)
+let f1 = v(outp)/v(xcore.vd1)
+let f2 = v(outn)/v(xcore.vd2)
+let ycore = (-i(vsrc) - i(vls))/v(rfin)
+let yls = i(vls)/v(rfin)
+let d1_re = real(d1)
+let d1_im = imag(d1)
+let d2_re = real(d2)
+let d2_im = imag(d2)
+let f1_re = real(f1)
+let f1_im = imag(f1)
+let f2_re = real(f2)
+let f2_im = imag(f2)
+let ycore_re = real(ycore)
+let ycore_im = imag(ycore)
+let yls_re = real(yls)
+let yls_im = imag(yls)
+wrdata @PREFIX@_ac.txt d1_re d1_im d2_re d2_im f1_re f1_im f2_re f2_im ycore_re ycore_im yls_re yls_im
+
+* ADDED NOISE AT 2 GHZ
+* The source's own share is taken out, so what is left is (F - 1)/F of the output density.
+noise v(outp,outn) vsrc lin 1 2e9 2e9 1
+let added = onoise_spectrum^2 - onoise_r.xport.rs^2
+let gain2 = (onoise_spectrum/inoise_spectrum)^2
+let source = 4*1.380649e-23*290*50*gain2
+let nf = 10*log10((added + source)/source)
+echo "added_density2 = $&added"
+echo "nf_db = $&nf"
+
+* SUPPLY RIPPLE
+alter @vsrc[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 20 1e6 100e6
+let ripple = v(outp) - v(outn)
+let ripple_re = real(ripple)
+let ripple_im = imag(ripple)
+wrdata @PREFIX@_ripple.txt ripple_re ripple_im
+.endc
+}]
+
+# Each tone's EMF is 30 mV (-26.5 dBm available), about 15 mV at the pin, where IM3 lies
+# 50 to 60 dB below the tones. The window is whole periods of 200 MHz and of every tone.
+set twoTone [string cat $blocks {
+vsrc src mid dc 0 sin(0 0.03 2e9)
+vtone2 mid 0 dc 0 sin(0 0.03 2.2e9)
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(rfin)
+tran 10p 10n 0 10p
+linearize v(outp) v(outn) v(rfin)
+let vout = v(outp) - v(outn)
+let vpin = v(rfin)
+wrdata @PREFIX@_wave.txt vout vpin
+.endc
+}]
+
+set whole {
+xdut rfin outp outn mode iref vdd 0 lna
+vsrc src 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 21 0.7e9 2.7e9
+let gain = (v(outp) - v(outn))/v(rfin)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata @PREFIX@_ac.txt gain_re gain_im
+.endc
+}
+
+# Runs one deck in the run folder and returns its "name = number" lines as a dict.
+proc run_deck {name title mode body} {
+    global folder
+    set body [string map [list @PREFIX@ $name] $body]
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel [deck_text $title $mode $body]
+    close $channel
+
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path >& $log} message]
+    cd $here
+    if {$failed} {
+        fail "ngspice failed on $path ($message), see $log"
+    }
+    set figures {}
+    foreach line [read_lines $log] {
+        if {[regexp -nocase {^\s*error|\merror:|simulation interrupted|timestep too small} $line]} {
+            fail "$log: \"[string trim $line]\""
+        }
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> key value]} {
+            dict set figures $key [parse_number $value "$log: $key"]
+        }
+    }
+    return $figures
+}
+
+# BLOCK RUNS AND PARAMETERS
+set spice {}
+set parameters {}
+foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
+    set figures [run_deck blocks_$mode "model blocks: core, followers, input, noise and ripple, $label" \
+            $level $smallSignal]
+    foreach name {added_density2 nf_db} {
+        if {![dict exists $figures $name]} {
+            fail "blocks_$mode.log: $name is missing"
+        }
+    }
+
+    # Drain paths
+    # M2's path inverts, and y is outp - outn, so its sign is turned.
+    set table [read_table [file join $folder blocks_${mode}_ac.txt] \
+            {d1_re d1_im d2_re d2_im f1_re f1_im f2_re f2_im ycore_re ycore_im yls_re yls_im}]
+    set frequencies [dict get $table frequency]
+    set path1 {}
+    set path2 {}
+    foreach d1 [column_pairs $table d1] f1 [column_pairs $table f1] \
+            d2 [column_pairs $table d2] f2 [column_pairs $table f2] {
+        lappend path1 [cmul $d1 $f1]
+        lappend path2 [cscale [cmul $d2 $f2] -1.0]
+    }
+    lassign [fit_pole $frequencies $path1 "$label, M1's drain"] gain1 pole1
+    lassign [fit_pole $frequencies $path2 "$label, M2's drain"] gain2 pole2
+    dict set parameters gain_d1_$mode $gain1
+    dict set parameters pole_d1_hz_$mode $pole1
+    dict set parameters gain_d2_$mode $gain2
+    dict set parameters pole_d2_hz_$mode $pole2
+    dict set spice fit_err_${mode}_db [fit_error_db $frequencies $path1 $path2 $gain1 $pole1 $gain2 $pole2]
+
+    # Input network at 2 GHz
+    set at [index_of $frequencies 2e9]
+    set network [input_network [lindex [column_pairs $table ycore] $at] \
+            [lindex [column_pairs $table yls] $at] 2e9 $label]
+    foreach name {rin_ohm cin_f} {
+        dict set parameters ${name}_$mode [dict get $network $name]
+    }
+    if {$mode eq "hp"} {
+        dict set parameters rs_ohm 50.0
+        dict set parameters ls_h [dict get $network ls_h]
+        dict set parameters ls_ohm [dict get $network ls_ohm]
+    }
+
+    # Added noise
+    set added [dict get $figures added_density2]
+    if {$added <= 0} {
+        fail "$label: the added output noise density is not positive ($added V^2/Hz)"
+    }
+    dict set parameters noise_$mode [expr {sqrt($added)}]
+    dict set spice nf_${mode}_db [dict get $figures nf_db]
+
+    # Supply ripple, the largest gain over 1 to 100 MHz
+    set table [read_table [file join $folder blocks_${mode}_ripple.txt] {ripple_re ripple_im}]
+    dict set parameters ripple_gain_$mode [largest_signed [column_pairs $table ripple]]
+
+    # Third-order term
+    # The pin's own IM3 (M1's input against the 50-ohm source) is folded into a3, so the
+    # model driven by clean tones at the pin gives the port's IM3.
+    run_deck twotone_$mode "model blocks: two tones at the pin, $label" $level $twoTone
+    set wave [file join $folder twotone_${mode}_wave.txt]
+    lassign [phasors $wave 5e-9 10e-9 {2e9 2.2e9} vpin] x1 x2
+    lassign [phasors $wave 5e-9 10e-9 {2e9 1.8e9 2.4e9} vout] tone lower upper
+    set linear {}
+    foreach frequency {1.8e9 2.4e9} {
+        set index [index_of $frequencies $frequency]
+        lappend linear [cadd [lindex $path1 $index] [lindex $path2 $index]]
+    }
+    lassign [third_order $x1 $x2 $tone $lower $upper {*}$linear] a3 phase
+    dict set parameters a3_$mode $a3
+    dict set spice a3_phase_${mode}_deg $phase
+
+    # Whole circuit, for the comparison only
+    run_deck whole_$mode "model comparison: whole circuit, pin to differential output, $label" \
+            $level $whole
+    set table [read_table [file join $folder whole_${mode}_ac.txt] {gain_re gain_im}]
+    foreach frequency {0.7e9 2e9 2.7e9} tag {0g7 2g 2g7} {
+        set value [lindex [column_pairs $table gain] [index_of [dict get $table frequency] $frequency]]
+        dict set spice gain_${tag}_${mode}_db [expr {20 * log10([cabs $value])}]
+    }
+}
+
+# PARAMETER FILE
+set paramsPath [file join $folder model_params.txt]
+set channel [open $paramsPath w]
+puts $channel "# Written by scripts/model.tcl from the block runs at corner $corner."
+foreach mode {hp lp} {
+    foreach name {gain_d1 pole_d1_hz gain_d2 pole_d2_hz a3 noise ripple_gain rin_ohm cin_f} {
+        puts $channel [format "%s_%s %.9g" $name $mode [dict get $parameters ${name}_$mode]]
+    }
+}
+foreach name {rs_ohm ls_h ls_ohm} {
+    puts $channel [format "%s %.9g" $name [dict get $parameters $name]]
+}
+close $channel
+
+# MODEL BUILD
+set build [file join $folder model_build]
+if {[catch {exec make -s -C $root model MODEL_BUILD=$build >& [file join $folder model_build.log]} message]} {
+    fail "the model did not build ($message), see [file join $folder model_build.log]"
+}
+set testbench [file join $build lna_tb]
+
+# Runs the testbench and returns its "name = number" lines as a dict.
+proc run_model {args} {
+    global testbench paramsPath folder
+    set log [file join $folder model_run.log]
+    if {[catch {exec $testbench +lna_params=$paramsPath {*}$args 2>@1} output]} {
+        fail "the model run $args failed: $output"
+    }
+    set channel [open $log a]
+    puts $channel "== $args\n$output"
+    close $channel
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> key value]} {
+            dict set figures $key [parse_number $value "model run $args: $key"]
+        }
+    }
+    return $figures
+}
+
+proc model_figure {figures name} {
+    if {![dict exists $figures $name]} {
+        fail "the model run printed no $name"
+    }
+    dict get $figures $name
+}
+
+# MODEL AGAINST TRANSISTORS
+# The model is driven at the pin, as the transistors were, with 1 mV, far below where
+# the third-order term counts.
+set worstBand 0.0
+foreach mode {hp lp} level {1 0} {
+    foreach frequency {0.7e9 2e9 2.7e9} tag {0g7 2g 2g7} {
+        set figures [run_model +test=tone +mode=$level +freq_hz=$frequency +amp_v=0.001]
+        set model [model_figure $figures gain_db]
+        set error [expr {abs($model - [dict get $spice gain_${tag}_${mode}_db])}]
+        dict set spice model_gain_${tag}_${mode}_db $model
+        set worstBand [expr {max($worstBand, $error)}]
+        if {$tag eq "2g"} {
+            dict set spice gain_err_${mode}_db $error
+        }
+    }
+    set figures [run_model +test=nf +mode=$level +freq_hz=2e9]
+    dict set spice model_nf_${mode}_db [model_figure $figures nf_db]
+    dict set spice nf_err_${mode}_db [expr {abs([model_figure $figures nf_db] - [dict get $spice nf_${mode}_db])}]
+}
+set figures [run_model +test=twotone +mode=1 +amp_v=0.01]
+dict set spice model_iip3_hp_dbm [model_figure $figures iip3_dbm]
+
+# REPORT
+puts [format "gain_err_db = %.6f" [dict get $spice gain_err_hp_db]]
+puts [format "gain_err_lp_db = %.6f" [dict get $spice gain_err_lp_db]]
+puts [format "gain_err_band_db = %.6f" $worstBand]
+foreach mode {hp lp} {
+    puts [format "gain_%s_db = %.6f" $mode [dict get $spice model_gain_2g_${mode}_db]]
+    puts [format "gain_spice_%s_db = %.6f" $mode [dict get $spice gain_2g_${mode}_db]]
+    puts [format "nf_%s_db = %.6f" $mode [dict get $spice model_nf_${mode}_db]]
+    puts [format "nf_spice_%s_db = %.6f" $mode [dict get $spice nf_${mode}_db]]
+    puts [format "nf_err_%s_db = %.6f" $mode [dict get $spice nf_err_${mode}_db]]
+    puts [format "fit_err_%s_db = %.6f" $mode [dict get $spice fit_err_${mode}_db]]
+    puts [format "a3_phase_%s_deg = %.3f" $mode [dict get $spice a3_phase_${mode}_deg]]
+}
+puts [format "iip3_hp_dbm = %.6f" [dict get $spice model_iip3_hp_dbm]]
