@@ -42,5 +42,20 @@ test: layout
 	tclsh tests/all.tcl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
+# REAL-NUMBER MODEL
+MODEL_SOURCES := model/lna_params.sv model/lna_input.sv model/lna.sv model/lna_tb.sv
+PARAMS ?= build/signoff/lna.sim.model/spec/model/$(CORNER)/model_params.txt
+
+.PHONY: model model-iip3
+
+model:
+	mkdir -p build/model
+	verilator --binary --timing -j 2 --Mdir build/model -o lna_tb --top-module lna_tb $(MODEL_SOURCES)
+
+# The sweep is kept as a recorded run, outside CI.
+model-iip3: model
+	mkdir -p doc/runs
+	tclsh scripts/model_iip3.tcl build/model/lna_tb $(PARAMS) $(CORNER) doc/runs/model_iip3.txt
+
 clean:
 	rm -rf build

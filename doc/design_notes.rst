@@ -328,3 +328,24 @@ iip3_hp alone took 227 s a corner at its 5 ps step. At 10 ps it takes 98 s and r
 off, so the step is 10 ps. ripple spends most of its 30 s a sample in two operating
 points (gmin stepping on the extracted core), and a .nodeset of the bias lines cut a
 single operating point only from 14 to 11.5 s, so it was not kept.
+
+Real-number model in Verilator
+------------------------------
+
+The first build of the parameter reader stopped in g++: Verilator 5.046 turned a test of
+a string against a queue of strings (``inside {keys}``) into C++ that does not compile.
+The reader now compares the key with each entry in a loop.
+
+A nonblocking assignment in an ``initial`` block is executed as a blocking one by
+Verilator (INITIALDLY), so a stage that reads another stage's output on the same step
+would see old or new data depending on the order of the processes. lna and lna_input
+therefore step in ``always #(STEP_PS)`` blocks and write their outputs with nonblocking
+assignments, and lna_tb drives and samples half a step later.
+
+The first periodogram kept its sums and phase tables in dynamic arrays, which Verilator
+implements as ``std::deque``. A density run of 1 us took 4.75 s, mostly in deque
+indexing. Fixed arrays of 63 bins with a rotating phasor per bin take 1.17 s for the same
+run and give the same figures to nine digits.
+
+Icarus 13 refuses the unpacked structures of the parameter set, so the model runs on
+Verilator only. Verilator is 2-state, so the warning for a mode pin at x has not been run.

@@ -1,0 +1,424 @@
+`timescale 1ps/1fs
+// Measurement testbench of the LNA model, one test per run, selected by plusargs.
+module lna_tb;
+  import lna_params_pkg::*;
+
+  localparam real PI = 3.14159265358979323846;
+  localparam int STEP_PS = 1;
+  localparam real STEP_S = STEP_PS * 1.0e-12;
+
+  // DEFAULTS
+  localparam real SETTLE_S = 5.0e-9;         // before every window
+  localparam real WINDOW_S = 20.0e-9;        // rounded to whole periods
+  localparam real SEGMENT_S = 10.0e-9;       // periodogram segment, rounded to whole periods
+  localparam int SEGMENTS = 200;             // 600 bins at 2 GHz, density within 2 % (one sigma)
+  localparam real BAND_HZ = 100.0e6;         // half-width of the noise band
+  localparam real AMP_V = 1.0e-3;
+  localparam real FREQ_HZ = 2.0e9;
+  localparam real RIPPLE_FREQ_HZ = 10.0e6;
+  localparam real F1_HZ = 2.0e9;
+  localparam real F2_HZ = 2.2e9;
+  localparam real IM3_FLOOR = 1.0e-10;       // IM3 over tone amplitude below which there is no intercept
+
+  // STIMULUS
+  real x_pin = 0.0;
+  real emf = 0.0;
+  real v_ripple = 0.0;
+  logic mode = 1'b1;
+  real tone_hz[2];
+  int tone_count = 0;
+  real pin_amp = 0.0;
+  real emf_amp = 0.0;
+  real ripple_amp = 0.0;
+  bit quiet_from_source = 1'b0;  // noiseless model driven by the noiseless input network
+  bit noisy_source = 1'b0;       // both models driven by the noisy input network
+  longint sample = 0;
+
+  // MODELS
+  real x_clean;
+  real x_noisy;
+  real x_quiet;
+  real x_loud;
+  real y_quiet;
+  real y_noisy;
+
+  lna_input #(.NOISE_ON(1'b0)) clean_input (.emf(emf), .mode(mode), .x(x_clean));
+  lna_input #(.NOISE_ON(1'b1), .SEED(2)) noisy_input (.emf(emf), .mode(mode), .x(x_noisy));
+  lna #(.NOISE_ON(1'b0)) quiet (.x(x_quiet), .mode(mode), .v_ripple(v_ripple), .y(y_quiet));
+  lna #(.NOISE_ON(1'b1), .SEED(1)) noisy (.x(x_loud), .mode(mode), .v_ripple(v_ripple), .y(y_noisy));
+
+  always_comb begin
+    if (noisy_source) x_quiet = x_noisy;
+    else if (quiet_from_source) x_quiet = x_clean;
+    else x_quiet = x_pin;
+    x_loud = noisy_source ? x_noisy : x_pin;
+  end
+
+  // PLUSARGS
+  function automatic real real_arg(string name, real fallback);
+    string text;
+    real value;
+    bit ok;
+    if (!$value$plusargs({name, "=%s"}, text)) return fallback;
+    value = lna_to_real(text, ok);
+    if (!ok) $fatal(1, "+%s=%s is not a finite number", name, text);
+    return value;
+  endfunction
+
+  function automatic int count_arg(string name, int fallback, int least);
+    real value;
+    value = real_arg(name, fallback);
+    if (value != $floor(value) || value < least || value > 1.0e9) begin
+      $fatal(1, "+%s=%g must be a whole number from %0d", name, value, least);
+    end
+    return int'(value);
+  endfunction
+
+  function automatic void check_frequency(string name, real hz);
+    if (!(hz > 0.0 && hz * STEP_S <= 0.05)) begin
+      $fatal(1, "+%s=%g must lie above 0 and give at least 20 steps per period", name, hz);
+    end
+  endfunction
+
+  function automatic real decibel(real ratio, string what);
+    if (!(ratio > 0.0)) $fatal(1, "%s is exactly zero", what);
+    return 20.0 * $log10(ratio);
+  endfunction
+
+  function automatic void report(string name, real value);
+    $display("%s = %.9g", name, value);
+  endfunction
+
+  // Samples for a whole number of periods of hz, close to a length in seconds.
+  function automatic int whole_periods(real hz, real seconds);
+    real periods;
+    periods = $floor(seconds * hz + 0.5);
+    if (periods < 1.0) periods = 1.0;
+    return int'($floor(periods / (hz * STEP_S) + 0.5));
+  endfunction
+
+  // STEPPING
+  // The testbench acts half a step after the models, so it never races them. The outputs it
+  // reads were computed at the last whole step and stand for that instant. A path whose pole
+  // lies far above the step rate lags by another half step (0.36 deg at 2 GHz).
+  task automatic advance();
+    real wave;
+    real time_s;
+
+    time_s = (sample + 0.5) * STEP_S;
+    wave = 0.0;
+    for (int index = 0; index < tone_count; index++) wave += $cos(2.0 * PI * tone_hz[index] * time_s);
+    x_pin = pin_amp * wave;
+    emf = emf_amp * wave;
+    v_ripple = ripple_amp * $cos(2.0 * PI * tone_hz[0] * time_s);
+
+    #(STEP_PS);
+    sample++;
+  endtask
+
+  task automatic settle(real seconds);
+    repeat (int'($ceil(seconds / STEP_S))) advance();
+  endtask
+
+  // SINGLE-BIN DFT
+  // Peak amplitude and phase of y_quiet and x_quiet at up to four frequencies.
+  real amplitude_y[4];
+  real amplitude_x[4];
+  real phase_y_deg[4];
+
+  task automatic measure(real hz[4], int count, int samples);
+    real sum_y_re[4];
+    real sum_y_im[4];
+    real sum_x_re[4];
+    real sum_x_im[4];
+    real time_s;
+    real angle;
+
+    for (int index = 0; index < 4; index++) begin
+      sum_y_re[index] = 0.0;
+      sum_y_im[index] = 0.0;
+      sum_x_re[index] = 0.0;
+      sum_x_im[index] = 0.0;
+    end
+    repeat (samples) begin
+      time_s = sample * STEP_S;
+      for (int index = 0; index < count; index++) begin
+        angle = 2.0 * PI * hz[index] * time_s;
+        sum_y_re[index] += y_quiet * $cos(angle);
+        sum_y_im[index] += y_quiet * $sin(angle);
+        sum_x_re[index] += x_quiet * $cos(angle);
+        sum_x_im[index] += x_quiet * $sin(angle);
+      end
+      advance();
+    end
+    for (int index = 0; index < count; index++) begin
+      amplitude_y[index] = 2.0 * $sqrt(sum_y_re[index] ** 2 + sum_y_im[index] ** 2) / samples;
+      amplitude_x[index] = 2.0 * $sqrt(sum_x_re[index] ** 2 + sum_x_im[index] ** 2) / samples;
+      phase_y_deg[index] = $atan2(-sum_y_im[index], sum_y_re[index]) * 180.0 / PI;
+    end
+  endtask
+
+  // PERIODOGRAM
+  // Averages 2 dt |X|^2 / N over the bins within the band and over the segments, for y_quiet
+  // and y_noisy. Every bin of white noise is an independent exponential variate.
+  localparam int MOST_BINS = 63;
+  real density_quiet;
+  real density_noisy;
+  int bin_count;
+
+  task automatic periodogram(real hz, real band_hz, int segments);
+    int length;
+    int periods;
+    int half_width;
+    int bin_span;
+    real turn_cos[MOST_BINS];   // phasor rotation per step
+    real turn_sin[MOST_BINS];
+    real phasor_cos[MOST_BINS];
+    real phasor_sin[MOST_BINS];
+    real sum_quiet_re[MOST_BINS];
+    real sum_quiet_im[MOST_BINS];
+    real sum_noisy_re[MOST_BINS];
+    real sum_noisy_im[MOST_BINS];
+    real power_quiet;
+    real power_noisy;
+    real angle;
+    real rotated;
+
+    length = whole_periods(hz, SEGMENT_S);
+    periods = int'($floor(hz * length * STEP_S + 0.5));
+    half_width = int'($floor(band_hz * length * STEP_S + 1.0e-6));
+    bin_span = 2 * half_width + 1;
+    if (half_width >= periods) $fatal(1, "+band_hz=%g reaches down to 0 Hz", band_hz);
+    if (bin_span > MOST_BINS) $fatal(1, "+band_hz=%g spans more than %0d bins", band_hz, MOST_BINS);
+
+    for (int bin = 0; bin < bin_span; bin++) begin
+      angle = 2.0 * PI * (periods - half_width + bin) / length;
+      turn_cos[bin] = $cos(angle);
+      turn_sin[bin] = $sin(angle);
+    end
+
+    power_quiet = 0.0;
+    power_noisy = 0.0;
+    repeat (segments) begin
+      for (int bin = 0; bin < bin_span; bin++) begin
+        phasor_cos[bin] = 1.0;
+        phasor_sin[bin] = 0.0;
+        sum_quiet_re[bin] = 0.0;
+        sum_quiet_im[bin] = 0.0;
+        sum_noisy_re[bin] = 0.0;
+        sum_noisy_im[bin] = 0.0;
+      end
+      repeat (length) begin
+        for (int bin = 0; bin < bin_span; bin++) begin
+          sum_quiet_re[bin] += y_quiet * phasor_cos[bin];
+          sum_quiet_im[bin] += y_quiet * phasor_sin[bin];
+          sum_noisy_re[bin] += y_noisy * phasor_cos[bin];
+          sum_noisy_im[bin] += y_noisy * phasor_sin[bin];
+          rotated = phasor_cos[bin] * turn_cos[bin] - phasor_sin[bin] * turn_sin[bin];
+          phasor_sin[bin] = phasor_sin[bin] * turn_cos[bin] + phasor_cos[bin] * turn_sin[bin];
+          phasor_cos[bin] = rotated;
+        end
+        advance();
+      end
+      for (int bin = 0; bin < bin_span; bin++) begin
+        power_quiet += sum_quiet_re[bin] ** 2 + sum_quiet_im[bin] ** 2;
+        power_noisy += sum_noisy_re[bin] ** 2 + sum_noisy_im[bin] ** 2;
+      end
+    end
+
+    bin_count = bin_span * segments;
+    density_quiet = 2.0 * STEP_S * power_quiet / length / bin_count;
+    density_noisy = 2.0 * STEP_S * power_noisy / length / bin_count;
+  endtask
+
+  // TESTS
+  real freq_hz;
+  real amp_v;
+  lna_params_t params;
+
+  task automatic run_tone();
+    real hz[4];
+    hz[0] = freq_hz;
+    tone_hz[0] = freq_hz;
+    tone_count = 1;
+    pin_amp = amp_v;
+    settle(SETTLE_S);
+    measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
+    report("gain_db", decibel(amplitude_y[0] / amp_v, "output at freq_hz"));
+    report("phase_deg", phase_y_deg[0]);
+  endtask
+
+  task automatic run_source();
+    real hz[4];
+    hz[0] = freq_hz;
+    tone_hz[0] = freq_hz;
+    tone_count = 1;
+    emf_amp = amp_v;
+    quiet_from_source = 1'b1;
+    settle(SETTLE_S);
+    measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
+    report("gain_src_db", decibel(amplitude_y[0] / amp_v, "output at freq_hz"));
+    report("pin_gain_db", decibel(amplitude_x[0] / amp_v, "pin voltage at freq_hz"));
+  endtask
+
+  // Tone levels of the last window in dBV: the weaker tone, then the larger IM3 product.
+  function automatic real weaker_tone_dbv();
+    return decibel(amplitude_y[0] < amplitude_y[1] ? amplitude_y[0] : amplitude_y[1], "output tone");
+  endfunction
+
+  function automatic real larger_im3_dbv();
+    real larger;
+    larger = amplitude_y[2] > amplitude_y[3] ? amplitude_y[2] : amplitude_y[3];
+    if (larger < IM3_FLOOR * amplitude_y[0]) begin
+      $fatal(1, "IM3 lies more than 200 dB below the tones, so there is no intercept");
+    end
+    return decibel(larger, "IM3");
+  endfunction
+
+  // The pin figures come from x = amp_v per tone at rfin. The source figures come from
+  // emf = amp_v per tone through the input network, referred to the available power.
+  task automatic run_twotone();
+    real hz[4];
+    real f1_hz;
+    real f2_hz;
+    real fund_dbv;
+    real im3_dbv;
+    real source_dbm;
+    int samples;
+
+    f1_hz = real_arg("f1_hz", F1_HZ);
+    f2_hz = real_arg("f2_hz", F2_HZ);
+    if (!(f1_hz > 0.0 && f2_hz > f1_hz && f2_hz < 2.0 * f1_hz)) begin
+      $fatal(1, "the tones need 0 < f1 < f2 < 2 f1, got f1_hz = %g and f2_hz = %g", f1_hz, f2_hz);
+    end
+    if ((2.0 * f2_hz - f1_hz) * STEP_S > 0.05) begin
+      $fatal(1, "the upper IM3 product at %g Hz gets fewer than 20 steps per period", 2.0 * f2_hz - f1_hz);
+    end
+    hz[0] = f1_hz;
+    hz[1] = f2_hz;
+    hz[2] = 2.0 * f1_hz - f2_hz;
+    hz[3] = 2.0 * f2_hz - f1_hz;
+    tone_hz[0] = f1_hz;
+    tone_hz[1] = f2_hz;
+    tone_count = 2;
+    samples = whole_periods(f2_hz - f1_hz, WINDOW_S);
+
+    // PIN DRIVE
+    pin_amp = amp_v;
+    settle(SETTLE_S);
+    measure(hz, 4, samples);
+    fund_dbv = weaker_tone_dbv();
+    im3_dbv = larger_im3_dbv();
+    report("fund_dbv", fund_dbv);
+    report("im3_dbv", im3_dbv);
+    report("iip3_pin_dbv", 20.0 * $log10(amp_v) + 0.5 * (fund_dbv - im3_dbv));
+
+    // SOURCE DRIVE
+    pin_amp = 0.0;
+    emf_amp = amp_v;
+    quiet_from_source = 1'b1;
+    settle(SETTLE_S);
+    measure(hz, 4, samples);
+    fund_dbv = weaker_tone_dbv();
+    im3_dbv = larger_im3_dbv();
+    source_dbm = 10.0 * $log10(amp_v ** 2 / (8.0 * params.rs_ohm) / 1.0e-3);
+    report("source_dbm", source_dbm);
+    report("fund_src_dbv", fund_dbv);
+    report("im3_src_dbv", im3_dbv);
+    report("iip3_dbm", source_dbm + 0.5 * (fund_dbv - im3_dbv));
+  endtask
+
+  task automatic run_density();
+    real band_hz;
+    band_hz = real_arg("band_hz", BAND_HZ);
+    if (!(band_hz >= 0.0)) $fatal(1, "+band_hz=%g must not be negative", band_hz);
+    settle(SETTLE_S);
+    periodogram(freq_hz, band_hz, count_arg("segments", SEGMENTS, 1));
+    report("density_v_rthz", $sqrt(density_noisy));
+    report("density_rel_sigma", 0.5 / $sqrt(bin_count));
+  endtask
+
+  task automatic run_nf();
+    real band_hz;
+    band_hz = real_arg("band_hz", BAND_HZ);
+    if (!(band_hz >= 0.0)) $fatal(1, "+band_hz=%g must not be negative", band_hz);
+    noisy_source = 1'b1;
+    settle(SETTLE_S);
+    periodogram(freq_hz, band_hz, count_arg("segments", SEGMENTS, 1));
+    report("nf_db", 10.0 * $log10(density_noisy / density_quiet));
+    report("nf_bins", bin_count);
+  endtask
+
+  task automatic run_ripple();
+    real hz[4];
+    real cosine;
+    hz[0] = freq_hz;
+    tone_hz[0] = freq_hz;
+    tone_count = 0;
+    ripple_amp = amp_v;
+    settle(SETTLE_S);
+    measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
+    cosine = $cos(phase_y_deg[0] * PI / 180.0);
+    report("ripple_gain", (cosine < 0.0 ? -1.0 : 1.0) * amplitude_y[0] / amp_v);
+  endtask
+
+  task automatic run_mode(logic first);
+    real hz[4];
+    string names[3];
+    names = '{"gain_first_db", "gain_second_db", "gain_third_db"};
+    hz[0] = freq_hz;
+    tone_hz[0] = freq_hz;
+    tone_count = 1;
+    pin_amp = amp_v;
+    for (int window = 0; window < 3; window++) begin
+      mode = window == 1 ? !first : first;
+      settle(SETTLE_S);
+      measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
+      report(names[window], decibel(amplitude_y[0] / amp_v, "output at freq_hz"));
+    end
+  endtask
+
+  // MAIN
+  initial begin
+    string path;
+    string test;
+    string mode_text;
+    int seed;
+
+    if (!$value$plusargs("lna_params=%s", path)) $fatal(1, "+lna_params=PATH is required");
+    params = lna_read_params(path);
+    if (!$value$plusargs("test=%s", test)) $fatal(1, "+test=NAME is required");
+    case (test)
+      "tone", "source", "twotone", "density", "nf", "ripple", "mode": ;
+      default: $fatal(1, "+test=%s is not one of tone source twotone density nf ripple mode", test);
+    endcase
+
+    mode_text = "1";
+    void'($value$plusargs("mode=%s", mode_text));
+    if (mode_text != "0" && mode_text != "1") $fatal(1, "+mode=%s must be 0 or 1", mode_text);
+    mode = mode_text == "1";
+
+    seed = count_arg("seed", 1, 1);
+    noisy.seed = seed;
+    noisy_input.seed = seed + 1;
+
+    freq_hz = real_arg("freq_hz", test == "ripple" ? RIPPLE_FREQ_HZ : FREQ_HZ);
+    check_frequency("freq_hz", freq_hz);
+    amp_v = real_arg("amp_v", AMP_V);
+    if (!(amp_v > 0.0)) $fatal(1, "+amp_v=%g must be above 0", amp_v);
+
+    // Half a step off the models' grid.
+    #(0.5 * STEP_PS);
+    case (test)
+      "tone": run_tone();
+      "source": run_source();
+      "twotone": run_twotone();
+      "density": run_density();
+      "nf": run_nf();
+      "ripple": run_ripple();
+      default: run_mode(mode);
+    endcase
+    $finish;
+  end
+
+endmodule
