@@ -44,18 +44,21 @@ test: layout
 
 # REAL-NUMBER MODEL
 MODEL_SOURCES := model/lna_params.sv model/lna_input.sv model/lna.sv model/lna_tb.sv
-PARAMS ?= build/signoff/lna.sim.model/spec/model/$(CORNER)/model_params.txt
+MODEL_BUILD ?= build/model
+PARAMS := build/signoff/lna.sim.model/spec/model/$(CORNER)/model_params.txt
 
 .PHONY: model model-iip3
 
 model:
-	mkdir -p build/model
-	verilator --binary --timing -j 2 --Mdir build/model -o lna_tb --top-module lna_tb $(MODEL_SOURCES)
+	mkdir -p $(MODEL_BUILD)
+	verilator --binary --timing -j 2 --Mdir $(MODEL_BUILD) -o lna_tb --top-module lna_tb $(MODEL_SOURCES)
 
-# The sweep is kept as a recorded run, outside CI.
-model-iip3: model
+# The sweep is kept as a recorded run, outside CI. Its parameters come from the model
+# bench at CORNER on the extracted core.
+model-iip3: model layout
+	$(SIGNOFF) sim signoff/lna.toml model --corner $(CORNER)
 	mkdir -p doc/runs
-	tclsh scripts/model_iip3.tcl build/model/lna_tb $(PARAMS) $(CORNER) doc/runs/model_iip3.txt
+	tclsh scripts/model_iip3.tcl $(MODEL_BUILD)/lna_tb $(PARAMS) $(CORNER) doc/runs/model_iip3.txt
 
 clean:
 	rm -rf build
