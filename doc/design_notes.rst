@@ -349,3 +349,25 @@ run and give the same figures to nine digits.
 
 Icarus 13 refuses the unpacked structures of the parameter set, so the model runs on
 Verilator only. Verilator is 2-state, so the warning for a mode pin at x has not been run.
+
+Model parameters from the block runs
+------------------------------------
+
+The first model bench fitted each drain path's complex transfer (pin to the differential
+output through the follower) with one pole by least squares over 0.7 to 2.7 GHz. At tt
+the sum of the two fitted paths departed from the sum of the real paths by up to 0.72 dB
+in the high mode and 0.87 dB in the low-power mode. Both paths carry some 10 degrees more
+phase at 2 GHz than one pole gives (the followers and the wiring), and the complex fit
+pulled both poles down to take it: 1.57 and 2.42 GHz in the high mode. The bench now
+fits the magnitude alone (a straight line in f^2 through 1/|H|^2), which gives poles of
+2.03 and 3.58 GHz and a worst departure of 0.03 dB (high mode) and 0.10 dB (low-power
+mode) over the band (``signoff sim signoff/lna.toml model --corner tt``, extracted core).
+The model's phase then lags the transistors' by about 10 degrees at 2 GHz, which the
+datasheet states.
+
+Two tones at the pin also carry the pin's own IM3, because M1's input is nonlinear
+against the 50-ohm source. At tt in the high mode it lies 62 dB below the tones at the
+pin and adds to the output's IM3, which lies 59 dB below the tones. With the pin's IM3
+taken out, a3 was -9.5 V^-2, and the model driven by clean tones through its input
+block gave an IIP3 some 1.3 dB below the transistors' (iip3_hp, 3.4 dBm at tt). The
+pin's IM3 is now folded into a3 (-7.1 V^-2), so the model gives 2.8 dBm.
