@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: main bench layout render crossings test clean
+.PHONY: main bench layout render crossings plots datasheet test clean
 
 main:
 	$(SIGNOFF) sim signoff/lna.toml func --corner tt
@@ -37,6 +37,19 @@ crossings: layout
 	  for corner in $(CROSSINGS); do for bench in ac_hp bias; do \
 	    $(SIGNOFF) sim crossings/lna_crossings.toml $$bench --corner $$corner || status=1; \
 	  done; done; exit $$status; } > doc/runs/crossings.txt 2>&1
+
+# Curves for the datasheet at tt on the extracted core, outside CI, one bench at a time.
+PLOT_BENCHES := gain_curves s11_curves nf_curves
+plots: layout
+	@command -v gnuplot >/dev/null || { export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get install -y --no-install-recommends gnuplot-nox >/dev/null 2>&1 || \
+	  { apt-get update >/dev/null && apt-get install -y --no-install-recommends gnuplot-nox >/dev/null; }; }
+	for bench in $(PLOT_BENCHES); do $(SIGNOFF) sim plots/lna_plots.toml $$bench --corner tt || exit 1; done
+	tclsh scripts/plots.tcl
+
+# Tables from the values that signoff run leaves in build/signoff (make test first).
+datasheet:
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/datasheet.tcl
 
 test: layout
 	tclsh tests/all.tcl
