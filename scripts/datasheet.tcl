@@ -17,7 +17,7 @@ foreach {name value} $argv {
 set root [dict get $options -root]
 set runs [dict get $options -runs]
 
-# Configuration, view of its rows, and the values that signoff run leaves.
+# Configurations and the view of their rows
 set configurations {
     lna           "extracted core"
     lna_schematic "schematic"
