@@ -371,3 +371,13 @@ pin and adds to the output's IM3, which lies 59 dB below the tones. With the pin
 taken out, a3 was -9.5 V^-2, and the model driven by clean tones through its input
 block gave an IIP3 some 1.3 dB below the transistors' (iip3_hp, 3.4 dBm at tt). The
 pin's IM3 is now folded into a3 (-7.1 V^-2), so the model gives 2.8 dBm.
+
+Gain read short of the band edge
+--------------------------------
+
+ac_hp and ac_lp swept 40 points a decade from 0.5 GHz, so the last point inside the band
+was 2.654 GHz, and ``meas ... min ... to=2.7e9`` reads the grid only. gain_min_db read
+14.98 dB at tt in the high mode against 14.90 dB at 2.7 GHz (the curve bench of
+``make plots``). The sweep is now linear in 20 MHz steps, with points on 0.7, 2.0 and
+2.7 GHz. The gain figures of the earlier runs (doc/runs/crossings.txt among them) carry
+that small optimism. The S11 benches already had a 10 MHz linear grid.

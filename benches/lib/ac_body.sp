@@ -79,7 +79,8 @@ echo "out_dc_v = $&out_dc"
 echo "iref_v = $&iref_dc"
 
 * GAIN
-ac dec 40 0.5e9 3e9
+* A 20 MHz step puts points on both band edges, which meas min reads only on the grid.
+ac lin 126 0.5e9 3e9
 let gain = db((v(outp)-v(outn))/v(rfin))
 let gain_d1 = db(v(xdut.xcore.vd1)/v(rfin))
 let gain_d2 = db(v(xdut.xcore.vd2)/v(rfin))
