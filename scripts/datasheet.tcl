@@ -32,6 +32,7 @@ array set explicit_mode {
     m2_headroom      high
     m2c_headroom     high
     model_gain       high
+    model_gain_band  both
     bias_headroom    both
     lu_b             both
     m1_headroom      both
@@ -315,8 +316,6 @@ foreach {config view} $configurations {
             set greatest [number $greatest]
             set typical [expr {[llength $typical] == 0 ? "no tt run"
                 : [join [lmap value $typical {number $value}] ", "]}]
-        } elseif {$row_view eq "model against transistors"} {
-            lassign {"no figure" "no figure" "no figure"} least typical greatest
         } else {
             fail "row $row of signoff/$config.toml has no value in $runs/$config/spec/values.csv"
         }

@@ -148,11 +148,11 @@ test datasheet-1.9 "area of the drawn core" -body {
 
 # MODEL ROWS
 test datasheet-2.1 "model row without figures" -body {
-    picked [case basic] model_gain
-} -result {high {at most 1.0} {no figure} {no figure} {no figure} dB {model against transistors} {signoff run signoff/lna.toml}}
+    fails [case nomodel lna_no_model.csv runs/lna/spec/values.csv] "*row model_gain of signoff/lna.toml has no value*"
+} -result {}
 
 test datasheet-2.2 "model row with figures" -body {
-    picked [case model lna_model.csv runs/lna/spec/values.csv] model_gain
+    picked [case basic] model_gain
 } -result {high {at most 1.0} 0.3 0.3 0.6 dB {model against transistors} {signoff run signoff/lna.toml}}
 
 # BAD INPUTS
