@@ -381,3 +381,14 @@ was 2.654 GHz, and ``meas ... min ... to=2.7e9`` reads the grid only. gain_min_d
 ``make plots``). The sweep is now linear in 20 MHz steps, with points on 0.7, 2.0 and
 2.7 GHz. The gain figures of the earlier runs (doc/runs/crossings.txt among them) carry
 that small optimism. The S11 benches already had a 10 MHz linear grid.
+
+Run time of the model bench
+---------------------------
+
+The model bench takes about 4 minutes a corner on the extracted core (3.8 minutes at tt
+alone on this machine), most of it in the two-tone transients and the low-power mode's
+operating points, and the planted fault that it guards runs it at every corner again. The
+whole ``signoff run signoff/lna.toml --release`` took 13.5 minutes of wall time and 70
+minutes of CPU time on 8 cores. To win some of it back, iip3_hp now settles for 5 ns
+rather than 15 ns before its window, which cuts its two transients by 40 %. With 15 ns
+its IIP3 read 0.08 dB higher at tt.

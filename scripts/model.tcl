@@ -111,6 +111,7 @@ wrdata @PREFIX@_ripple.txt ripple_re ripple_im
 
 # Each tone's EMF is 30 mV (-26.5 dBm available), about 15 mV at the pin, where IM3 lies
 # 50 to 60 dB below the tones. The window is whole periods of 200 MHz and of every tone.
+# At tt the IM3 phasors over 5 to 10 ns and over 10 to 15 ns agreed within 0.3 %.
 set twoTone [string cat $blocks {
 vsrc src mid dc 0 sin(0 0.03 2e9)
 vtone2 mid 0 dc 0 sin(0 0.03 2.2e9)
