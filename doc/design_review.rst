@@ -9,12 +9,13 @@ or run that covers it.
 
 The figures of DR-1 to DR-15 come from the whole run of ``signoff run signoff/lna.toml``
 on the first circuit's schematic view (estimated wire loads, no layout), except where
-DR-4 and DR-11 point to later rows. The figures of DR-16 to DR-27 come from the whole run
-of ``signoff run signoff/lna.toml`` in CI, which simulates lna_core as extracted from its
-layout (lna_bias and lna_ls as schematics), from the whole run of
-``signoff run signoff/lna_schematic.toml`` (schematic view at thirteen corners), and from
-doc/runs/crossings.txt (``make crossings``), as each line says. Ls is a lumped L with
-Q = 10 in every view.
+DR-4, DR-10, DR-11 and DR-14 point to later rows. DR-10 and DR-14 give the model bench's
+figures from ``signoff run signoff/lna.toml --release`` on the extracted core. The
+figures of DR-16 to DR-27 come from the whole run of ``signoff run signoff/lna.toml`` in
+CI, which simulates lna_core as extracted from its layout (lna_bias and lna_ls as
+schematics), from the whole run of ``signoff run signoff/lna_schematic.toml`` (schematic
+view at thirteen corners), and from doc/runs/crossings.txt (``make crossings``), as each
+line says. Ls is a lumped L with Q = 10 in every view.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +96,17 @@ Q = 10 in every view.
      - The model referred to the source instead of the pin, and with the source's noise
        in n, misses model_gain.
      - serious
-     - To be answered by the model, which is not built yet.
-     - Not run: the model is not built, and the row model_gain is pending.
+     - The model takes x = v(rfin) and has one pole for each drain path, fitted in
+       magnitude to the drain and follower transfers of the extracted core. n is the
+       added share (F - 1)/F of the output density, from .noise less the source's own
+       share. The input network (Rs, Ls with its loss, Rin and Cin) is a separate block,
+       lna_input. func was already pin-referred.
+     - The model bench at the four corners, from ``signoff run signoff/lna.toml
+       --release``: the gain at 2 GHz lies within 0.032 dB of the whole circuit's in the
+       high mode (row model_gain) and within 0.027 dB in the low-power mode. The worst
+       difference at 0.7, 2 and 2.7 GHz in both modes is 0.119 dB (ss_hot). The model's
+       noise figure with lna_input and the source's noise lies 0.04 to 0.07 dB below
+       noise_hp's (row model_nf_err_hp).
    * - DR-11
      - A clocked mode sequencer starts every operating point in reset, never lets the
        supply current settle and can stop half-switched.
@@ -130,11 +140,13 @@ Q = 10 in every view.
        compared with the transistors, so a model that keeps the high-mode drain poles
        reads about 1.5 dB high in that mode.
      - serious
-     - The model is not built. Its rule is kept in signoff/pending (model_low_power):
-       every parameter per mode from block benches run in that mode, and a row on the
-       low-power gain at 2 GHz within 1 dB. ac_lp now exists as the low-power block
-       bench for gain and drain poles.
-     - Not built yet.
+     - Every parameter of the model is held per mode, and the model bench runs each
+       block in each mode: the low-power mode's drain poles at tt are 1.49 and 1.20 GHz,
+       against 2.03 and 3.58 GHz in the high mode. Our own row model_gain_lp holds the
+       low-power gain at 2 GHz within 1 dB of the whole circuit's.
+     - The model bench at the four corners (``signoff run signoff/lna.toml --release``):
+       model_gain_lp from 0.021 dB (ss_cold) to 0.027 dB (ff_cold). The mode pin
+       switching both ways is a test of the model (tests/model.test).
    * - DR-15
      - No line from lna_bias can bias the follower sinks. vbf would put the outputs
        below the sinks' Vdsat, and vb2 drops in low-power mode.
