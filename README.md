@@ -35,12 +35,12 @@ rfin sits at vss through Ls, which carries all of M1's bias current. A source or
 
 ## Results
 
-The figures come from the whole CI run (`signoff run` on each configuration in signoff/). In the extracted view, lna_core is simulated as Magic extracts it from its layout (capacitance only, one device per finger, the kit's RF model on M1 and M2), while lna_bias and Ls stay schematic; signoff labels those rows "on the schematic" for that reason. The schematic view is signoff/lna_schematic.toml, with one RF-model instance per drawn gate-ring cell, at the four corners and nine crossings. Ls is a lumped L with Q = 10 in both. No figure comes from the model, which is not built.
+The figures come from `signoff run signoff/lna.toml --release`, `signoff run signoff/lna_core.toml --release` and `signoff run signoff/lna_schematic.toml --release` on this machine, each of which ended in SIGNOFF PASS. The view column says what was simulated. In the extracted view, lna_core is simulated as Magic extracts it from its layout (capacitance only, one device per finger, the kit's RF model on M1 and M2), while lna_bias and Ls stay schematic; signoff labels those rows "on the schematic" for that reason. The schematic view is signoff/lna_schematic.toml, with one RF-model instance per drawn gate-ring cell, at the four corners and nine crossings. Ls is a lumped L with Q = 10 in both. The model rows compare the real-number model, with parameters from block runs of the extracted core at the same corner, with the whole circuit's transistors. doc/datasheet.rst holds every row with its least, typical and greatest value.
 
 | Row | Limit | View | tt | Worst corner |
 |---|---|---|---|---|
-| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 15.0 dB | 13.8 dB (ss_hot) |
-| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 11.8 dB | 10.6 dB (ss_hot) |
+| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 14.9 dB | 13.8 dB (ss_hot) |
+| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 11.6 dB | 10.5 dB (ss_hot) |
 | S11, high mode | at most -8 dB | extracted | -10.2 dB | -10.0 dB (ff_cold) |
 | S11, low-power mode | at most -8 dB | extracted | -11.3 dB | -11.0 dB (ff_cold) |
 | Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted | 2.67 dB | 3.40 dB (ss_hot) |
@@ -56,15 +56,20 @@ The figures come from the whole CI run (`signoff run` on each configuration in s
 | Greatest abs(Delta), high and low-power mode | below 1 | extracted | 0.20, 0.19 | 0.21, 0.21 (ff_cold) |
 | Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 16.0 dB | 14.9 dB (ss_hot) |
 | Power-up settling | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
-| Model against transistors | at most 1 dB | model | not built | not built |
+| Drain balance of the drawn core | at most 2 dB | extracted | 0.21 dB | 0.39 dB (ff_cold) |
+| Model against transistors, gain at 2 GHz, high mode | at most 1 dB | model | 0.032 dB | 0.032 dB (ss_cold) |
+| Model against transistors, gain at 2 GHz, low-power mode | at most 1 dB | model | 0.023 dB | 0.027 dB (ff_cold) |
+| Model against transistors, worst gain at 0.7, 2 and 2.7 GHz, both modes | reported | model | 0.10 dB | 0.12 dB (ss_hot) |
+| Model's noise figure at 2 GHz, high and low-power mode | at most 4.0 and 5.5 dB | model | 2.61 dB, 3.69 dB | 3.33 dB, 4.54 dB (ss_hot) |
+| Model's IIP3, high mode | reported | model | 2.8 dBm | -1.0 dBm (ss_cold) |
 
-The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). The project's own rows are met at every corner of their configurations: the headroom of every stacked device (least M2 0.056 V at tt, 1.08 V, 85 C, wcs, on the schematic view), the bias mirrors (least 0.056 V), M1's current over the supply (-0.93 % to +0.83 %), the mode change, a missing reference, an open mode pin, the follower gates' real impedance, and our own rule decks on the layout (zero markers). The stretch row on S11 over 0.6 to 3 GHz in high mode is missed (-9.0 dB against -10 dB, extracted, tt).
+The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). The project's own rows are met at every corner of their configurations: the headroom of every stacked device (least M2 0.056 V at tt, 1.08 V, 85 C, wcs, on the schematic view), the bias mirrors (least 0.056 V), M1's current over the supply (-0.93 % to +0.83 %), the mode change, a missing reference, an open mode pin, the follower gates' real impedance, and our own rule decks on the layout (zero markers). The stretch row on S11 over 0.6 to 3 GHz in high mode is missed (-9.0 dB against -10 dB, extracted, tt). The model's IIP3 (the model bench's two-tone through lna_input) lies 0.3 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
 
-The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). `.ci/run` took 1585 s (26.4 minutes) with its processes held to 2 cores, and 371 s (6.2 minutes) on 8 cores, both on this machine and each printed as its last line.
+The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). `signoff run signoff/lna.toml --release` took 13.5 minutes on 8 cores (70 minutes of CPU time).
 
 ## Use
 
-The project needs `signoff` (the sign-off command of this machine), ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, make and tclsh with tcltest. The drawn core also needs Magic and a Python with the klayout module (`$PYTHON_EXE`).
+The project needs `signoff` (the sign-off command of this machine), ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, make, tclsh with tcltest and tcllib, and Verilator 5 with g++ for the real-number model. The drawn core also needs Magic and a Python with the klayout module (`$PYTHON_EXE`). `make plots` needs gnuplot, which it installs from Debian's packages (gnuplot-nox) when it is missing.
 
 ```
 make main     # assembles the netlist from circuits/ and runs the whole-circuit bench (func) at tt
@@ -72,6 +77,8 @@ make layout   # draws lna_core in Magic and writes build/layout/lna_core.gds
 make render   # the same, then doc/lna_core.png
 make test     # the layout, the Tcl measurement tests, then signoff run on every configuration, whole
 make crossings  # ac_hp and bias at the crossing corners, once, recorded in doc/runs/crossings.txt
+make model      # builds the model's testbench with Verilator in build/model
+make model-iip3 # the model bench at tt, then the model's IIP3 against level in doc/runs/model_iip3.txt
 make plots      # gain, S11 and noise-figure curves at tt (plots/lna_plots.toml), then doc/plot_*.png
 make datasheet  # doc/datasheet_tables.rst from the values that make test leaves in build/signoff
 ```
@@ -80,7 +87,7 @@ The drawn core is signed off on its own with `signoff run signoff/lna_core.toml`
 
 `make bench BENCH=noise_lp CORNER=ss_hot` runs one bench at one corner while working.
 
-`signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS from `signoff run` means signed off. signoff/lna.toml ends in SIGNOFF FAIL today, because the real-number model is not built: its rows and the rest of what is not built stand in signoff/pending, which CI prints.
+`signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS from `signoff run` means signed off. signoff/pending, which CI prints, is empty: every row of the specification is built and met.
 
 ## Files
 
@@ -88,8 +95,9 @@ The drawn core is signed off on its own with `signoff run signoff/lna_core.toml`
 |---|---|
 | circuits/ | lna (top), lna_core, lna_bias and lna_ls in SPICE, written by hand except the repeated lines of lna_core (one per rppd unit of R1 and R2 and per gate-ring cell of M1 and M2), which were typed out by a one-off edit that is not kept |
 | benches/ | one ngspice deck per bench, and the port, reference and mixer load in benches/lib |
-| scripts/ | kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3) and bias.tcl (bias supply change and mirror headroom), run after their benches with the helpers they share in post_common.tcl, rule_decks.tcl (counts of the own rule decks), and plots.tcl and datasheet.tcl (the datasheet's plots and tables) |
-| tests/ | tcltest cases for the scripts and the rule decks, and the planted faults in tests/faults |
+| scripts/ | kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3) and bias.tcl (bias supply change and mirror headroom), run after their benches with the helpers they share in post_common.tcl and fourier.tcl, model.tcl (the model bench, with its extraction in model_fit.tcl), model_iip3.tcl (the model's IIP3 sweep), rule_decks.tcl (counts of the own rule decks), and plots.tcl and datasheet.tcl (the datasheet's plots and tables) |
+| model/ | the real-number model (lna.sv), its input network (lna_input.sv), the parameter reader (lna_params.sv) and its measurement testbench (lna_tb.sv) |
+| tests/ | tcltest cases for the scripts, the model and the rule decks, their inputs in tests/cases, and the planted faults in tests/faults |
 | layout/ | lna_core.tcl (Magic script of the core), extblock.py (adds EXTBlock over rppd) and render.py (draws doc/lna_core.png) |
 | signoff/ | the specification's limits, the configurations (lna, lna_schematic and the drawn lna_core) and the pending list |
 | crossings/ | the configuration that `make crossings` runs, outside CI |
