@@ -1,17 +1,7 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "model_iip3.tcl: $message"
-    exit 1
-}
-
-proc parse_number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            || [scan $text %g value] != 1 || abs($value) == Inf} {
-        fail "$where: \"$text\" is not a finite number"
-    }
-    return $value
-}
+set script_name {model_iip3.tcl}
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
 # The testbench validates the whole file. Only rs_ohm is needed here, to set the EMF.
 proc source_resistance {path} {
