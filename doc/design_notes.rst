@@ -370,8 +370,8 @@ against the 50-ohm source. At tt in the high mode it lies 62 dB below the tones 
 pin and adds to the output's IM3, which lies 59 dB below the tones. With the pin's IM3
 taken out, a3 was -9.5 V^-2, and the model driven by clean tones through its input
 block gave an IIP3 some 1.3 dB below the transistors' (iip3_hp, 3.4 dBm at tt with its
-earlier 15 ns of settling). The
-pin's IM3 is now folded into a3 (-7.1 V^-2), so the model gives 2.8 dBm.
+earlier 15 ns of settling). The pin's IM3 is now folded into a3 (-7.1 V^-2), so the
+model gives 2.8 dBm.
 
 Gain read short of the band edge
 --------------------------------
