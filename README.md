@@ -57,13 +57,29 @@ The figures come from the whole CI run of this revision (`.ci/run` on a clean cl
 | Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 16.0 dB | 14.9 dB (ss_hot) |
 | Power-up settling | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
 | Drain balance of the drawn core | at most 2 dB | extracted | 0.21 dB | 0.39 dB (ff_cold) |
+| Stretch: noise figure at 2 GHz, high mode | at most 3.0 dB | extracted | 2.67 dB (met) | tt only |
+| Stretch: S11 over 0.6 to 3 GHz, high mode | at most -10 dB | extracted | -9.05 dB (missed) | tt only |
+| Stretch: S11 over 0.6 to 3 GHz, low-power mode | at most -10 dB | extracted | -10.06 dB (met) | tt only |
+| M1's share of the output noise, high mode, 10 mismatch samples | at most 3 % | extracted | 1.12 % (worst sample) | tt only |
+| Vds - Vdsat of M1, M1c, M2 and M2c, high mode | at least 0.05 V | extracted | 0.103, 0.329, 0.080, 0.268 V | 0.089 V (M1, ss_hot), 0.060 V (M2, ss_hot) |
+| Vds - Vdsat of M1, M1c, M2 and M2c, high mode | at least 0.05 V | schematic | 0.103, 0.329, 0.080, 0.268 V | 0.056 V (M2, tt, 1.08 V, 85 C, wcs), 0.063 V (M2c, ff, 1.08 V, 85 C, wcs) |
+| Vds - Vdsat of the follower sinks | at least 0.05 V | extracted | 0.292 V | 0.140 V (ss_cold) |
+| Least Vds - Vdsat of the bias's mirrors and cascodes, both modes | at least 0.05 V | extracted | 0.080 V | 0.056 V (ss_hot) |
+| Change of M1's current at 1.08 and 1.32 V | -3 to 3 % | extracted | -0.88 %, +0.78 % | -0.93 % (ss_hot, 1.08 V) |
+| Msw opens after vb2 has settled, entering low-power mode | margin at least 0 us | extracted | 1.97 us | 1.47 us (ff_cold) |
+| Least Vds - Vdsat of M2 and M2c during both mode changes | at least 0.05 V | extracted | 0.080, 0.268 V | 0.060 V (M2, ss_hot) |
+| Supply current with no reference current | at most 10 uA | extracted | 0.13 uA | 0.15 uA (ss_hot) |
+| M2's current with the mode pin open | at most 2.5 mA | extracted | 2.21 mA | 2.21 mA (tt) |
+| Least real part at the follower gates, high and low-power mode | above 0 ohm | extracted | 6.4, 4.9 ohm | 5.3, 4.6 ohm (ss_cold) |
+| Markers of our own LU.b and wide-metal spacing decks | 0 | layout | 0 | 0 (a count, the same at every corner) |
 | Model against transistors, gain at 2 GHz, high mode | at most 1 dB | model | 0.032 dB | 0.032 dB (ss_cold) |
 | Model against transistors, gain at 2 GHz, low-power mode | at most 1 dB | model | 0.023 dB | 0.027 dB (ff_cold) |
 | Model against transistors, worst gain at 0.7, 2 and 2.7 GHz, both modes | reported | model | 0.10 dB | 0.12 dB (ss_hot) |
 | Model's noise figure at 2 GHz, high and low-power mode | at most 4.0 and 5.5 dB | model | 2.61 dB, 3.69 dB | 3.33 dB, 4.54 dB (ss_hot) |
 | Model's IIP3, high mode | reported | model | 2.8 dBm | -1.0 dBm (ss_cold) |
+| Model's noise figure against noise_hp's, high mode | reported (at most 0.5 dB) | model | 0.057 dB | 0.068 dB (ff_cold) |
 
-The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). The project's own rows are met at every corner of their configurations: the headroom of every stacked device (least M2 0.056 V at tt, 1.08 V, 85 C, wcs, on the schematic view), the bias mirrors (least 0.056 V), M1's current over the supply (-0.93 % to +0.83 %), the mode change, a missing reference, an open mode pin, the follower gates' real impedance, and our own rule decks on the layout (zero markers). The stretch row on S11 over 0.6 to 3 GHz in high mode is missed (-9.0 dB against -10 dB, extracted, tt). The model's IIP3 (the model bench's two-tone through lna_input) lies 0.1 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
+The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). Every row that has a limit is met at every corner of its configuration, and the one stretch row missed is S11 over 0.6 to 3 GHz in the high mode. The model's IIP3 (the model bench's two-tone through lna_input) lies 0.1 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
 
 The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). `.ci/run` took 894 s (14.9 minutes) on 8 cores of this machine, with 68 minutes of CPU time, most of it in signoff/lna.toml. It was not timed on 2 cores for this revision. The CPU time suggests about 35 to 40 minutes there, above the 30-minute aim, because the model bench and its planted fault run at every corner.
 
