@@ -25,17 +25,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The window holds two periods of the 200 MHz spacing, after 5 ns of settling. With 15 ns
-* of settling IIP3 read 0.08 dB higher at tt (3.39 against 3.31 dBm).
+* The window holds two periods of the 200 MHz spacing, after 15 ns of settling. With a
+* window from 5 to 15 ns IIP3 read 0.08 dB lower at tt, so the shorter run was not kept.
 echo "pin_lo_dbm = -30" > twotone.txt
 echo "pin_hi_dbm = -25" >> twotone.txt
 echo "f1 = 2e9" >> twotone.txt
 echo "f2 = 2.2e9" >> twotone.txt
-echo "t_start = 5e-9" >> twotone.txt
-echo "t_stop = 15e-9" >> twotone.txt
+echo "t_start = 15e-9" >> twotone.txt
+echo "t_stop = 25e-9" >> twotone.txt
 
 save v(outp) v(outn)
-tran 10p 15n 0 10p
+tran 10p 25n 0 10p
 linearize v(outp) v(outn)
 let vout = v(outp)-v(outn)
 wrdata twotone_lo.txt vout
@@ -43,7 +43,7 @@ wrdata twotone_lo.txt vout
 alterparam amp = 0.0355656          ; -25 dBm
 reset
 save v(outp) v(outn)
-tran 10p 15n 0 10p
+tran 10p 25n 0 10p
 linearize v(outp) v(outn)
 let vout = v(outp)-v(outn)
 wrdata twotone_hi.txt vout

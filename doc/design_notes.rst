@@ -366,12 +366,11 @@ The model's phase then lags the transistors' by about 10 degrees at 2 GHz, which
 datasheet states.
 
 Two tones at the pin also carry the pin's own IM3, because M1's input is nonlinear
-against the 50-ohm source. At tt in the high mode it lies 62 dB below the tones at the
+against the 50-ohm source. In the same run, at tt in the high mode, it lies 62 dB below the tones at the
 pin and adds to the output's IM3, which lies 59 dB below the tones. With the pin's IM3
 taken out, a3 was -9.5 V^-2, and the model driven by clean tones through its input
-block gave an IIP3 some 1.3 dB below the transistors' (iip3_hp, 3.4 dBm at tt with its
-earlier 15 ns of settling). The pin's IM3 is now folded into a3 (-7.1 V^-2), so the
-model gives 2.8 dBm.
+block gave an IIP3 some 1.3 dB below the transistors' (iip3_hp, 3.4 dBm at tt). The pin's IM3 is now
+folded into a3 (-7.1 V^-2), so the model gives 2.8 dBm.
 
 Gain read short of the band edge
 --------------------------------
@@ -390,6 +389,9 @@ The model bench takes about 4 minutes a corner on the extracted core (3.8 minute
 alone on this machine), most of it in the two-tone transients and the low-power mode's
 operating points, and the planted fault that it guards runs it at every corner again. The
 whole ``signoff run signoff/lna.toml --release`` took 13.5 minutes of wall time and 70
-minutes of CPU time on 8 cores. To win some of it back, iip3_hp now settles for 5 ns
-rather than 15 ns before its window, which cuts its two transients by 40 %. With 15 ns
-its IIP3 read 0.08 dB higher at tt.
+minutes of CPU time on 8 cores. To win some of it back, iip3_hp was tried with its
+window from 5 to 15 ns rather than 15 to 25 ns. IIP3 then read 0.08 dB lower at tt
+(3.31 against 3.39 dBm, ``signoff sim signoff/lna.toml iip3_hp --corner tt``), so the
+circuit had not settled, and the bench keeps 15 ns. The model bench's own two-tone run
+is shorter: at tt its IM3 phasors over 5 to 10 ns and over 10 to 15 ns agreed within
+0.3 % at its higher level (30 mV EMF a tone).
