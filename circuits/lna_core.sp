@@ -35,7 +35,7 @@ xr1_16 vdd vd1 vss rppd w=1u l=20u
 * switch sits between the capacitor and vss, which leaves little on vd1 when open. A
 * larger capacitor cuts M1's share further but costs more vd1 gain than it saves noise.
 xclp vd1 nclp cap_cmim w=8u l=8u                           ; 0.1 pF
-xmlp nclp r2hp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmlp nclp r2hp_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2       ; Ron 63 ohm at tt, a tenth of Clp at 2 GHz
 
 * AUXILIARY STAGE
 * Cc is about ten times M2's input capacitance, so k = v(g2)/v(rfin) is 0.90 to 0.92
