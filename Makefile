@@ -6,12 +6,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: main bench layout render crossings plots datasheet test clean
+.PHONY: main bench layout render crossings m1-share plots datasheet test clean
 
-main:
+main: layout
 	$(SIGNOFF) sim signoff/lna.toml func --corner tt
 
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/lna.toml $(BENCH) --corner $(CORNER)
 
 # Old .mag files would be loaded in place of the new cells, so they go first.
@@ -37,6 +37,15 @@ crossings: layout
 	  for corner in $(CROSSINGS); do for bench in ac_hp bias; do \
 	    $(SIGNOFF) sim crossings/lna_crossings.toml $$bench --corner $$corner || status=1; \
 	  done; done; exit $$status; } > doc/runs/crossings.txt 2>&1
+
+# M1's share of the output noise at tt by both of noise_hp's methods, its own devices
+# and the injected probe, on the schematic view (where both hold the same cells) and on
+# the extracted core. Kept as a recorded run, outside CI.
+m1-share: layout
+	mkdir -p doc/runs
+	{ echo "Recorded by make m1-share: signoff sim signoff/lna.toml noise_hp at tt, schematic view, then extracted core"; \
+	  $(SIGNOFF) sim signoff/lna.toml noise_hp --corner tt --samples 0 --schematic && \
+	  $(SIGNOFF) sim signoff/lna.toml noise_hp --corner tt --samples 0; } > doc/runs/m1_share.txt 2>&1
 
 # Curves for the datasheet at tt on the extracted core, outside CI, one bench at a time.
 PLOT_BENCHES := gain_curves s11_curves nf_curves

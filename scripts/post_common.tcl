@@ -38,3 +38,55 @@ proc read_lines {path} {
     close $channel
     return [split $text \n]
 }
+
+# A table from ngspice's wrdata with wr_singlescale and wr_vecnames: one frequency column,
+# and each complex vector of names as two adjacent columns (real, imaginary). Returns a
+# list of rows, each a frequency and a dict of name to {real imaginary}.
+proc read_complex_table {path names} {
+    set rows {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 0} {
+            lappend rows [list $number $fields]
+        }
+    }
+    if {[llength $rows] < 2} {
+        fail "$path: needs a header and at least one data row"
+    }
+
+    set header [string tolower [lindex $rows 0 1]]
+    set width [llength $header]
+    set frequencyColumns [lsearch -all -exact $header frequency]
+    if {[llength $frequencyColumns] != 1} {
+        fail "$path: header must hold exactly one frequency column"
+    }
+    set frequencyColumn [lindex $frequencyColumns 0]
+    set columns [dict create]
+    foreach name $names {
+        set found [lsearch -all -exact $header [string tolower $name]]
+        if {[llength $found] != 2 || [lindex $found 1] != [lindex $found 0] + 1} {
+            fail "$path: $name must appear as exactly two adjacent columns (real, imaginary)"
+        }
+        dict set columns $name [lindex $found 0]
+    }
+
+    set table {}
+    foreach row [lrange $rows 1 end] {
+        lassign $row number fields
+        if {[llength $fields] != $width} {
+            fail "$path line $number: [llength $fields] fields, header has $width"
+        }
+        set values {}
+        foreach field $fields {
+            lappend values [parse_number $field "$path line $number"]
+        }
+        set vectors [dict create]
+        dict for {name column} $columns {
+            dict set vectors $name [lrange $values $column [expr {$column + 1}]]
+        }
+        lappend table [list [lindex $values $frequencyColumn] $vectors]
+    }
+    return $table
+}

@@ -12,6 +12,8 @@ xpfp vdd xdut.xcore.gfp outp nmos_probe wf=5u
 xpfn vdd xdut.xcore.gfn outn nmos_probe wf=5u
 xpkp outp xdut.vbs 0 nmos_probe wf=5u
 xpkn outn xdut.vbs 0 nmos_probe wf=5u
+xpr2l vdd xdut.xcore.vd2 rppd_probe
+xpr2h xdut.xcore.r2x xdut.xcore.vd2 rppd_probe
 
 * TEST CURRENTS INTO THE FOLLOWER GATES
 itp 0 xdut.xcore.gfp dc 0 ac 0
@@ -26,6 +28,8 @@ let n_m1 = 30
 let n_m2 = 80
 let n_follower = 20
 let n_sink = 12
+let n_r2lp = 28
+let n_r2hp = 40
 
 * FOLLOWERS AND SINKS
 let id_fp = 1e3*n_follower*@n.xpfp.xm.nsg13_lv_nmos[ids]
@@ -44,14 +48,17 @@ echo "sink_n_vds_vdsat_v = $&hr_kn"
 echo "sink_gm_id = $&gmid_k"
 
 * INPUT AND AUXILIARY STACKS
-* M1's current is read from Ls, which carries all of it.
+* M1's current is read from Ls, which carries all of it, and M2's from R2's drop, so a
+* resistance in either source return shows on any view. m2_probe_ma is the one-finger
+* probe's current times the finger count, with its source on vss itself.
 let hr_1 = @n.xpm1.xm.nsg13_lv_nmos[vds]-@n.xpm1.xm.nsg13_lv_nmos[vdss]
 let hr_1c = @n.xpm1c.xm.nsg13_lv_nmos[vds]-@n.xpm1c.xm.nsg13_lv_nmos[vdss]
 let hr_2 = @n.xpm2.xm.nsg13_lv_nmos[vds]-@n.xpm2.xm.nsg13_lv_nmos[vdss]
 let hr_2c = @n.xpm2c.xm.nsg13_lv_nmos[vds]-@n.xpm2c.xm.nsg13_lv_nmos[vdss]
 let id_1 = 1e3*v(rfin)/@r.xdut.xls.rloss[resistance]
 let gm_1 = 1e3*n_m1*(@n.xpm1.xm.nsg13_lv_nmos[gm]+@n.xpm1.xm.nsg13_lv_nmos[gmb])
-let id_2 = 1e3*n_m2*@n.xpm2.xm.nsg13_lv_nmos[ids]
+let id_2 = 1e3*(n_r2lp*i(v.xpr2l.vsense) + n_r2hp*i(v.xpr2h.vsense))
+let id_2_probe = 1e3*n_m2*@n.xpm2.xm.nsg13_lv_nmos[ids]
 let gm_2 = 1e3*n_m2*@n.xpm2.xm.nsg13_lv_nmos[gm]
 let r2 = 1e3*(v(vdd) - v(xdut.xcore.vd2))/id_2
 let msw_share = (v(vdd) - v(xdut.xcore.r2x))/(v(vdd) - v(xdut.xcore.vd2))
@@ -62,6 +69,7 @@ echo "m2c_vds_vdsat_v = $&hr_2c"
 echo "m1_ma = $&id_1"
 echo "m1_gm_gmb_ms = $&gm_1"
 echo "m2_ma = $&id_2"
+echo "m2_probe_ma = $&id_2_probe"
 echo "m2_gm_ms = $&gm_2"
 echo "r2_ohm = $&r2"
 echo "msw_share_of_leg = $&msw_share"
@@ -94,18 +102,24 @@ meas ac gain_vd2_2g_db find gain_d2 at=2e9
 meas ac k_2g find divider at=2e9
 meas ac outp_over_vd1_2g find follower at=2e9
 
+* OUTPUT BALANCE
+* scripts/balance.tcl takes the amplitude and phase of outp against outn over the band.
+set wr_singlescale
+set wr_vecnames
+wrdata balance.txt v(outp) v(outn)
+
 * FOLLOWER GATES
-* A source follower with a capacitive load shows negative resistance at its gate. The
-* real part of the impedance at each gate node, with the mixer load on the outputs and
-* the input on its port, must stay positive from 0.1 to 10 GHz.
+* A source follower with a capacitive load shows negative resistance at its gate up to
+* its fT. The real part of the impedance at each gate node, with the mixer load on the
+* outputs and the input on its port, must stay positive from 0.1 to 40 GHz.
 alter @vsrc[acmag] = 0
 alter @itp[acmag] = 1
-ac dec 50 0.1e9 10e9
+ac dec 50 0.1e9 40e9
 let re_p = vecmin(real(v(xdut.xcore.gfp)))
 set re_p_min = "$&re_p"
 alter @itp[acmag] = 0
 alter @itn[acmag] = 1
-ac dec 50 0.1e9 10e9
+ac dec 50 0.1e9 40e9
 let re_n = real(v(xdut.xcore.gfn))
 let least = vecmin(re_n)
 if $re_p_min lt least
