@@ -38,6 +38,14 @@ crossings: layout
 	    $(SIGNOFF) sim crossings/lna_crossings.toml $$bench --corner $$corner || status=1; \
 	  done; done; exit $$status; } > doc/runs/crossings.txt 2>&1
 
+# Wire and via resistance of the drawn core, outside CI: ac_hp, sp_hp, noise_hp and
+# noise_lp at tt and ss_hot on Magic's RC extraction and on the capacitance-only view,
+# and the resistance of the critical paths, kept as a recorded run.
+.PHONY: rc
+RC_JOBS ?= 2
+rc: layout
+	SIGNOFF=$(SIGNOFF) tclsh scripts/rc.tcl $(RC_JOBS)
+
 # Curves for the datasheet at tt on the extracted core, outside CI, one bench at a time.
 PLOT_BENCHES := gain_curves s11_curves nf_curves
 plots: layout
