@@ -165,6 +165,7 @@ set views [dict create \
     c [rcreport::figures [slurp $c_log] $benches $corners] \
     rc [rcreport::figures [slurp $rc_log] $benches $corners]]
 set names {}
+set absent {}
 foreach bench $benches {
     foreach corner $corners {
         set key "$bench $corner"
@@ -172,11 +173,13 @@ foreach bench $benches {
         foreach view {c rc} {
             if {![dict exists $views $view $key]} {
                 problem "$key: no figures on the [view_name $view] view"
+                dict set absent "$view $key" 1
                 continue
             }
             set figures [dict get $views $view $key]
             if {[dict exists $figures error]} {
                 problem "$key on the [view_name $view] view: [dict get $figures error]"
+                dict set absent "$view $key" 1
                 continue
             }
             foreach name [dict keys $figures] {
@@ -187,9 +190,13 @@ foreach bench $benches {
     }
 }
 
+# A missing figure is a problem, once for a bench and corner that gave none.
 proc figure {view key name} {
     if {[dict exists $::views $view $key $name]} {
         return [dict get $::views $view $key $name]
+    }
+    if {![dict exists $::absent "$view $key"]} {
+        problem "$key: $name is missing on the [view_name $view] view"
     }
     return ""
 }
@@ -271,6 +278,12 @@ effective series resistance."
 lappend lines ""
 if {$paths_table ne ""} {
     lappend lines {*}[split $paths_table \n]
+    set over {}
+    foreach line [lrange [split $paths_table \n] 1 end] {
+        if {[regexp {^(\S+) .* missed$} $line -> name]} { lappend over $name }
+    }
+    lappend lines ""
+    paragraph "Budgets missed: [expr {[llength $over] ? [join $over ", "] : "none"}]."
 } else {
     lappend lines "no path figures"
 }
@@ -278,6 +291,7 @@ if {$paths_table ne ""} {
 lappend lines ""
 lappend lines "ROWS"
 lappend lines ""
+set missed {}
 lappend lines [format "%-20s %-7s %-13s %-18s %-18s %s" row corner limit "capacitance only" RC "RC - C"]
 foreach row $judged {
     lassign [split [dict get $row figure] .] bench name
@@ -288,15 +302,21 @@ foreach row $judged {
         set values {}
         foreach view {c rc} {
             set value [figure $view $key $name]
-            if {$value eq ""} {
-                problem "row [dict get $row name] at $corner: no $name on the [view_name $view] view"
-            }
             lappend values $value
-            lappend cells [string trim "$value [rcreport::verdict $row $value]"]
+            set verdict [rcreport::verdict $row $value]
+            lappend cells [string trim "$value $verdict"]
+            if {$verdict eq "missed"} {
+                dict lappend missed $view "[dict get $row name] at $corner"
+            }
         }
         lappend lines [format "%-20s %-7s %-13s %-18s %-18s %s" [dict get $row name] $corner \
             [rcreport::limit_text $row] {*}$cells [difference {*}$values]]
     }
+}
+lappend lines ""
+foreach view {rc c} {
+    set list [expr {[dict exists $missed $view] ? [join [dict get $missed $view] ", "] : "none"}]
+    paragraph "Rows missed on the [view_name $view] view: $list."
 }
 set nf_tt [difference [figure c "noise_hp tt" nf_2g_db] [figure rc "noise_hp tt" nf_2g_db]]
 lappend lines ""
@@ -314,12 +334,6 @@ foreach bench $benches {
         foreach name [dict get $names $key] {
             set c [figure c $key $name]
             set rc [figure rc $key $name]
-            if {$c eq ""} {
-                problem "$key: $name is missing on the capacitance-only view"
-            }
-            if {$rc eq ""} {
-                problem "$key: $name is missing on the RC view"
-            }
             lappend lines [format "%-26s %16s %10s %10s" "  $name" [shown $c] [shown $rc] \
                 [difference $c $rc]]
         }
