@@ -395,3 +395,22 @@ window from 5 to 15 ns rather than 15 to 25 ns. IIP3 then read 0.08 dB lower at 
 circuit had not settled, and the bench keeps 15 ns. The model bench's own two-tone run
 is shorter: at tt its IM3 phasors over 5 to 10 ns and over 10 to 15 ns agreed within
 0.3 % at its higher level (30 mV EMF a tone).
+
+Wiring resistance of the drawn core
+-----------------------------------
+
+The sign-off extracts capacitance only. With Magic's wire and via resistance as well
+(``make rc`` at commit 8737a95, doc/runs/rc.txt, vb1 and g2 left to the RF model), nf_hp
+reads 3.52 dB at tt and 4.37 dB at ss_hot, nf_lp 5.68 dB at ss_hot and gain_hp 13.36 dB
+at tt, against 2.67, 3.40, 4.59 and 14.90 dB on the capacitance-only view of the same
+run. nf_hp and nf_lp miss their limits at ss_hot. The cause is one via cut on every
+stack of the core: 4.8 ohm in series with M1's sources, 1.66 ohm in M2's source return
+and 10 to 31 ohm on the bias-line and capacitor taps (scripts/rc_paths.tcl at tt),
+against budgets of 0.3, 0.2 and 2 ohm. The repair is in the layout: via arrays that fill
+their pads, wide vss straps from M2's sources to the frame and M1's source feed on thick
+metal, after which ``make rc`` is run again.
+
+Merging vb1 and g2 keeps the gate resistance to the kit's RF model, because Magic gives
+the fingers of each RF cell one gate node and its resistors on those nets lie between the
+cells and the taps. The merge therefore also drops the vb1 tap (31 ohm from the pin to
+M1's gates), so the RC view is still optimistic for nf_hp until that tap meets its budget.
