@@ -413,4 +413,6 @@ metal, after which ``make rc`` is run again.
 Merging vb1 and g2 keeps the gate resistance to the kit's RF model, because Magic gives
 the fingers of each RF cell one gate node and its resistors on those nets lie between the
 cells and the taps. The merge therefore also drops the vb1 tap (31 ohm from the pin to
-M1's gates), so the RC view is still optimistic for nf_hp until that tap meets its budget.
+M1's gates). With vb1's resistors kept and g2 alone merged, noise_hp read 3.55 dB at tt
+and 4.40 dB at ss_hot (``signoff sim`` of the same RC configuration on that netlist), so
+the tap adds about 0.03 dB and the merged view is that much optimistic.
