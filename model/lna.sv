@@ -15,6 +15,7 @@ module lna #(
 
   localparam real PI = 3.14159265358979323846;
   localparam real STEP_S = STEP_PS * 1.0e-12;
+  localparam int HISTORY = 1024;  // steps of x kept for the delay
 
   integer seed /* verilator public */ = SEED;
 
@@ -24,26 +25,40 @@ module lna #(
   real alpha_d1[2];
   real alpha_d2[2];
   real a3[2];
-  real x_limit[2];  // input beyond which a compressive cubic would fold back
+  real x_limit[2];  // input beyond which the cubic holds its value, 0 for none
   real sigma[2];
   real ripple_gain[2];
+  real delay_steps[2];
+  longint entry_steps[2];
 
   real y_d1 = 0.0;
   real y_d2 = 0.0;
+  real history[HISTORY];
+  int newest = 0;
+  int active = -1;      // mode in effect, -1 before the first step
+  longint waited = 0;   // steps for which the pin has asked for the other mode
   bit warned = 1'b0;
 
-  function automatic void load(int index, lna_mode_t set);
+  function automatic void load(int index, lna_mode_t set, string suffix);
     gain_d1[index] = set.gain_d1;
     gain_d2[index] = set.gain_d2;
     alpha_d1[index] = 1.0 - $exp(-2.0 * PI * set.pole_d1_hz * STEP_S);
     alpha_d2[index] = 1.0 - $exp(-2.0 * PI * set.pole_d2_hz * STEP_S);
     a3[index] = set.a3;
-    x_limit[index] = set.a3 < 0.0 ? $sqrt(1.0 / (-3.0 * set.a3)) : 0.0;
+    x_limit[index] = set.a3 != 0.0 ? $sqrt(1.0 / (3.0 * (set.a3 < 0.0 ? -set.a3 : set.a3))) : 0.0;
     sigma[index] = set.noise / $sqrt(2.0 * STEP_S);
     ripple_gain[index] = set.ripple_gain;
+
+    delay_steps[index] = set.delay_s / STEP_S;
+    if (delay_steps[index] > HISTORY - 2) begin
+      $fatal(1, "delay_s_%s = %g s is longer than the %0d steps that the model keeps", suffix,
+             set.delay_s, HISTORY - 2);
+    end
+    entry_steps[index] = longint'($floor(set.entry_delay_s / STEP_S + 0.5));
   endfunction
 
-  // Past the extremum of x + a3 x^3 the output holds the extremum.
+  // Past sqrt(1/(3 |a3|)) the output holds its value. For a compressive a3 that is the
+  // extremum of x + a3 x^3, and an expansive a3 stops there at 4/3 of the input.
   function automatic real cubic(real value, int index);
     real held;
     held = value;
@@ -53,36 +68,67 @@ module lna #(
     return held + a3[index] * held * held * held;
   endfunction
 
+  // x delay_steps back, interpolated between the two nearest steps.
+  function automatic real delayed(int index);
+    int whole;
+    real part;
+    real later;
+    real earlier;
+    whole = int'($floor(delay_steps[index]));
+    part = delay_steps[index] - whole;
+    later = history[(newest - whole + HISTORY) % HISTORY];
+    earlier = history[(newest - whole - 1 + HISTORY) % HISTORY];
+    return later + part * (earlier - later);
+  endfunction
+
   // LOAD
   initial begin
     lna_params_t params;
     params = lna_read_params(lna_params_path(PARAMS));
-    load(1, params.high);
-    load(0, params.low);
+    load(1, params.high, "hp");
+    load(0, params.low, "lp");
+    foreach (history[index]) history[index] = 0.0;
   end
 
   // STEP
   // x and mode are sampled every STEP_PS and y changes by a nonblocking assignment. A driver
   // that changes x on the same instants must use nonblocking assignments too, to avoid a race.
   always #(STEP_PS) begin
-    int index;
+    int requested;
     real u;
     real noise;
 
+    // MODE IN EFFECT
+    // The pin's mode at the first step holds at once. A later change takes effect when the
+    // pin has asked for it for longer than the entry delay of that mode, so a shorter pulse
+    // is lost, as the circuit's delay node loses it.
     if (mode === 1'bx && !warned) begin
       $warning("mode is x, the model takes the low-power mode");
       warned = 1'b1;
     end
-    index = mode === 1'b1 ? 1 : 0;
+    requested = mode === 1'b1 ? 1 : 0;
+    if (active < 0 || requested == active) begin
+      active = requested;
+      waited = 0;
+    end else begin
+      waited++;
+      if (waited > entry_steps[requested]) begin
+        active = requested;
+        waited = 0;
+      end
+    end
 
-    u = cubic(x, index);
-    y_d1 = y_d1 + alpha_d1[index] * (gain_d1[index] * u - y_d1);
-    y_d2 = y_d2 + alpha_d2[index] * (gain_d2[index] * u - y_d2);
+    // PATHS
+    newest = (newest + 1) % HISTORY;
+    history[newest] = x;
+    u = cubic(delayed(active), active);
+    y_d1 = y_d1 + alpha_d1[active] * (gain_d1[active] * u - y_d1);
+    y_d2 = y_d2 + alpha_d2[active] * (gain_d2[active] * u - y_d2);
 
     noise = 0.0;
-    if (NOISE_ON) noise = sigma[index] * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    if (NOISE_ON) noise = sigma[active] * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
-    y <= y_d1 + y_d2 + noise + ripple_gain[index] * v_ripple;
+    y <= y_d1 + y_d2 + noise + ripple_gain[active] * v_ripple;
   end
 
 endmodule

@@ -2,7 +2,7 @@
 // Source resistance, Ls and the core's input impedance, from the source EMF to v(rfin).
 module lna_input #(
   parameter bit NOISE_ON = 1'b1,
-  parameter int SEED = 1,
+  parameter int SEED = 2,  // lna defaults to 1, so that the two draw apart
   parameter int STEP_PS = 1,
   parameter string PARAMS = "lna_params.txt"
 ) (

@@ -12,6 +12,8 @@ package lna_params_pkg;
     real ripple_gain;  // V/V
     real rin_ohm;
     real cin_f;
+    real delay_s;        // pin to output, on top of the poles
+    real entry_delay_s;  // from the mode pin's edge until this mode takes effect
   } lna_mode_t;
 
   typedef struct {
@@ -107,6 +109,7 @@ package lna_params_pkg;
       "a3_hp", "a3_lp", "noise_hp", "noise_lp",
       "ripple_gain_hp", "ripple_gain_lp",
       "rin_ohm_hp", "rin_ohm_lp", "cin_f_hp", "cin_f_lp",
+      "delay_s_hp", "delay_s_lp", "entry_delay_s_hp", "entry_delay_s_lp",
       "rs_ohm", "ls_h", "ls_ohm"
     };
   endfunction
@@ -125,7 +128,8 @@ package lna_params_pkg;
   endfunction
 
   function automatic bit must_not_be_negative(string key);
-    return key.substr(0, 4) == "noise" || key == "ls_ohm";
+    return key.substr(0, 4) == "noise" || key.substr(0, 4) == "delay" || key.substr(0, 4) == "entry"
+        || key == "ls_ohm";
   endfunction
 
   function automatic lna_params_t lna_read_params(string path);
@@ -189,6 +193,8 @@ package lna_params_pkg;
     params.high.ripple_gain = values["ripple_gain_hp"];
     params.high.rin_ohm = values["rin_ohm_hp"];
     params.high.cin_f = values["cin_f_hp"];
+    params.high.delay_s = values["delay_s_hp"];
+    params.high.entry_delay_s = values["entry_delay_s_hp"];
 
     // LOW-POWER MODE
     params.low.gain_d1 = values["gain_d1_lp"];
@@ -200,6 +206,8 @@ package lna_params_pkg;
     params.low.ripple_gain = values["ripple_gain_lp"];
     params.low.rin_ohm = values["rin_ohm_lp"];
     params.low.cin_f = values["cin_f_lp"];
+    params.low.delay_s = values["delay_s_lp"];
+    params.low.entry_delay_s = values["entry_delay_s_lp"];
 
     // SOURCE AND LS
     params.rs_ohm = values["rs_ohm"];

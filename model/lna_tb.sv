@@ -11,7 +11,8 @@ module lna_tb;
   localparam real SETTLE_S = 5.0e-9;         // before every window
   localparam real WINDOW_S = 20.0e-9;        // rounded to whole periods
   localparam real SEGMENT_S = 10.0e-9;       // periodogram segment, rounded to whole periods
-  localparam int SEGMENTS = 200;             // 600 bins at 2 GHz, density within 2 % (one sigma)
+  localparam int SEGMENTS = 2000;            // 6000 bins at 2 GHz, added density within 1.3 % (one sigma)
+  localparam int GROUPS = 20;                // of segments, for the spread of the noise figure
   localparam real BAND_HZ = 100.0e6;         // half-width of the noise band
   localparam real AMP_V = 1.0e-3;
   localparam real FREQ_HZ = 2.0e9;
@@ -19,6 +20,7 @@ module lna_tb;
   localparam real F1_HZ = 2.0e9;
   localparam real F2_HZ = 2.2e9;
   localparam real IM3_FLOOR = 1.0e-10;       // IM3 over tone amplitude below which there is no intercept
+  localparam real BOLTZMANN = 1.380649e-23;
 
   // STIMULUS
   real x_pin = 0.0;
@@ -43,9 +45,9 @@ module lna_tb;
   real y_noisy;
 
   lna_input #(.NOISE_ON(1'b0)) clean_input (.emf(emf), .mode(mode), .x(x_clean));
-  lna_input #(.NOISE_ON(1'b1), .SEED(2)) noisy_input (.emf(emf), .mode(mode), .x(x_noisy));
+  lna_input #(.NOISE_ON(1'b1)) noisy_input (.emf(emf), .mode(mode), .x(x_noisy));
   lna #(.NOISE_ON(1'b0)) quiet (.x(x_quiet), .mode(mode), .v_ripple(v_ripple), .y(y_quiet));
-  lna #(.NOISE_ON(1'b1), .SEED(1)) noisy (.x(x_loud), .mode(mode), .v_ripple(v_ripple), .y(y_noisy));
+  lna #(.NOISE_ON(1'b1)) noisy (.x(x_loud), .mode(mode), .v_ripple(v_ripple), .y(y_noisy));
 
   always_comb begin
     if (noisy_source) x_quiet = x_noisy;
@@ -159,14 +161,18 @@ module lna_tb;
   endtask
 
   // PERIODOGRAM
-  // Averages 2 dt |X|^2 / N over the bins within the band and over the segments, for y_quiet
-  // and y_noisy. Every bin of white noise is an independent exponential variate.
+  // Averages 2 dt |X|^2 / N over the bins within the band and over the segments, for y_quiet,
+  // y_noisy and their difference, which is the noisy model's own noise. Every bin of white
+  // noise is an independent exponential variate. The difference is also kept for each of
+  // the groups, equal runs of segments.
   localparam int MOST_BINS = 63;
   real density_quiet;
   real density_noisy;
+  real density_added;
+  real group_added[GROUPS];
   int bin_count;
 
-  task automatic periodogram(real hz, real band_hz, int segments);
+  task automatic periodogram(real hz, real band_hz, int segments, int groups);
     int length;
     int periods;
     int half_width;
@@ -179,10 +185,15 @@ module lna_tb;
     real sum_quiet_im[MOST_BINS];
     real sum_noisy_re[MOST_BINS];
     real sum_noisy_im[MOST_BINS];
+    real sum_added_re[MOST_BINS];
+    real sum_added_im[MOST_BINS];
     real power_quiet;
     real power_noisy;
+    real power_added;
+    real added;
     real angle;
     real rotated;
+    int group;
 
     length = whole_periods(hz, SEGMENT_S);
     periods = int'($floor(hz * length * STEP_S + 0.5));
@@ -190,6 +201,9 @@ module lna_tb;
     bin_span = 2 * half_width + 1;
     if (half_width >= periods) $fatal(1, "+band_hz=%g reaches down to 0 Hz", band_hz);
     if (bin_span > MOST_BINS) $fatal(1, "+band_hz=%g spans more than %0d bins", band_hz, MOST_BINS);
+    if (groups < 1 || groups > GROUPS || segments % groups != 0) begin
+      $fatal(1, "+segments=%0d must be a whole multiple of %0d", segments, groups);
+    end
 
     for (int bin = 0; bin < bin_span; bin++) begin
       angle = 2.0 * PI * (periods - half_width + bin) / length;
@@ -199,7 +213,9 @@ module lna_tb;
 
     power_quiet = 0.0;
     power_noisy = 0.0;
-    repeat (segments) begin
+    power_added = 0.0;
+    for (int index = 0; index < GROUPS; index++) group_added[index] = 0.0;
+    for (int segment = 0; segment < segments; segment++) begin
       for (int bin = 0; bin < bin_span; bin++) begin
         phasor_cos[bin] = 1.0;
         phasor_sin[bin] = 0.0;
@@ -207,28 +223,40 @@ module lna_tb;
         sum_quiet_im[bin] = 0.0;
         sum_noisy_re[bin] = 0.0;
         sum_noisy_im[bin] = 0.0;
+        sum_added_re[bin] = 0.0;
+        sum_added_im[bin] = 0.0;
       end
       repeat (length) begin
+        added = y_noisy - y_quiet;
         for (int bin = 0; bin < bin_span; bin++) begin
           sum_quiet_re[bin] += y_quiet * phasor_cos[bin];
           sum_quiet_im[bin] += y_quiet * phasor_sin[bin];
           sum_noisy_re[bin] += y_noisy * phasor_cos[bin];
           sum_noisy_im[bin] += y_noisy * phasor_sin[bin];
+          sum_added_re[bin] += added * phasor_cos[bin];
+          sum_added_im[bin] += added * phasor_sin[bin];
           rotated = phasor_cos[bin] * turn_cos[bin] - phasor_sin[bin] * turn_sin[bin];
           phasor_sin[bin] = phasor_sin[bin] * turn_cos[bin] + phasor_cos[bin] * turn_sin[bin];
           phasor_cos[bin] = rotated;
         end
         advance();
       end
+      group = segment / (segments / groups);
       for (int bin = 0; bin < bin_span; bin++) begin
         power_quiet += sum_quiet_re[bin] ** 2 + sum_quiet_im[bin] ** 2;
         power_noisy += sum_noisy_re[bin] ** 2 + sum_noisy_im[bin] ** 2;
+        power_added += sum_added_re[bin] ** 2 + sum_added_im[bin] ** 2;
+        group_added[group] += sum_added_re[bin] ** 2 + sum_added_im[bin] ** 2;
       end
     end
 
     bin_count = bin_span * segments;
     density_quiet = 2.0 * STEP_S * power_quiet / length / bin_count;
     density_noisy = 2.0 * STEP_S * power_noisy / length / bin_count;
+    density_added = 2.0 * STEP_S * power_added / length / bin_count;
+    for (int index = 0; index < groups; index++) begin
+      group_added[index] = 2.0 * STEP_S * group_added[index] / length / (bin_count / groups);
+    end
   endtask
 
   // TESTS
@@ -333,19 +361,62 @@ module lna_tb;
     band_hz = real_arg("band_hz", BAND_HZ);
     if (!(band_hz >= 0.0)) $fatal(1, "+band_hz=%g must not be negative", band_hz);
     settle(SETTLE_S);
-    periodogram(freq_hz, band_hz, count_arg("segments", SEGMENTS, 1));
+    periodogram(freq_hz, band_hz, count_arg("segments", SEGMENTS, 1), 1);
     report("density_v_rthz", $sqrt(density_noisy));
     report("density_rel_sigma", 0.5 / $sqrt(bin_count));
   endtask
 
+  // The source's share of the output density comes from the source gain of a clean tone,
+  // so it has no spread. The added density is the noisy model's output less the quiet
+  // model's, both driven by the noisy source. nf_total_db reads the noisy model's whole
+  // output against the same share, as a radio's simulation would, so it also holds any
+  // correlation between the two noise sources.
   task automatic run_nf();
+    real hz[4];
     real band_hz;
+    real source_density;
+    real mean;
+    real spread;
+    real group_nf[GROUPS];
+
     band_hz = real_arg("band_hz", BAND_HZ);
     if (!(band_hz >= 0.0)) $fatal(1, "+band_hz=%g must not be negative", band_hz);
+
+    // SOURCE SHARE
+    hz[0] = freq_hz;
+    tone_hz[0] = freq_hz;
+    tone_count = 1;
+    emf_amp = amp_v;
+    quiet_from_source = 1'b1;
+    settle(SETTLE_S);
+    measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
+    source_density = 4.0 * BOLTZMANN * 290.0 * params.rs_ohm * (amplitude_y[0] / amp_v) ** 2;
+    if (!(source_density > 0.0)) $fatal(1, "the source gain at freq_hz is exactly zero");
+
+    // ADDED NOISE
+    emf_amp = 0.0;
+    tone_count = 0;
     noisy_source = 1'b1;
     settle(SETTLE_S);
-    periodogram(freq_hz, band_hz, count_arg("segments", SEGMENTS, 1));
-    report("nf_db", 10.0 * $log10(density_noisy / density_quiet));
+    periodogram(freq_hz, band_hz, count_arg("segments", SEGMENTS, GROUPS), GROUPS);
+
+    // SPREAD
+    // The standard error of the mean over the groups, each with its own figure.
+    mean = 0.0;
+    for (int index = 0; index < GROUPS; index++) begin
+      group_nf[index] = 10.0 * $log10(1.0 + group_added[index] / source_density);
+      mean += group_nf[index] / GROUPS;
+    end
+    spread = 0.0;
+    for (int index = 0; index < GROUPS; index++) spread += (group_nf[index] - mean) ** 2;
+    spread = $sqrt(spread / (GROUPS - 1) / GROUPS);
+
+    report("nf_db", 10.0 * $log10(1.0 + density_added / source_density));
+    report("nf_spread_db", spread);
+    report("nf_total_db", 10.0 * $log10(density_noisy / source_density));
+    report("source_error_db", 10.0 * $log10(density_quiet / source_density));
+    report("added_density_v_rthz", $sqrt(density_added));
+    report("source_density_v_rthz", $sqrt(source_density));
     report("nf_bins", bin_count);
   endtask
 
@@ -362,6 +433,11 @@ module lna_tb;
     report("ripple_gain", (cosine < 0.0 ? -1.0 : 1.0) * amplitude_y[0] / amp_v);
   endtask
 
+  function automatic real entry_delay(logic to);
+    return to ? params.high.entry_delay_s : params.low.entry_delay_s;
+  endfunction
+
+  // Each window follows the entry delay of its mode.
   task automatic run_mode(logic first);
     real hz[4];
     string names[3];
@@ -372,10 +448,106 @@ module lna_tb;
     pin_amp = amp_v;
     for (int window = 0; window < 3; window++) begin
       mode = window == 1 ? !first : first;
-      settle(SETTLE_S);
+      settle(SETTLE_S + (window == 0 ? 0.0 : entry_delay(mode)));
       measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
       report(names[window], decibel(amplitude_y[0] / amp_v, "output at freq_hz"));
     end
+  endtask
+
+  // MODE ENTRY
+  // The pin is held at amp_v, so the output steps between the DC gains of the two modes.
+  // A change counts from the pin's edge to the first output sample past the midpoint.
+  real level_high;
+  real level_low;
+
+  function automatic bit shows_high();
+    return level_high > level_low ? y_quiet > 0.5 * (level_high + level_low)
+                                  : y_quiet < 0.5 * (level_high + level_low);
+  endfunction
+
+  task automatic entry_levels();
+    level_high = (params.high.gain_d1 + params.high.gain_d2) * amp_v;
+    level_low = (params.low.gain_d1 + params.low.gain_d2) * amp_v;
+    if ((level_high - level_low) ** 2 < 1.0e-6 * (level_high ** 2 + level_low ** 2)) begin
+      $fatal(1, "the two modes have the same DC gain, so a mode change does not show");
+    end
+    pin_amp = amp_v;
+    tone_hz[0] = 0.0;
+    tone_count = 1;
+  endtask
+
+  // Steps until the output shows the mode of the pin, within a limit.
+  task automatic wait_for_mode(output longint steps);
+    longint limit;
+    limit = longint'($ceil((2.0 * entry_delay(mode) + SETTLE_S) / STEP_S));
+    steps = 0;
+    while (shows_high() != mode) begin
+      if (steps >= limit) begin
+        $fatal(1, "the output did not take the %s mode within %g s of the pin",
+               mode ? "high" : "low-power", limit * STEP_S);
+      end
+      advance();
+      steps++;
+    end
+  endtask
+
+  task automatic run_entry(logic first);
+    longint steps;
+    entry_levels();
+    mode = first;
+    settle(SETTLE_S);
+    for (int change = 0; change < 2; change++) begin
+      mode = !mode;
+      wait_for_mode(steps);
+      report(mode ? "entry_hp_s" : "entry_lp_s", (steps - 0.5) * STEP_S);
+      settle(SETTLE_S);
+    end
+  endtask
+
+  // A pulse of the pin away from the first mode, then a watch for twice the longer entry
+  // delay. The output's changes of mode are counted.
+  task automatic run_pulse(logic first);
+    longint pulse;
+    longint watch;
+    real longer;
+    int changes;
+    bit shown;
+
+    entry_levels();
+    pulse = longint'($floor(real_arg("pulse_s", 0.0) / STEP_S + 0.5));
+    if (pulse < 1) $fatal(1, "+pulse_s must give at least one step");
+    longer = entry_delay(1'b1) > entry_delay(1'b0) ? entry_delay(1'b1) : entry_delay(1'b0);
+    watch = pulse + longint'($ceil((2.0 * longer + SETTLE_S) / STEP_S));
+    mode = first;
+    settle(SETTLE_S);
+    shown = shows_high();
+    changes = 0;
+    mode = !first;
+    for (longint step = 0; step < watch; step++) begin
+      if (step == pulse) mode = first;
+      advance();
+      if (shows_high() != shown) begin
+        shown = !shown;
+        changes++;
+      end
+    end
+    report("changes", changes);
+  endtask
+
+  // Largest |y| over the window, after the settling.
+  task automatic run_peak();
+    real peak;
+    tone_hz[0] = freq_hz;
+    tone_count = 1;
+    pin_amp = amp_v;
+    settle(SETTLE_S);
+    peak = 0.0;
+    repeat (whole_periods(freq_hz, WINDOW_S)) begin
+      if (y_quiet > peak) peak = y_quiet;
+      if (-y_quiet > peak) peak = -y_quiet;
+      advance();
+    end
+    report("peak_v", peak);
   endtask
 
   // MAIN
@@ -389,8 +561,11 @@ module lna_tb;
     params = lna_read_params(path);
     if (!$value$plusargs("test=%s", test)) $fatal(1, "+test=NAME is required");
     case (test)
-      "tone", "source", "twotone", "density", "nf", "ripple", "mode": ;
-      default: $fatal(1, "+test=%s is not one of tone source twotone density nf ripple mode", test);
+      "tone", "source", "twotone", "density", "nf", "ripple", "mode", "entry", "pulse", "peak": ;
+      default: begin
+        $fatal(1, "+test=%s is not one of tone source twotone density nf ripple mode entry pulse peak",
+               test);
+      end
     endcase
 
     mode_text = "1";
@@ -398,9 +573,12 @@ module lna_tb;
     if (mode_text != "0" && mode_text != "1") $fatal(1, "+mode=%s must be 0 or 1", mode_text);
     mode = mode_text == "1";
 
-    seed = count_arg("seed", 1, 1);
-    noisy.seed = seed;
-    noisy_input.seed = seed + 1;
+    // Without +seed both noise sources keep their modules' default seeds.
+    if ($test$plusargs("seed=")) begin
+      seed = count_arg("seed", 1, 1);
+      noisy.seed = seed;
+      noisy_input.seed = seed + 1;
+    end
 
     freq_hz = real_arg("freq_hz", test == "ripple" ? RIPPLE_FREQ_HZ : FREQ_HZ);
     check_frequency("freq_hz", freq_hz);
@@ -416,7 +594,10 @@ module lna_tb;
       "density": run_density();
       "nf": run_nf();
       "ripple": run_ripple();
-      default: run_mode(mode);
+      "mode": run_mode(mode);
+      "entry": run_entry(mode);
+      "pulse": run_pulse(mode);
+      default: run_peak();
     endcase
     $finish;
   end

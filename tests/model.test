@@ -88,13 +88,15 @@ proc compare {got expected} {
 
 proc db {ratio} {expr {20 * log10(abs($ratio))}}
 
-# A copy of a case in the scratch folder with one regular expression replaced.
-proc variant {name from to} {
+# A copy of a case in the scratch folder with regular expressions replaced, one line each.
+proc variant {name args} {
     set channel [open [case $name] r]
     set text [read $channel]
     close $channel
-    if {[regsub -line $from $text $to text] != 1} {
-        return -code error "no \"$from\" in $name"
+    foreach {from to} $args {
+        if {[regsub -line $from $text $to text] != 1} {
+            return -code error "no \"$from\" in $name"
+        }
     }
     set path [file join $::scratch [incr ::variants].txt]
     set channel [open $path w]
@@ -145,6 +147,29 @@ test model-2.4 {three times the pole frequency on the negative path, low-power m
     compare [figures [case pole] +test=tone +freq_hz=3e9 +mode=0] [pole -1.5 3.0]
 } -result {}
 
+# DELAY
+# 12.5 ps in the high mode falls between two steps. 50 ps in the low-power mode is whole.
+proc delayed {gain ratio delay frequency} {
+    set expected [pole $gain $ratio]
+    lset expected 4 [expr {[lindex $expected 4] - 360.0 * $frequency * $delay}]
+    return $expected
+}
+set delayCase [list pole {^delay_s_hp .*} {delay_s_hp 12.5e-12} {^delay_s_lp .*} {delay_s_lp 50e-12}]
+
+test model-2.5 {delay between two steps, high mode} -body {
+    compare [figures [variant {*}$delayCase] +test=tone +freq_hz=2e9] [delayed 2.0 1.0 12.5e-12 2e9]
+} -result {}
+
+test model-2.6 {whole-step delay, low-power mode} -body {
+    compare [figures [variant {*}$delayCase] +test=tone +freq_hz=1e9 +mode=0] [delayed -1.5 1.0 50e-12 1e9]
+} -result {}
+
+test model-2.7 {delays in the other order} -body {
+    set path [variant pole {^delay_s_hp .*} {delay_s_hp 50e-12} {^delay_s_lp .*} {delay_s_lp 12.5e-12}]
+    concat [compare [figures $path +test=tone +freq_hz=2e9] [delayed 2.0 1.0 50e-12 2e9]] \
+        [compare [figures $path +test=tone +freq_hz=1e9 +mode=0] [delayed -1.5 1.0 12.5e-12 1e9]]
+} -result {}
+
 # IIP3
 # A = 0.1 V at the pin, compressive in the high mode and expansive in the low-power mode.
 test model-3.1 {pin intercept of a compressive cubic} -body {
@@ -181,6 +206,86 @@ test model-3.6 {source intercept through the input network} -body {
         [list iip3_pin_dbv -20.0 0.15 iip3_dbm -10.0 0.15]
 } -result {}
 
+# Past 0.05 V the cubic holds its value, so the fundamental at 1 V is a sum over one
+# period of 1.5 (x + a3 x^3) with x held within 0.05 V.
+proc clipped_fundamental {amplitude a3} {
+    set limit [expr {sqrt(1.0 / (3.0 * abs($a3)))}]
+    set sum 0.0
+    set points 100000
+    for {set index 0} {$index < $points} {incr index} {
+        set angle [expr {2 * acos(-1) * ($index + 0.5) / $points}]
+        set x [expr {max(-$limit, min($limit, $amplitude * cos($angle)))}]
+        set sum [expr {$sum + 1.5 * ($x + $a3 * $x ** 3) * cos($angle)}]
+    }
+    expr {2.0 * $sum / $points}
+}
+
+test model-3.7 {expansive cubic saturates instead of growing} -body {
+    compare [figures [case cubic] +test=tone +amp_v=1.0 +mode=0] \
+        [list gain_db [db [clipped_fundamental 1.0 133.333333333]] 0.02]
+} -result {}
+
+test model-3.8 {compressive cubic, sum over a period} -body {
+    compare [figures [case cubic] +test=tone +amp_v=1.0] \
+        [list gain_db [db [clipped_fundamental 1.0 -133.333333333]] 0.02]
+} -result {}
+
+# At 1 V the output sits at 1.5 times the held value for part of every period.
+set held [list compressive [expr {1.5 * 2.0 / 3.0 * 0.05}] expansive [expr {1.5 * 4.0 / 3.0 * 0.05}]]
+set flipped [list cubic {^a3_hp .*} {a3_hp 133.333333333} {^a3_lp .*} {a3_lp -133.333333333}]
+
+test model-3.9 {peak at overdrive, compressive high mode} -body {
+    compare [figures [case cubic] +test=peak +amp_v=1.0] [list peak_v [dict get $held compressive] 1e-9]
+} -result {}
+
+test model-3.10 {peak at overdrive, expansive low-power mode} -body {
+    compare [figures [case cubic] +test=peak +amp_v=1.0 +mode=0] [list peak_v [dict get $held expansive] 1e-9]
+} -result {}
+
+test model-3.11 {peak at overdrive, expansive high mode} -body {
+    compare [figures [variant {*}$flipped] +test=peak +amp_v=1.0] [list peak_v [dict get $held expansive] 1e-9]
+} -result {}
+
+test model-3.12 {peak at overdrive, compressive low-power mode} -body {
+    compare [figures [variant {*}$flipped] +test=peak +amp_v=1.0 +mode=0] \
+        [list peak_v [dict get $held compressive] 1e-9]
+} -result {}
+
+test model-3.13 {small tone unchanged by the bound, expansive} -body {
+    compare [figures [case cubic] +test=tone +amp_v=40e-3 +mode=0] \
+        [list gain_db [db [expr {1.5 * (1 + 0.75 * 133.333333333 * 0.04 ** 2)}]] 0.02]
+} -result {}
+
+# The bench's parameters at tt, whose low-power a3 is expansive (+1.60, and +3.56 at
+# ff_cold). The pin intercept is sqrt(4/(3 a3)), and a tone 10 dB above it must still give
+# less gain than 1 mV does and stay within (|g1| + |g2|) 4/3 sqrt(1/(3 a3)).
+proc overdrive {path mode a3 g1 g2} {
+    set intercept [expr {sqrt(4.0 / (3.0 * abs($a3)))}]
+    set amplitude [expr {$intercept * 10 ** 0.5}]
+    set small [dict get [figures $path +test=tone +amp_v=1e-3 +mode=$mode] gain_db]
+    set large [dict get [figures $path +test=tone +amp_v=$amplitude +mode=$mode] gain_db]
+    set peak [dict get [figures $path +test=peak +amp_v=$amplitude +mode=$mode] peak_v]
+    set bound [expr {(abs($g1) + abs($g2)) * ($a3 < 0 ? 2.0 : 4.0) / 3.0 * sqrt(1.0 / (3.0 * abs($a3)))}]
+    list [expr {$large < $small}] [expr {$peak <= $bound}] [expr {$peak > 0.5 * $bound}]
+}
+
+test model-3.14 {bench parameters at tt, low-power mode 10 dB above the intercept} -body {
+    overdrive [case bench_tt] 0 1.60403798 4.5573576 4.08598368
+} -result {1 1 1}
+
+test model-3.15 {bench parameters with the ff_cold low-power a3} -body {
+    overdrive [variant bench_tt {^a3_lp .*} {a3_lp 3.56}] 0 3.56 4.5573576 4.08598368
+} -result {1 1 1}
+
+test model-3.16 {bench parameters at tt, high mode 10 dB above the intercept} -body {
+    overdrive [case bench_tt] 1 -7.12363898 4.52869545 3.61809396
+} -result {1 1 1}
+
+test model-3.17 {bench parameters at tt, small-signal gains of the bench's run} -body {
+    concat [compare [figures [case bench_tt] +test=tone] {gain_db 16.0292 0.002}] \
+        [compare [figures [case bench_tt] +test=tone +mode=0] {gain_db 13.6757 0.002}]
+} -result {}
+
 # NOISE
 # The bins span 1 to 3 GHz. The output of flat is white there and its pin sees emf/2.
 set noiseBand [list +band_hz=1e9 +segments=100]
@@ -204,6 +309,50 @@ test model-4.3 {noise figure from the source, high mode} -body {
 
 test model-4.4 {noise figure from the source, low-power mode} -body {
     compare [figures [case flat] +test=nf +mode=0 {*}$noiseBand] [list nf_db [noise_figure 0.5e-9 0.8] 0.15]
+} -result {}
+
+# The spread over 20 groups against 10 log10(e) (F - 1)/F / sqrt(bins), with the added
+# density from its own 2100 bins and the source's share exact.
+test model-4.5 {spread of the noise figure, high mode} -body {
+    set got [figures [case flat] +test=nf {*}$noiseBand]
+    set share [expr {1 - 10 ** (-[noise_figure 0.8e-9 1.5] / 10)}]
+    set expected [expr {10 / log(10) * $share / sqrt(2100)}]
+    set ratio [expr {[dict get $got nf_spread_db] / $expected}]
+    list [dict get $got nf_bins] [expr {$ratio > 0.7 && $ratio < 1.4}]
+} -result {2100 1}
+
+test model-4.6 {spread of the noise figure, low-power mode} -body {
+    set got [figures [case flat] +test=nf +mode=0 {*}$noiseBand]
+    set share [expr {1 - 10 ** (-[noise_figure 0.5e-9 0.8] / 10)}]
+    set ratio [expr {[dict get $got nf_spread_db] / (10 / log(10) * $share / sqrt(2100))}]
+    expr {$ratio > 0.7 && $ratio < 1.4}
+} -result {1}
+
+# The source's share measured through the noisy input network against the exact one,
+# within three of its sigmas (0.1 dB at 2100 bins).
+test model-4.7 {noise of the input network} -body {
+    compare [figures [case flat] +test=nf {*}$noiseBand] {source_error_db 0.0 0.3}
+} -result {}
+
+# lna and lna_input placed with their default seeds must draw apart, so the whole output
+# of the noisy chain gives the noise figure. With one seed for both it read 7.0 dB here.
+test model-4.8 {default seeds, whole output, high mode} -body {
+    compare [figures [case flat] +test=nf {*}$noiseBand] [list nf_total_db [noise_figure 0.8e-9 1.5] 0.3]
+} -result {}
+
+test model-4.9 {default seeds, whole output, low-power mode} -body {
+    compare [figures [case flat] +test=nf +mode=0 {*}$noiseBand] [list nf_total_db [noise_figure 0.5e-9 0.8] 0.3]
+} -result {}
+
+test model-4.10 {defaults are the seeds of +seed=1} -body {
+    set defaults [figures [case flat] +test=nf {*}$noiseBand]
+    set given [figures [case flat] +test=nf +seed=1 {*}$noiseBand]
+    set other [figures [case flat] +test=nf +seed=5 {*}$noiseBand]
+    list [expr {$defaults eq $given}] [expr {[dict get $other nf_db] != [dict get $defaults nf_db]}]
+} -result {1 1}
+
+test model-4.11 {segments that do not fill the groups} -body {
+    fails [case flat] "*+segments=110 must be a whole multiple of 20*" +test=nf +band_hz=1e9 +segments=110
 } -result {}
 
 # SOURCE GAIN
@@ -234,6 +383,57 @@ test model-7.1 {high, low-power, high} -body {
 test model-7.2 {low-power, high, low-power} -body {
     compare [figures [case flat] +test=mode +mode=0] \
         [list gain_first_db [db 0.8] 0.05 gain_second_db [db 1.5] 0.05 gain_third_db [db 0.8] 0.05]
+} -result {}
+
+# flat changes mode 30 ns after the pin falls and 8 ns after it rises. A change counts from
+# the pin's edge to the first output sample of the new mode, half a step after a whole
+# number of steps.
+proc entry {path mode} {
+    figures $path +test=entry +mode=$mode
+}
+
+test model-7.3 {entry delays from the high mode} -body {
+    compare [entry [case flat] 1] {entry_lp_s 30.0005e-9 0.6e-12 entry_hp_s 8.0005e-9 0.6e-12}
+} -result {}
+
+test model-7.4 {entry delays from the low-power mode} -body {
+    compare [entry [case flat] 0] {entry_lp_s 30.0005e-9 0.6e-12 entry_hp_s 8.0005e-9 0.6e-12}
+} -result {}
+
+test model-7.5 {entry delays in the other order} -body {
+    set path [variant flat {^entry_delay_s_hp .*} {entry_delay_s_hp 30e-9} {^entry_delay_s_lp .*} {entry_delay_s_lp 8e-9}]
+    compare [entry $path 1] {entry_lp_s 8.0005e-9 0.6e-12 entry_hp_s 30.0005e-9 0.6e-12}
+} -result {}
+
+test model-7.6 {no entry delay} -body {
+    compare [entry [case swapped] 1] {entry_lp_s 0.5e-12 0.1e-12 entry_hp_s 0.5e-12 0.1e-12}
+} -result {}
+
+test model-7.7 {low pulse shorter than the low-power entry is lost} -body {
+    compare [figures [case flat] +test=pulse +pulse_s=20e-9] {changes 0 0}
+} -result {}
+
+test model-7.8 {low pulse longer than the low-power entry} -body {
+    compare [figures [case flat] +test=pulse +pulse_s=40e-9] {changes 2 0}
+} -result {}
+
+test model-7.9 {high pulse shorter than the high-mode entry is lost} -body {
+    compare [figures [case flat] +test=pulse +pulse_s=5e-9 +mode=0] {changes 0 0}
+} -result {}
+
+test model-7.10 {high pulse longer than the high-mode entry} -body {
+    compare [figures [case flat] +test=pulse +pulse_s=10e-9 +mode=0] {changes 2 0}
+} -result {}
+
+# The bench's delays at tt: Msw opens 4.40 us after the pin falls and closes 10.8 ns after
+# it rises.
+test model-7.11 {entry delays of the bench's parameters} -body {
+    compare [entry [case bench_tt] 1] {entry_lp_s 4.40282e-6 2e-10 entry_hp_s 10.8451e-9 2e-10}
+} -result {}
+
+test model-7.12 {gains on both sides of a mode change with the bench's delays} -body {
+    set got [figures [case bench_tt] +test=mode]
+    compare $got {gain_first_db 16.0292 0.002 gain_second_db 13.6757 0.002 gain_third_db 16.0292 0.002}
 } -result {}
 
 # BAD PARAMETER FILES
@@ -285,6 +485,32 @@ test model-8.10 {no parameter file given} -body {
 
 test model-8.11 {unknown test} -body {
     fails [case flat] "*+test=noise is not one of*" +test=noise
+} -result {}
+
+test model-8.12 {missing entry delay} -body {
+    fails [variant flat {^entry_delay_s_lp .*\n} {}] "*.txt: key entry_delay_s_lp is missing*" +test=tone
+} -result {}
+
+test model-8.13 {garbled entry delay} -body {
+    fails [variant flat {^entry_delay_s_hp .*} {entry_delay_s_hp 8ns}] \
+        {*line 28: key entry_delay_s_hp value "8ns" is not a finite number*} +test=tone
+} -result {}
+
+test model-8.14 {negative entry delay} -body {
+    fails [variant flat {^entry_delay_s_lp .*} {entry_delay_s_lp -30e-9}] \
+        "*line 29: key entry_delay_s_lp must not be negative*" +test=tone
+} -result {}
+
+test model-8.15 {missing delay} -body {
+    fails [variant flat {^delay_s_hp .*\n} {}] "*.txt: key delay_s_hp is missing*" +test=tone
+} -result {}
+
+test model-8.16 {negative delay} -body {
+    fails [variant flat {^delay_s_lp .*} {delay_s_lp -1e-12}] "*line 27: key delay_s_lp must not be negative*" +test=tone
+} -result {}
+
+test model-8.17 {delay longer than the model keeps} -body {
+    fails [variant flat {^delay_s_hp .*} {delay_s_hp 2e-9}] "*delay_s_hp = 2e-09 s is longer than the 1022 steps*" +test=tone
 } -result {}
 
 # IIP3 SWEEP
