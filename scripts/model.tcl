@@ -24,7 +24,8 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $root b
 # DECKS
 # Every deck has the benches' supply, mode pin, reference, 50-ohm port and mixer loads.
 # The block decks place lna_bias, lna_core and lna_ls on their own, so the core's drains
-# and Ls's current can be reached. The comparison deck places the whole lna.
+# and Ls's current can be reached. The comparison deck places the whole lna. mode is the
+# value of the pin's source.
 proc deck_text {title mode body} {
     global env root
     set text "$title\n"
@@ -36,7 +37,7 @@ proc deck_text {title mode body} {
     append text [string map [list @MODE@ $mode] {
 vdd vdd 0 dc {vdd} ac 0
 vlo lo 0 {vdd}
-vmode mode_drv 0 {@MODE@*vdd}
+vmode mode_drv 0 @MODE@
 rmode mode_drv mode 1k
 xref iref vdd 0 iref_src
 xport rfin src rf_port
@@ -130,6 +131,36 @@ wrdata @PREFIX@_wave.txt vout vpin
 .endc
 }]
 
+# Each deck starts from the operating point of one mode, and the pin changes at 0.1 us.
+# Entering high mode from a settled low-power mode gives the longest close, because Msw's
+# delay node then sits at vdd. vb2 carries Cc through Rb2, so it settles as in the whole
+# circuit. The threshold is computed first, because a brace expression on a meas line is
+# read as the vector v(vdd).
+set entry {
+vsrc src 0 dc 0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(vdd) v(r2hp_b) v(vb2)
+tran 5n @STOP@ 0 20n
+
+* MSW
+let half = 0.5*vecmax(v(vdd))
+meas tran t_msw when v(r2hp_b)=$&half @EDGE@=1
+let msw_s = t_msw - 0.101u
+echo "msw_s = $&msw_s"
+
+* VB2 WITHIN 5 PERCENT OF ITS NEW LEVEL
+meas tran vb2_before avg v(vb2) from=0 to=0.1u
+meas tran vb2_after avg v(vb2) from=@LAST@ to=@STOP@
+let level = vb2_after + 0.05*(vb2_before - vb2_after)
+meas tran t_vb2 when v(vb2)=$&level td=0.101u cross=1
+let vb2_s = t_vb2 - 0.101u
+echo "vb2_s = $&vb2_s"
+.endc
+}
+
 set whole {
 xdut rfin outp outn mode iref vdd 0 lna
 vsrc src 0 dc 0 ac 1
@@ -147,8 +178,14 @@ wrdata @PREFIX@_ac.txt gain_re gain_im
 .endc
 }
 
-# Runs one deck in the run folder and returns its "name = number" lines as a dict.
-proc run_deck {name title mode body} {
+# Starts a command in the background with its output in a log, and returns a channel that
+# close waits for. Tcl can't open a pipe whose output goes to a file, so sh redirects it.
+proc start_logged {log args} {
+    open |[list sh -c {exec "$@" > "$0" 2>&1} $log {*}$args] r
+}
+
+# Starts one deck in the run folder.
+proc start_deck {name title mode body} {
     global folder
     set body [string map [list @PREFIX@ $name] $body]
     set path [file join $folder $name.sp]
@@ -159,9 +196,15 @@ proc run_deck {name title mode body} {
     set log [file join $folder $name.log]
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path >& $log} message]
+    set channel [start_logged $log ngspice -b $path]
     cd $here
-    if {$failed} {
+    list $channel $path $log
+}
+
+# Waits for a deck and returns its "name = number" lines as a dict.
+proc finish_deck {run} {
+    lassign $run channel path log
+    if {[catch {close $channel} message]} {
         fail "ngspice failed on $path ($message), see $log"
     }
     set figures {}
@@ -176,12 +219,31 @@ proc run_deck {name title mode body} {
     return $figures
 }
 
+proc run_deck {args} {
+    finish_deck [start_deck {*}$args]
+}
+
+# BACKGROUND
+# The model's build and the mode-change decks need nothing from the other runs, so they
+# go on beside them.
+set build [file join $folder model_build]
+set buildLog [file join $folder model_build.log]
+set buildRun [start_logged $buildLog make -s -C $root model MODEL_BUILD=$build]
+
+set entryRuns {}
+foreach mode {lp hp} pin {"pwl(0 {vdd} 0.1u {vdd} 0.101u 0)" "pwl(0 0 0.1u 0 0.101u {vdd})"} \
+        edge {rise fall} last {7.1u 4.1u} stop {7.6u 4.6u} label {"low at 0.1 us" "high at 0.1 us"} {
+    set body [string map [list @EDGE@ $edge @LAST@ $last @STOP@ $stop] [string cat $blocks $entry]]
+    lappend entryRuns [start_deck entry_$mode "model blocks: mode pin $label" $pin $body]
+}
+
 # BLOCK RUNS AND PARAMETERS
 set spice {}
 set parameters {}
 foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
+    set pin "{$level*vdd}"
     set figures [run_deck blocks_$mode "model blocks: core, followers, input, noise and ripple, $label" \
-            $level $smallSignal]
+            $pin $smallSignal]
     foreach name {added_density2 nf_db} {
         if {![dict exists $figures $name]} {
             fail "blocks_$mode.log: $name is missing"
@@ -207,6 +269,9 @@ foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
     dict set parameters gain_d2_$mode $gain2
     dict set parameters pole_d2_hz_$mode $pole2
     dict set spice fit_err_${mode}_db [fit_error_db $frequencies $path1 $path2 $gain1 $pole1 $gain2 $pole2]
+    set delay [fit_delay $frequencies $path1 $path2 $gain1 $pole1 $gain2 $pole2 $label]
+    dict set parameters delay_s_$mode $delay
+    dict set spice delay_${mode}_ps [expr {$delay * 1e12}]
 
     # Input network at 2 GHz
     set at [index_of $frequencies 2e9]
@@ -236,7 +301,7 @@ foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
     # Third-order term
     # The pin's own IM3 (M1's input against the 50-ohm source) is folded into a3, so the
     # model driven by clean tones at the pin gives the port's IM3.
-    run_deck twotone_$mode "model blocks: two tones at the pin, $label" $level $twoTone
+    run_deck twotone_$mode "model blocks: two tones at the pin, $label" $pin $twoTone
     set wave [file join $folder twotone_${mode}_wave.txt]
     lassign [phasors $wave 5e-9 10e-9 {2e9 2.2e9} vpin] x1 x2
     lassign [phasors $wave 5e-9 10e-9 {2e9 1.8e9 2.4e9} vout] tone lower upper
@@ -251,12 +316,30 @@ foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
 
     # Whole circuit, for the comparison only
     run_deck whole_$mode "model comparison: whole circuit, pin to differential output, $label" \
-            $level $whole
+            $pin $whole
     set table [read_table [file join $folder whole_${mode}_ac.txt] {gain_re gain_im}]
+    dict set spice band_$mode [dict get $table frequency]
+    dict set spice whole_$mode [column_pairs $table gain]
     foreach frequency {0.7e9 2e9 2.7e9} tag {0g7 2g 2g7} {
         set value [lindex [column_pairs $table gain] [index_of [dict get $table frequency] $frequency]]
         dict set spice gain_${tag}_${mode}_db [expr {20 * log10([cabs $value])}]
     }
+}
+
+# MODE CHANGE
+# Entering low-power mode takes effect when Msw opens, and entering high mode when it closes.
+foreach mode {lp hp} run $entryRuns {
+    set figures [finish_deck $run]
+    foreach name {msw_s vb2_s} {
+        if {![dict exists $figures $name]} {
+            fail "entry_$mode.log: $name is missing"
+        }
+        if {[dict get $figures $name] <= 0} {
+            fail "entry_$mode.log: $name is [dict get $figures $name], not after the pin's edge"
+        }
+        dict set spice ${name}_$mode [dict get $figures $name]
+    }
+    dict set parameters entry_delay_s_$mode [dict get $figures msw_s]
 }
 
 # PARAMETER FILE
@@ -264,7 +347,8 @@ set paramsPath [file join $folder model_params.txt]
 set channel [open $paramsPath w]
 puts $channel "# Written by scripts/model.tcl from the block runs at corner $corner."
 foreach mode {hp lp} {
-    foreach name {gain_d1 pole_d1_hz gain_d2 pole_d2_hz a3 noise ripple_gain rin_ohm cin_f} {
+    foreach name {gain_d1 pole_d1_hz gain_d2 pole_d2_hz a3 noise ripple_gain rin_ohm cin_f delay_s \
+            entry_delay_s} {
         puts $channel [format "%s_%s %.9g" $name $mode [dict get $parameters ${name}_$mode]]
     }
 }
@@ -274,29 +358,39 @@ foreach name {rs_ohm ls_h ls_ohm} {
 close $channel
 
 # MODEL BUILD
-set build [file join $folder model_build]
-if {[catch {exec make -s -C $root model MODEL_BUILD=$build >& [file join $folder model_build.log]} message]} {
-    fail "the model did not build ($message), see [file join $folder model_build.log]"
+if {[catch {close $buildRun} message]} {
+    fail "the model did not build ($message), see $buildLog"
 }
 set testbench [file join $build lna_tb]
 
-# Runs the testbench and returns its "name = number" lines as a dict.
-proc run_model {args} {
-    global testbench paramsPath folder
-    set log [file join $folder model_run.log]
-    if {[catch {exec $testbench +lna_params=$paramsPath {*}$args 2>@1} output]} {
-        fail "the model run $args failed: $output"
+# The testbench runs as a pipe, so the long noise runs can go on beside the tones.
+proc start_model {args} {
+    global testbench paramsPath
+    list [open |[list $testbench +lna_params=$paramsPath {*}$args 2>@1] r] $args
+}
+
+# Waits for a run and returns its "name = number" lines as a dict.
+proc finish_model {run} {
+    global folder
+    lassign $run channel arguments
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        fail "the model run $arguments failed: $output$message"
     }
-    set channel [open $log a]
-    puts $channel "== $args\n$output"
+    set channel [open [file join $folder model_run.log] a]
+    puts $channel "== $arguments\n$output"
     close $channel
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> key value]} {
-            dict set figures $key [parse_number $value "model run $args: $key"]
+            dict set figures $key [parse_number $value "model run $arguments: $key"]
         }
     }
     return $figures
+}
+
+proc run_model {args} {
+    finish_model [start_model {*}$args]
 }
 
 proc model_figure {figures name} {
@@ -308,23 +402,56 @@ proc model_figure {figures name} {
 
 # MODEL AGAINST TRANSISTORS
 # The model is driven at the pin, as the transistors were, with 1 mV, far below where
-# the third-order term counts.
+# the third-order term counts. The gain is compared at 0.7, 2 and 2.7 GHz, and the phase
+# at every point of the whole circuit's sweep.
+set noiseRuns {}
+foreach level {1 0} {
+    lappend noiseRuns [start_model +test=nf +mode=$level +freq_hz=2e9]
+}
+set entryRun [start_model +test=entry +mode=1]
+
 set worstBand 0.0
 foreach mode {hp lp} level {1 0} {
-    foreach frequency {0.7e9 2e9 2.7e9} tag {0g7 2g 2g7} {
+    set worstPhase 0.0
+    foreach frequency [dict get $spice band_$mode] transistors [dict get $spice whole_$mode] {
         set figures [run_model +test=tone +mode=$level +freq_hz=$frequency +amp_v=0.001]
-        set model [model_figure $figures gain_db]
-        set error [expr {abs($model - [dict get $spice gain_${tag}_${mode}_db])}]
-        dict set spice model_gain_${tag}_${mode}_db $model
-        set worstBand [expr {max($worstBand, $error)}]
-        if {$tag eq "2g"} {
-            dict set spice gain_err_${mode}_db $error
+        set error [phase_difference [model_figure $figures phase_deg] [phase_deg $transistors]]
+        set worstPhase [expr {max($worstPhase, abs($error))}]
+        foreach target {0.7e9 2e9 2.7e9} tag {0g7 2g 2g7} {
+            if {abs($frequency - $target) > 1e-6 * $target} {
+                continue
+            }
+            if {$tag eq "2g"} {
+                dict set spice phase_err_${mode}_deg [expr {abs($error)}]
+            }
+            set model [model_figure $figures gain_db]
+            set error [expr {abs($model - [dict get $spice gain_${tag}_${mode}_db])}]
+            dict set spice model_gain_${tag}_${mode}_db $model
+            set worstBand [expr {max($worstBand, $error)}]
+            if {$tag eq "2g"} {
+                dict set spice gain_err_${mode}_db $error
+            }
         }
     }
-    set figures [run_model +test=nf +mode=$level +freq_hz=2e9]
+    foreach name [list phase_err_${mode}_deg model_gain_0g7_${mode}_db model_gain_2g_${mode}_db \
+            model_gain_2g7_${mode}_db] {
+        if {![dict exists $spice $name]} {
+            fail "the whole circuit's sweep has no point for $name"
+        }
+    }
+    dict set spice phase_err_band_${mode}_deg $worstPhase
+}
+
+foreach mode {hp lp} run $noiseRuns {
+    set figures [finish_model $run]
     dict set spice model_nf_${mode}_db [model_figure $figures nf_db]
+    dict set spice nf_spread_${mode}_db [model_figure $figures nf_spread_db]
     dict set spice nf_err_${mode}_db [expr {abs([model_figure $figures nf_db] - [dict get $spice nf_${mode}_db])}]
 }
+set figures [finish_model $entryRun]
+dict set spice model_entry_lp_s [model_figure $figures entry_lp_s]
+dict set spice model_entry_hp_s [model_figure $figures entry_hp_s]
+
 set figures [run_model +test=twotone +mode=1 +amp_v=0.01]
 dict set spice model_iip3_hp_dbm [model_figure $figures iip3_dbm]
 
@@ -335,10 +462,20 @@ puts [format "gain_err_band_db = %.6f" $worstBand]
 foreach mode {hp lp} {
     puts [format "gain_%s_db = %.6f" $mode [dict get $spice model_gain_2g_${mode}_db]]
     puts [format "gain_spice_%s_db = %.6f" $mode [dict get $spice gain_2g_${mode}_db]]
+    puts [format "phase_err_%s_deg = %.3f" $mode [dict get $spice phase_err_${mode}_deg]]
+    puts [format "phase_err_band_%s_deg = %.3f" $mode [dict get $spice phase_err_band_${mode}_deg]]
+    puts [format "delay_%s_ps = %.3f" $mode [dict get $spice delay_${mode}_ps]]
     puts [format "nf_%s_db = %.6f" $mode [dict get $spice model_nf_${mode}_db]]
+    puts [format "nf_spread_%s_db = %.6f" $mode [dict get $spice nf_spread_${mode}_db]]
     puts [format "nf_spice_%s_db = %.6f" $mode [dict get $spice nf_${mode}_db]]
     puts [format "nf_err_%s_db = %.6f" $mode [dict get $spice nf_err_${mode}_db]]
     puts [format "fit_err_%s_db = %.6f" $mode [dict get $spice fit_err_${mode}_db]]
     puts [format "a3_phase_%s_deg = %.3f" $mode [dict get $spice a3_phase_${mode}_deg]]
 }
+puts [format "msw_open_us = %.4f" [expr {1e6 * [dict get $spice msw_s_lp]}]]
+puts [format "msw_close_ns = %.3f" [expr {1e9 * [dict get $spice msw_s_hp]}]]
+puts [format "vb2_fall_us = %.4f" [expr {1e6 * [dict get $spice vb2_s_lp]}]]
+puts [format "vb2_rise_us = %.4f" [expr {1e6 * [dict get $spice vb2_s_hp]}]]
+puts [format "model_entry_lp_us = %.4f" [expr {1e6 * [dict get $spice model_entry_lp_s]}]]
+puts [format "model_entry_hp_ns = %.3f" [expr {1e9 * [dict get $spice model_entry_hp_s]}]]
 puts [format "iip3_hp_dbm = %.6f" [dict get $spice model_iip3_hp_dbm]]

@@ -85,7 +85,8 @@ proc index_of {frequencies frequency} {
 # |H|^-2 = g^-2 (1 + (f/p)^2) is a straight line in f^2, fitted by least squares over the
 # band. The magnitude alone is fitted, because the paths also carry a delay of some
 # 10 degrees at 2 GHz that one pole can't hold, and a fit to the complex values would
-# bend both poles to take it. g takes the sign of the lowest point's real part.
+# bend both poles to take it. The delay is fitted afterwards (fit_delay). g takes the sign
+# of the lowest point's real part.
 proc fit_pole {frequencies transfers what} {
     if {[llength $frequencies] < 3 || [llength $frequencies] != [llength $transfers]} {
         fail "$what: the pole fit needs three or more points"
@@ -143,6 +144,50 @@ proc fit_error_db {frequencies path1 path2 gain1 pole1 gain2 pole2} {
         set worst [expr {max($worst, abs(20 * log10($fitted / $exact)))}]
     }
     return $worst
+}
+
+# DELAY FIT
+# The phase of the paths' sum against the two fitted poles' sum, fitted with a delay alone
+# (a line through the origin in f) by least squares over the band. The magnitude fit stands,
+# so the delay only turns the phase. A residual past 90 degrees or a lead fails, because
+# a delay can't hold either.
+proc fit_delay {frequencies path1 path2 gain1 pole1 gain2 pole2 what} {
+    if {[llength $frequencies] < 2} {
+        fail "$what: the delay fit needs two or more points"
+    }
+    set sff 0.0
+    set sfp 0.0
+    foreach f $frequencies p1 $path1 p2 $path2 {
+        set fitted [cadd [one_pole $gain1 $pole1 $f] [one_pole $gain2 $pole2 $f]]
+        set ratio [cdiv [cadd $p1 $p2] $fitted]
+        set phase [expr {atan2([lindex $ratio 1], [lindex $ratio 0])}]
+        if {abs($phase) > acos(-1) / 2} {
+            fail [format "%s: the phase lies %.1f degrees from the fitted poles at %g GHz" \
+                    $what [expr {$phase * 180 / acos(-1)}] [expr {$f / 1e9}]]
+        }
+        set sff [expr {$sff + double($f) * $f}]
+        set sfp [expr {$sfp + $f * $phase}]
+    }
+    set delay [expr {-$sfp / (2 * acos(-1) * $sff)}]
+    if {$delay < 0} {
+        fail [format "%s: the transistors lead the fitted poles (%.2f ps), which no delay can hold" \
+                $what [expr {$delay * 1e12}]]
+    }
+    return $delay
+}
+
+# Phase of a in degrees less that of b, within -180 to 180.
+proc phase_difference {a b} {
+    set degrees [expr {$a - $b}]
+    set degrees [expr {fmod($degrees + 180.0, 360.0)}]
+    if {$degrees < 0} {
+        set degrees [expr {$degrees + 360.0}]
+    }
+    expr {$degrees - 180.0}
+}
+
+proc phase_deg {a} {
+    expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)}
 }
 
 # The core's input admittance as Rin parallel to Cin, and Ls's impedance as an inductance

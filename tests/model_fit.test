@@ -134,6 +134,45 @@ test model_fit-2.2 {sum 10 percent high at one point} -body {
         puts \[fit_error_db \$f \$h1 \$h2 3.0 2e9 1.0 2e9\]"] [list [expr {20 * log10(1.1)}]] 1e-9
 } -result {}
 
+# DELAY FIT
+test model_fit-2.3 {common delay of both paths is recovered} -body {
+    near [result "$onePole
+        lassign \[path 3.0 2e9 14e-12\] f h1
+        lassign \[path 1.0 5e9 14e-12\] f h2
+        puts \[expr {\[fit_delay \$f \$h1 \$h2 3.0 2e9 1.0 5e9 test\] * 1e12}\]"] {14.0} 1e-6
+} -result {}
+
+test model_fit-2.4 {no delay} -body {
+    near [result "$onePole
+        lassign \[path -2.0 2e9 0\] f h1
+        lassign \[path 4.0 3e9 0\] f h2
+        puts \[expr {\[fit_delay \$f \$h1 \$h2 -2.0 2e9 4.0 3e9 test\] * 1e12}\]"] {0.0} 1e-6
+} -result {}
+
+test model_fit-2.5 {a lead fails} -body {
+    fails "$onePole
+        lassign \[path 3.0 2e9 -5e-12\] f h1
+        lassign \[path 1.0 5e9 -5e-12\] f h2
+        fit_delay \$f \$h1 \$h2 3.0 2e9 1.0 5e9 test" {*lead the fitted poles (-5.00 ps)*}
+} -result {}
+
+test model_fit-2.6 {residual past 90 degrees} -body {
+    fails "$onePole
+        lassign \[path 3.0 2e9 100e-12\] f h1
+        lassign \[path 1.0 5e9 100e-12\] f h2
+        fit_delay \$f \$h1 \$h2 3.0 2e9 1.0 5e9 test" {*degrees from the fitted poles at 2.6 GHz*}
+} -result {}
+
+# PHASE DIFFERENCE
+test model_fit-2.7 {difference across 180 degrees, both orders} -body {
+    near [result {puts [list [phase_difference 170.0 -170.0] [phase_difference -170.0 170.0] \
+            [phase_difference 10.0 -25.0] [phase_difference -25.0 10.0]]}] {-20.0 20.0 35.0 -35.0} 1e-9
+} -result {}
+
+test model_fit-2.8 {phase of a complex number} -body {
+    near [result {puts [list [phase_deg {0.0 1.0}] [phase_deg {-1.0 -1.0}]]}] {90.0 -135.0} 1e-9
+} -result {}
+
 # INPUT NETWORK
 test model_fit-3.1 {Rin, Cin, Ls and its loss} -body {
     near [result {
