@@ -174,16 +174,18 @@ Real-number model
 model/lna.sv is a real-number SystemVerilog model of the amplifier for the radio's chip
 simulations. It takes the pin voltage x = v(rfin) and gives y = v(outp) - v(outn):
 
-    y = G H (x + a3 x^3) + n + Gs v_ripple,   G H = g1 / (1 + s/w1) + g2 / (1 + s/w2)
+    y = G H c(x(t - T)) + n + Gs v_ripple,   G H = g1 / (1 + s/w1) + g2 / (1 + s/w2)
 
 Each drain path (M1's through outp, M2's through outn) has its own gain and pole, and
-every parameter switches with the mode pin. n is white Gaussian noise with the added
+every parameter switches with the mode pin. T is a delay per mode, which carries the
+phase that the two poles miss (the followers and the wiring). c(x) = x + a3 x^3 for an
+input up to sqrt(1/(3 abs(a3))) in size, and c holds its value beyond, so the output
+stays bounded for either sign of a3: a compressive a3 holds its extremum (2/3 of that
+input) and an expansive one holds 4/3 of it. n is white Gaussian noise with the added
 share (F - 1)/F of the output density at 2 GHz, and Gs is the gain from the supply's AC
-part. x + a3 x^3 holds its extremum beyond sqrt(1/(3 |a3|)), so the model saturates
-instead of folding back. model/lna_input.sv is the input network on its own (the source
-resistance, Ls with its loss, and the core's Rin and Cin at the pin) for a radio that
-needs the gain from the source EMF. Both step every STEP_PS (1 ps) on their own
-``#`` delay.
+part. model/lna_input.sv is the input network on its own (the source resistance, Ls with
+its loss, and the core's Rin and Cin at the pin) for a radio that needs the gain from the
+source EMF. Both step every STEP_PS (1 ps) on their own ``#`` delay.
 
 ========== ========= ============================================================
 Port       Direction Function
@@ -195,35 +197,73 @@ v_ripple   real in   AC part of vdd, in V
 y          real out  v(outp) - v(outn), in V
 ========== ========= ============================================================
 
+The mode at the first step holds at once. A later change of the pin takes effect after
+the entry delay of the new mode, when Msw opens or closes in the circuit, and a pulse of
+the pin shorter than that delay is lost, as the circuit's delay node loses it. The entry
+delays at tt are 4.40 us into the low-power mode and 10.8 ns into the high mode, the
+latter from a settled low-power mode (model bench, extracted core).
+
 The parameters are read at time 0 from the file that the PARAMS parameter or the plusarg
 ``+lna_params=PATH`` names. A missing file, a missing, unknown or repeated key, or a
 value that is not a finite number stops the simulation with a message and a non-zero
-exit. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. The model
-is built with Verilator (``verilator --binary --timing``, make model). Icarus 13 refuses
-the unpacked structures of the parameter set.
+exit, and so do a negative delay and a delay longer than the 1022 steps that the model
+keeps. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna and
+lna_input default to different seeds (1 and 2), so that the two placed with their
+defaults draw independent noise. The model is built with Verilator
+(``verilator --binary --timing``, make model). Icarus 13 refuses the unpacked structures
+of the parameter set.
 
 The model bench (``model`` in ``signoff run signoff/lna.toml``) writes the parameter file
 at each corner from block runs of the extracted core in each mode:
 
 - the drains' transfers from the pin and the followers' transfers into the mixer load,
   whose product for each drain is fitted in magnitude with one pole over 0.7 to 2.7 GHz,
+- the phase of the two paths' sum against the fitted poles, fitted with one delay per
+  mode over the same band,
 - the core's input admittance and Ls's impedance at 2 GHz, for lna_input,
 - .noise at 2 GHz, less the source's own share,
 - the largest gain from vdd to the output over 1 to 100 MHz, signed by its real part,
 - two tones of 30 mV EMF at 2.0 and 2.2 GHz, whose IM3 at both products against the
-  pin's tones gives a3.
+  pin's tones gives a3,
+- a transient of lna_bias with lna_core from the operating point of each mode, in which
+  the pin changes and Msw's gate (r2hp_b) crosses half of vdd, for the entry delays.
 
-The whole circuit's gain at 2 GHz is run only to compare. The model rows of the tables
-give the result at every corner, and the model's IIP3 against level is recorded in
-doc/runs/model_iip3.txt (make model-iip3). Its IIP3 in the high mode, from two tones
-through lna_input, is 2.8 dBm at tt and lies 0.3 to 0.9 dB below iip3_hp at the four
-corners (the model bench and iip3_hp in the same run). The model has these limits:
+The whole circuit's transfer over 0.7 to 2.7 GHz is run only to compare: the gain at
+0.7, 2 and 2.7 GHz and the phase at every point of the sweep. The model's noise figure
+is the added density (the noisy model's output less a noiseless copy's, both driven by
+the noisy input network, 20 us over 2 GHz +- 100 MHz) against the source's share, which
+comes without spread from the gain of a clean tone through lna_input. The bench prints
+the spread of the figure as the standard error over 20 groups of the run.
 
-- Its phase lags the transistors' by about 10 degrees at 2 GHz, because the magnitude
-  alone is fitted.
+================================ ========= ========= ========= =========
+Figure                           tt        tt        ss_hot    ss_hot
+                                 high      low-power high      low-power
+================================ ========= ========= ========= =========
+Delay T (ps)                     14.8      16.2      15.6      16.8
+Phase error at 2 GHz (degree)    0.02      0.05      0.01      0.07
+Worst phase error, band (degree) 0.65      0.89      0.68      0.99
+Noise figure at 2 GHz (dB)       2.684     3.714     3.414     4.575
+Spread of the noise figure (dB)  0.027     0.033     0.032     0.038
+Transistors' noise figure (dB)   2.668     3.726     3.396     4.590
+Entry delay                      10.8 ns   4.40 us   19.0 ns   4.51 us
+================================ ========= ========= ========= =========
+
+The figures are from ``signoff sim signoff/lna.toml model`` at tt and ss_hot (extracted
+core). Without T the model's phase would lead the transistors' by 3.1 to 15.0 degrees
+over the band in the high mode and by 3.2 to 16.5 degrees in the low-power mode at tt.
+The model rows of the tables give the result at every corner, and the model's IIP3
+against level is recorded in doc/runs/model_iip3.txt (make model-iip3). Its IIP3 in the
+high mode, from two tones through lna_input, is 2.8 dBm at tt and lies 0.3 to 0.9 dB
+below iip3_hp at the four corners (the model bench and iip3_hp in the same run). The
+model has these limits:
+
 - n is white at its 2 GHz density, while the transistors' added noise falls above the
   band with the drain poles.
 - a3 is memoryless. In the low-power mode the IM3 lies far from the phase of the linear
   response (a3_phase_lp_deg in the bench's log), so a3_lp is a rough figure.
-- A mode change takes effect at once, where the circuit's bias settles in microseconds
-  (see the mode pin above).
+- The bound of the cubic keeps the output finite, but it is not fitted to the circuit's
+  compression, so beyond about the intercept the model's output is not the transistors'.
+- The model changes every parameter at once when Msw switches. In the circuit M2's
+  current follows vb2 instead: entering low-power mode vb2 settles within 5 % in 2.42 us,
+  before Msw opens, and entering high mode it takes 2.35 us after Msw has closed (tt,
+  model bench).

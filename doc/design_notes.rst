@@ -362,8 +362,96 @@ pulled both poles down to take it: 1.57 and 2.42 GHz in the high mode. The bench
 fits the magnitude alone (a straight line in f^2 through 1/|H|^2), which gives poles of
 2.03 and 3.58 GHz and a worst departure of 0.03 dB (high mode) and 0.10 dB (low-power
 mode) over the band (``signoff sim signoff/lna.toml model --corner tt``, extracted core).
-The model's phase then lags the transistors' by about 10 degrees at 2 GHz, which the
-datasheet states.
+The model's phase then led the transistors', which the next note takes up.
+
+Model phase ahead of the transistors
+------------------------------------
+
+With the magnitude fit alone the model's phase led the transistors' by 3.3 to 15.8 degrees
+over 0.7 to 2.7 GHz in the high mode and 3.3 to 17.1 degrees in the low-power mode
+(ss_hot), about 13 to 18 ps of missing delay, and the datasheet had called it a lag. The
+bench now fits one delay per mode to the phase of the two paths' sum against the fitted
+poles, and the model delays its input by it, interpolated between steps. At tt the delays
+are 14.8 ps (high mode) and 16.2 ps (low-power mode), and the phase lies within 0.02 and
+0.05 degrees of the transistors' at 2 GHz and within 0.65 and 0.89 degrees over the band
+(``signoff sim signoff/lna.toml model --corner tt``, extracted core). The magnitude is
+unchanged: the 1 mV gains at 2 GHz moved by 0.0001 dB.
+
+Expansive cubic without a bound
+-------------------------------
+
+The low-power a3 is expansive (+1.60 V^-2 at tt, +3.56 V^-2 at ff_cold), and the model
+held the input only for a compressive a3. With the parameters of the tt run, a tone 10 dB
+above the low-power pin intercept (2.88 V) gave a gain of 34.5 dB and a peak of 161 V at
+the output. The input is now held at sqrt(1/(3 abs(a3))) for either sign, which leaves
+every tone below that level as it was. The same tone gives 2.2 dB and a peak of 4.0 V
+(tests/model.test, model-3.14).
+
+Spread of the model's noise figure
+----------------------------------
+
+The model's noise figure was the ratio of two periodograms over 2 us, the noisy chain's
+output against a noiseless copy's driven by the same source noise. With the parameters of
+the tt run, seeds 1 to 20 gave 2.71 dB with a standard deviation of 0.18 dB (2.42 to
+3.11 dB), and the planted fault (M2's high-mode leg at a tenth) missed model_nf_hp only
+at ss_hot, by 0.28 dB on one seed. The added density is now the noisy
+model's output less the noiseless copy's, over 20 us, and the source's share comes from
+the gain of a clean tone, so only the added part has a spread. At tt the spread is
+0.027 dB (high mode) and 0.033 dB (low-power mode), and the figures lie 0.016 and
+0.012 dB from the transistors'. In the high mode, seeds 1 to 10 gave 2.681 dB with a
+standard deviation of 0.022 dB, while each run printed a spread of 0.022 to 0.034 dB.
+
+The testbench runs at about 1.3 us of model time a second, so each noise run takes
+15 s. A build with -O2 ran it in 9 s but took 20 s to build against about 10 s, so the
+default build stays and the two noise runs go on beside the tone runs.
+
+Planted fault of the model rows
+-------------------------------
+
+The old planted fault (M2's high-mode leg at a tenth of its width) gave a model noise
+figure of 3.39 dB at tt and 4.28 dB at ss_hot with the old estimate, and the transistors
+3.43 and 4.33 dB. With a spread of some 0.03 dB the model follows the transistors, so the
+fault misses model_nf_hp at ss_hot alone. The high-mode leg alone can take M2 no lower
+than the low-power leg's 2.21 mA, and at 2.68 mA the figure was still 0.6 dB under the
+limit at tt. The fault was aimed at M2's low-power leg and model_nf_lp instead, each step
+on a copy of the clone:
+
+- xmp4 at a tenth of its width turned M2 off in the low-power mode (0.3 uA), and the
+  bench stopped on the one-pole fit of M2's path ("does not fall as one pole's"), which is
+  a failed run rather than a miss;
+- xmp4 with l = 2 um and 3 um gave noise_lp 4.69 and 5.44 dB at tt, below 5.5 dB;
+- xmp4 with l = 4 um, the shift sinks' length, leaves M2 0.33 mA in the low-power mode
+  (4.28 mA in the high mode, ac_lp and ac_hp at tt). The model bench gives model_nf_lp
+  5.889 +- 0.043 dB at tt and 7.214 +- 0.047 dB at ss_hot (the transistors 6.03 and
+  7.39 dB), so the row is missed by 0.39 and 1.71 dB.
+
+This is tests/faults/m2_low_leg_narrow.patch.
+
+Correlated noise of the default seeds
+-------------------------------------
+
+lna and lna_input both defaulted to SEED = 1, so placed with their defaults they drew the
+same sequence, and the source's noise and the model's own noise added coherently. With
+the parameters of the tt run the whole output read a noise figure of 4.38 dB against
+2.62 dB from the separate densities, and 7.0 against 3.84 dB with
+tests/cases/model/flat.txt. lna_input now defaults to SEED = 2, the seed that the
+testbench gives it for +seed=1.
+
+Msw's close delay depends on the time in low-power mode
+-------------------------------------------------------
+
+The first mode-change deck of the model bench held the pin low for 8 us and read Msw's
+close as 5.4 ns at tt, where mode_change (12 us low) reads 7.6 ns. The delay node charges
+with a tau of about 8 us, so after a shorter time low it starts lower and passes the
+inverter's threshold sooner when it is emptied. Each deck now starts from the operating
+point of its mode, which gives the settled case: 10.8 ns at tt and 19.0 ns at ss_hot.
+
+Background runs in the model bench
+----------------------------------
+
+The mode-change decks, the model's build and the noise runs go on beside the other runs.
+Tcl's ``open`` refuses a pipe whose output is sent to a file ("standard output was
+redirected"), so these commands run under ``sh``, which writes their output to their logs.
 
 Two tones at the pin also carry the pin's own IM3, because M1's input is nonlinear
 against the 50-ohm source. In the same run, at tt in the high mode, it lies 62 dB below the tones at the
@@ -395,3 +483,9 @@ window from 5 to 15 ns rather than 15 to 25 ns. IIP3 then read 0.08 dB lower at 
 circuit had not settled, and the bench keeps 15 ns. The model bench's own two-tone run
 is shorter: at tt its IM3 phasors over 5 to 10 ns and over 10 to 15 ns agreed within
 0.3 % at its higher level (30 mV EMF a tone).
+
+The delay fit, the mode-change decks and the longer noise runs took the bench at tt from
+3 min 7 s to 3 min 24 s of wall time on two cores, run one after the other
+(``signoff sim`` under taskset), and its CPU time from 3 min 10 s to 4 min 18 s. On a
+busier machine the new bench took up to 3 min 53 s. The mode-change decks and the
+model's build run beside the block decks, and the noise runs beside the tone runs.

@@ -17,6 +17,10 @@ schematics), from the whole run of ``signoff run signoff/lna_schematic.toml`` (s
 view at thirteen corners), and from doc/runs/crossings.txt (``make crossings``), as each
 line says. Ls is a lumped L with Q = 10 in every view.
 
+DR-32 to DR-36 come from a review of the signed-off build and concern the real-number
+model. Their figures come from ``signoff sim signoff/lna.toml model`` at tt and ss_hot on
+the extracted core and from tests/model.test, as each line says.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -264,3 +268,56 @@ line says. Ls is a lumped L with Q = 10 in every view.
      - Step limits of 20 to 50 ns, breakpoints only over func's measured window, few
        saved nets. See the design notes (Transient run time on the extracted core).
      - CI wall time in the README.
+   * - DR-32
+     - The model's noise figure was one draw with about 0.2 dB of spread, so
+       model_nf_err_hp and the planted fault's miss of model_nf_hp (at ss_hot alone, by
+       0.28 dB) rested on one seed.
+     - minor
+     - The added density is the noisy model's output less a noiseless copy's over 20 us,
+       the source's share comes from the gain of a clean tone, and the bench prints the
+       spread as the standard error over 20 groups. The planted fault now narrows M2's
+       low-power leg (xmp4 at the shift sinks' length) and is aimed at model_nf_lp.
+     - Model bench at tt: nf_hp 2.684 +- 0.027 dB, nf_lp 3.714 +- 0.033 dB (transistors
+       2.668 and 3.726 dB). The fault on a copy of the clone: model_nf_lp 5.889 +- 0.043 dB
+       at tt and 7.214 +- 0.047 dB at ss_hot against 5.5 dB. tests/model.test model-4.5
+       to model-4.7 and model-4.11.
+   * - DR-33
+     - The low-power a3 is expansive (+1.60 V^-2 at tt, +3.56 V^-2 at ff_cold), and the
+       cubic was bounded only for a compressive a3: 10 dB above the pin intercept the
+       low-power model gave 34.5 dB of gain and a peak of 161 V.
+     - serious
+     - The input to the cubic is held at sqrt(1/(3 abs(a3))) for either sign.
+     - tests/model.test model-3.7 to model-3.17: both signs in both modes at 1 V, the
+       bench's tt parameters 10 dB above the intercept in both modes and with the ff_cold
+       a3 (2.2 dB and a 4.0 V peak in the low-power mode), the small-signal gains of the
+       bench's run unchanged within 0.002 dB.
+   * - DR-34
+     - The model's phase led the transistors' by 3 to 17 degrees over the band, and the
+       datasheet called it a lag.
+     - moderate
+     - A delay per mode, fitted to the phase of the paths' sum against the fitted poles,
+       delays the model's input. The bench prints the phase error at 2 GHz and the worst
+       over the band, and the datasheet gives them.
+     - Own rows model_phase_hp and model_phase_lp (at most 5 degrees at 2 GHz, every
+       corner). Model bench at tt: 0.02 and 0.05 degrees at 2 GHz, 0.65 and 0.89 degrees
+       over the band. tests/model.test model-2.5 to model-2.7, tests/model_fit.test
+       model_fit-2.3 to model_fit-2.8.
+   * - DR-35
+     - lna and lna_input both defaulted to SEED = 1, so placed with defaults their noise
+       was correlated (4.38 dB against 2.62 dB with the tt parameters).
+     - moderate
+     - lna_input defaults to SEED = 2, the seed that the testbench gives it for +seed=1.
+     - tests/model.test model-4.8 to model-4.10: the whole output of the chain placed
+       with defaults gives the noise figure in both modes (7.0 dB against 3.84 dB with
+       one seed), and the defaults equal +seed=1.
+   * - DR-36
+     - The model changed mode at once, while Msw opens 4.4 us after the pin falls and
+       closes within nanoseconds after it rises.
+     - minor
+     - The bench measures Msw's delays in transients of lna_bias with lna_core from the
+       operating point of each mode and carries them in the parameter file
+       (entry_delay_s_hp and entry_delay_s_lp). The model takes a new mode after its
+       entry delay and loses a shorter pulse of the pin.
+     - Model bench at tt: 4.40 us and 10.8 ns (ss_hot 4.51 us and 19.0 ns), which the
+       model's own run shows within 0.1 ns, the settling of its drain poles.
+       tests/model.test model-7.1 to model-7.12 and model-8.12 to model-8.14.
