@@ -47,15 +47,15 @@ set msw_x 41
 set follower_x 104                       ;# mirrored about x = 0
 set rf_x 90
 set rail {172 178}                       ;# vdd, Metal5
-set vss_bus {92 97}                      ;# Metal5 under M2
 set rfin_strap {89 94}                   ;# TopMetal1 from M1 to Cc
-set vbs_line {99.2 100.2}                ;# Metal3 across the core
-set r2hp_line {150 151}                  ;# Metal5 from Msw to Mlp
+set vbs_line {98.7 100.7}                ;# Metal3 across the core
+set r2hp_line {151.5 152.5}              ;# Metal5 from Msw to Mlp
 set r2hp_x -32.5                         ;# Metal4 from Mlp up to that line
+set tap_x 86.25                          ;# Cf's taps on the drain buses, mirrored
 
 # LAYERS
-set metal {0 metal1 metal2 metal3 metal4 metal5 metal6}
-set cut {0 via1 via2 via3 via4 via5}
+set metal {0 metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set cut {0 via1 via2 via3 via4 via5 via6}
 
 proc um {value} {
     return [format "%.3fum" $value]
@@ -66,7 +66,9 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A via between two metals, with both metals grown around it.
+# A via between two metals, with both metals grown around it. Magic fills the area with
+# cuts: Via1 to Via4 at 0.41 um pitch (0.48 um where the area is 1.42 um or more in both
+# directions), TopVia1 at 0.84 um and TopVia2 at 1.96 um.
 proc via {level x1 y1 x2 y2} {
     global metal cut
     set grow [expr {$level == 5 ? 0.35 : 0.06}]
@@ -75,17 +77,37 @@ proc via {level x1 y1 x2 y2} {
     rect [lindex $cut $level] $x1 $y1 $x2 $y2
 }
 
-# Vias from metal 'from' up to metal 'to', centred on x y.
-proc stack {x y from to {size 0.6}} {
-    for {set level $from} {$level < $to} {incr level} {
-        set half [expr {$level == 5 ? 0.5 : $size / 2.0}]
-        if {$level == 4} {
-            # Metal5 pad wide enough for the TopVia1 above
-            set pad [expr {$to > 5 ? 0.56 : $half + 0.06}]
-            rect metal5 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        }
-        via $level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# A via along a row, with its cut area split along x into pieces of about 'piece' um, 0.3 um
+# apart, under metals drawn whole. Magic's resistance extraction takes one via area as one
+# node, so a long array drawn whole would look to it like a single contact at its middle.
+proc via_row {level x1 y1 x2 y2 {piece 4.0}} {
+    global metal cut
+    set grow [expr {$level == 5 ? 0.35 : 0.06}]
+    rect [lindex $metal $level] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect [lindex $metal [expr {$level + 1}]] [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    set count [expr {max(1, round(($x2 - $x1 + 0.3) / ($piece + 0.3)))}]
+    set width [expr {($x2 - $x1 + 0.3) / $count - 0.3}]
+    for {set i 0} {$i < $count} {incr i} {
+        set left [expr {$x1 + $i * ($width + 0.3)}]
+        rect [lindex $cut $level] $left $y1 [expr {$left + $width}] $y2
     }
+}
+
+# Vias from metal 'from' up to metal 'to', centred on x y, each level filling a pad of
+# width by height (square by default) but never less than its own smallest area.
+proc stack {x y from to {width 0.6} {height ""}} {
+    if {$height eq ""} { set height $width }
+    for {set level $from} {$level < $to} {incr level} {
+        set least [expr {$level == 6 ? 1.9 : ($level == 5 ? 1.0 : 0.6)}]
+        set half_w [expr {max($width, $least) / 2.0}]
+        set half_h [expr {max($height, $least) / 2.0}]
+        via $level [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+    }
+}
+
+# The same over a box, from metal 'from' up to metal 'to'
+proc stack_box {x1 y1 x2 y2 from to} {
+    stack [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $from $to [expr {$x2 - $x1}] [expr {$y2 - $y1}]
 }
 
 proc label_net {name layer x1 y1 x2 y2} {
@@ -214,6 +236,33 @@ proc group_span {groups names} {
     return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
 }
 
+# Order of the array's units from one end to the other. Each group lies in mirrored
+# pairs about the centre, spread evenly along each half, and a group with an odd count
+# puts its last unit in the middle.
+proc array_order {counts} {
+    set pairs [dict map {group count} $counts {expr {$count / 2}}]
+    set placed [dict map {group count} $counts {expr 0}]
+    set total [tcl::mathop::+ 0 {*}[dict values $pairs]]
+    set half {}
+    for {set i 1} {$i <= $total} {incr i} {
+        set best ""
+        dict for {group count} $pairs {
+            set behind [expr {double($i) * $count / $total - [dict get $placed $group]}]
+            if {$best eq "" || $behind > $best_behind + 1e-9} {
+                set best $group
+                set best_behind $behind
+            }
+        }
+        lappend half $best
+        dict incr placed $best
+    }
+    set middle {}
+    dict for {group count} $counts {
+        if {$count % 2} { lappend middle $group }
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
 # START
 load lna_core
 box values 0 0 0 0
@@ -281,43 +330,51 @@ foreach {side sign} {p -1 n 1} {
 }
 
 # RESISTOR ARRAY
-# One row of rppd units: dummies, R1, R2lp, R2hp, dummies. Head pads get Via2 to the
-# Metal3 buses below (vd1, vd2) and above (vdd, r2x).
+# One row of rppd units with dummies at both ends. R1, R2lp and R2hp share a common
+# centroid, so a gradient along the row moves the three alike. Head pads reach the Metal3
+# buses below (vd2 inner, vd1 outer) and above (vdd inner, r2x outer) by Metal2 and Via2.
 set units [expr {2 * $units_dummy + $units_r1 + $units_r2lp + $units_r2hp}]
 set array_x0 [expr {-($units - 1) / 2.0 * $res_pitch}]
 set head [expr {[dict get $res_unit l] / 2.0 + 0.24}]
+set order [concat [lrepeat $units_dummy dummy] \
+    [array_order [dict create r1 $units_r1 r2l $units_r2lp r2h $units_r2hp]] \
+    [lrepeat $units_dummy dummy]]
+set bus_low [list [expr {$array_y - $head - 1.15}] [expr {$array_y - $head + 0.05}]]
+set bus_high [list [expr {$array_y + $head - 0.05}] [expr {$array_y + $head + 1.15}]]
+# vd1's bus lies 3 um below vd2's, which keeps the antiphase coupling between them low.
+set bus_outer_low [list [expr {[lindex $bus_low 0] - 4.2}] [expr {[lindex $bus_low 1] - 4.2}]]
+set bus_outer_high [list [expr {[lindex $bus_high 0] + 2.7}] [expr {[lindex $bus_high 1] + 2.7}]]
+set bus_of {r1 {bus_outer_low bus_high} r2l {bus_low bus_high} r2h {bus_low bus_outer_high}}
 set groups {}
 for {set k 0} {$k < $units} {incr k} {
-    if {$k < $units_dummy || $k >= $units - $units_dummy} {
-        set group dummy
-    } elseif {$k < $units_dummy + $units_r1} {
-        set group r1
-    } elseif {$k < $units_dummy + $units_r1 + $units_r2lp} {
-        set group r2l
-    } else {
-        set group r2h
-    }
+    set group [lindex $order $k]
     set x [expr {$array_x0 + $k * $res_pitch}]
     dict lappend groups $group $x
     device rppd [concat $res_unit {bar 0 guard 0}] r_$k $x $array_y
     if {$group eq "dummy"} continue
-    foreach sign {-1 1} {
-        set y_pad [expr {$array_y + $sign * $head}]
-        set y_far [expr {$y_pad + $sign * 1.1}]
-        rect metal2 [expr {$x - 0.43}] [expr {min($y_pad, $y_far)}] [expr {$x + 0.43}] [expr {max($y_pad, $y_far)}]
-        rect via2 [expr {$x - 0.3}] [expr {min($y_pad, $y_far) + 0.35}] [expr {$x + 0.3}] [expr {max($y_pad, $y_far) - 0.35}]
+    foreach sign {-1 1} bus [dict get $bus_of $group] {
+        # R1's stubs pass under the vd2 bus, so they are narrow to keep vd1 off vd2.
+        set half [expr {$bus eq "bus_outer_low" ? 0.17 : 0.43}]
+        lassign [set $bus] y1 y2
+        set y_pad [expr {$array_y + $sign * ($head - 0.15)}]
+        set y_far [expr {$sign < 0 ? $y1 : $y2}]
+        rect metal2 [expr {$x - $half}] [expr {min($y_pad, $y_far)}] [expr {$x + $half}] [expr {max($y_pad, $y_far)}]
+        rect via2 [expr {$x - $half + 0.06}] [expr {max($y1, min($y_pad, $y_far)) + 0.06}] \
+            [expr {$x + $half - 0.06}] [expr {min($y2, max($y_pad, $y_far)) - 0.06}]
     }
 }
-set bus_low [list [expr {$array_y - $head - 1.15}] [expr {$array_y - $head + 0.05}]]
-set bus_high [list [expr {$array_y + $head - 0.05}] [expr {$array_y + $head + 1.15}]]
+foreach group {r1 r2l r2h} {
+    set xs [dict get $groups $group]
+    puts [format "centroid %s: %.3f um over %d units" $group [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] [llength $xs]]
+}
 lassign [group_span $groups r1] r1_x1 r1_x2
 lassign [group_span $groups {r2l r2h}] r2_x1 r2_x2
-lassign [group_span $groups r2l] r2l_x1 r2l_x2
+lassign [group_span $groups {r1 r2l}] top_x1 top_x2
 lassign [group_span $groups r2h] r2h_x1 r2h_x2
-set vd1_bus [list [expr {min(-78.6, $r1_x1)}] [lindex $bus_low 0] $r1_x2 [lindex $bus_low 1]]
-set vd2_bus [list $r2_x1 [lindex $bus_low 0] [expr {max(78.6, $r2_x2)}] [lindex $bus_low 1]]
-set vdd_bus [list $r1_x1 [lindex $bus_high 0] $r2l_x2 [lindex $bus_high 1]]
-set r2x_bus [list $r2h_x1 [lindex $bus_high 0] $r2h_x2 [lindex $bus_high 1]]
+set vd1_bus [list [expr {min(-$tap_x - 1.75, $r1_x1)}] [lindex $bus_outer_low 0] $r1_x2 [lindex $bus_outer_low 1]]
+set vd2_bus [list $r2_x1 [lindex $bus_low 0] [expr {max($tap_x + 1.75, $r2_x2)}] [lindex $bus_low 1]]
+set vdd_bus [list $top_x1 [lindex $bus_high 0] $top_x2 [lindex $bus_high 1]]
+set r2x_bus [list $r2h_x1 [lindex $bus_outer_high 0] $r2h_x2 [lindex $bus_outer_high 1]]
 label_net vd1 metal3 {*}$vd1_bus
 label_net vd2 metal3 {*}$vd2_bus
 rect metal3 {*}$vdd_bus
@@ -337,54 +394,55 @@ foreach {xs tie_x} [list [lrange [dict get $groups dummy] 0 [expr {$units_dummy 
 }
 
 # STACKS BETWEEN ROWS
-foreach x {-63 -57} { link $m1 $m1c $x }
+foreach x {-64.5 -60 -55.5} { link $m1 $m1c $x 2.0 }
 lassign [dict get $mos_table m2c] - - m2c_fingers m2c_count
 set m2c_pitch [expr {$m2c_fingers * $finger_pitch + 2.46}]
 set m2c_x0 [expr {$m2_x - ($m2c_count - 1) / 2.0 * $m2c_pitch}]
 for {set k 0} {$k < $m2c_count} {incr k} { link $m2 $m2c [expr {$m2c_x0 + $k * $m2c_pitch - 0.5}] }
-label_net s1 metal4 -63.5 110 -62.5 111
+label_net s1 metal4 -65 110 -64 111
 label_net s2 metal4 [expr {$m2c_x0 - 1}] 110 $m2c_x0 111
 
 # VD1 AND VD2
-lassign $bus_low bus_y1 bus_y2
-foreach x {-64 -60 -56} { strap_to $m1c up $x $bus_y1 $bus_y2 3 }
-for {set k 0} {$k < $m2c_count} {incr k} { strap_to $m2c up [expr {$m2c_x0 + $k * $m2c_pitch}] $bus_y1 $bus_y2 3 }
-set bus_mid [expr {($bus_y1 + $bus_y2) / 2.0}]
-foreach {x sign} {-78.6 -1 78.6 1} {
-    stack $x $bus_mid 3 6
-    set inner [expr {$sign * 77.6}]
-    set outer [expr {$sign * 79.6}]
-    rect metal6 [expr {min($inner, $outer)}] 79 [expr {max($inner, $outer)}] [expr {$bus_mid + 0.85}]
-    rect metal6 [expr {min($inner, $sign * 84)}] 79 [expr {max($inner, $sign * 84)}] 81
+# M1c's drain straps end on the outer bus (vd1), and M2c's cross it to the inner bus (vd2).
+foreach x {-64 -60 -56} { strap_to $m1c up $x {*}$bus_outer_low 3 2.0 }
+for {set k 0} {$k < $m2c_count} {incr k} {
+    strap_to $m2c up [expr {$m2c_x0 + $k * $m2c_pitch}] {*}$bus_low 3
+}
+
+# Cf's taps: a pad on each bus, TopVia1 along the upper part of a TopMetal1 line, and the
+# line down onto Cf's top plate
+foreach {sign bus} [list -1 $bus_outer_low 1 $bus_low] {
+    set x [expr {$sign * $tap_x}]
+    set y_mid [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
+    stack $x $y_mid 3 5 2.5 4.1
+    stack_box [expr {$x - 0.55}] [expr {$y_mid - 14}] [expr {$x + 0.55}] [expr {$y_mid + 1.9}] 5 6
+    rect metal6 [expr {$x - 0.9}] 82 [expr {$x + 0.9}] [expr {$y_mid + 2.05}]
 }
 
 # LOW-POWER CAPACITOR AND ITS SWITCH
-# The tap sits under R1's end of the vd1 bus, wherever the array puts it.
-set clp_tap [expr {min(-41, $r1_x2 - 1.2)}]
-stack $clp_tap $bus_mid 3 6
-rect metal6 [expr {$clp_tap - 1}] 108 [expr {$clp_tap + 1}] [expr {$bus_mid + 0.85}]
-rect metal6 [expr {$clp_tap - 1}] 108 -40 110
-set mlp_up [dict get $mlp up]
-rect metal3 -36.2 [lindex $mlp_up 0] [dict get $mlp left] [lindex $mlp_up 1]
-set y_nclp [expr {([lindex $mlp_up 0] + [lindex $mlp_up 1]) / 2.0}]
-stack -35.6 $y_nclp 3 5
-label_net nclp metal5 -36.6 [expr {$y_nclp - 0.56}] -35.04 [expr {$y_nclp + 0.56}]
-strap_to $mlp down $mlp_x [lindex $vss_bus 0] [lindex $vss_bus 1] 5 0.8
+set clp_x -41
+set y_mid [expr {([lindex $bus_outer_low 0] + [lindex $bus_outer_low 1]) / 2.0}]
+stack $clp_x $y_mid 3 6 4 3.4
+rect metal6 [expr {$clp_x - 1.25}] 108 [expr {$clp_x + 1.25}] $y_mid
+lassign [dict get $mlp up] y1 y2
+rect metal3 -36.2 $y1 [dict get $mlp left] $y2
+via 3 -36.1 [expr {$y1 + 0.1}] -30.0 [expr {$y2 - 0.1}]
+via 4 -36.1 [expr {$y1 + 0.1}] -30.0 [expr {$y2 - 0.1}]
+label_net nclp metal5 -36.6 $y1 -30.0 $y2
 gate_straps $mlp [expr {$r2hp_x - 0.5}] [dict get $mlp right]
 gate_link $mlp $r2hp_x "" 110.6
-stack $r2hp_x 110.1 2 4
+stack $r2hp_x 109.9 2 4 1.0
 rect metal4 [expr {$r2hp_x - 0.5}] 110 [expr {$r2hp_x + 0.5}] [lindex $r2hp_line 1]
 set r2hp_mid [expr {([lindex $r2hp_line 0] + [lindex $r2hp_line 1]) / 2.0}]
-stack $r2hp_x $r2hp_mid 4 5
+stack $r2hp_x $r2hp_mid 4 5 1.0
 rect metal5 [expr {$r2hp_x - 0.5}] [lindex $r2hp_line 0] 32 [lindex $r2hp_line 1]
 
 # MSW
 gate_straps $msw 31 [dict get $msw right]
 gate_link $msw 31.5 [lindex $r2hp_line 0]
-stack 31.5 $r2hp_mid 2 5
-lassign $bus_high top_y1 top_y2
+stack 31.5 $r2hp_mid 2 5 1.0 1.2
 foreach x {36.5 41 45.5} {
-    strap_to $msw down $x $top_y1 $top_y2 3
+    strap_to $msw down $x {*}$bus_outer_high 3
     strap_to $msw up $x {*}$rail 5
 }
 # N-well ring to vdd, at the row's right end beyond the gate straps
@@ -396,41 +454,76 @@ via 4 [expr {$ring_x - 0.44}] [expr {[lindex $rail 0] + 0.1}] [expr {$ring_x + 0
 
 # VDD
 rect metal5 -121 [lindex $rail 0] 121 [lindex $rail 1]
-# Stripes every 8 um along the bus, clear of the r2hp_b riser
+# Stripes every 8 um along the bus, clear of the r2hp_b riser and of Msw
+lassign $bus_high top_y1 top_y2
 set x_end [expr {[lindex $vdd_bus 2] - 1}]
 for {set x [expr {[lindex $vdd_bus 0] + 4}]} {$x < $x_end} {set x [expr {$x + 8}]} {
-    if {abs($x - $r2hp_x) < 2.5} continue
+    if {abs($x - $r2hp_x) < 2.5 || ($x > 29.5 && $x < 50.5)} continue
     rect metal4 [expr {$x - 0.5}] [expr {$top_y1 + 0.1}] [expr {$x + 0.5}] [lindex $rail 1]
     via 3 [expr {$x - 0.44}] [expr {$top_y1 + 0.1}] [expr {$x + 0.44}] [expr {$top_y2 - 0.1}]
     via 4 [expr {$x - 0.44}] [expr {[lindex $rail 0] + 0.1}] [expr {$x + 0.44}] [expr {[lindex $rail 1] - 0.1}]
 }
 
 # RFIN
-foreach x {-66 -60 -54} {
-    strap $m1 down $x [lindex $rfin_strap 0]
-    stack $x [expr {([lindex $rfin_strap 0] + [lindex $rfin_strap 1]) / 2.0}] 4 6
-}
+# Metal4, Metal5 and TopMetal1 cover M1's source bar, joined by via arrays, and a
+# TopMetal1 neck 10 um wide runs down to the strap to Cc.
+lassign [dict get $m1 down] y1 y2
+set x1 [expr {[dict get $m1 left] + 0.1}]
+set x2 [expr {[dict get $m1 right] - 0.1}]
+via_row 3 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+via_row 4 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+# TopVia1 starts 1.7 um clear of vb1's TopMetal1
+via_row 5 -69.65 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+rect metal6 -61 [lindex $rfin_strap 0] -51 $y1
 rect metal6 -67.5 [lindex $rfin_strap 0] -4 [lindex $rfin_strap 1]
 rect metal6 -7 84 -4 [lindex $rfin_strap 1]
 
-# VSS UNDER M2
-rect metal5 -31 [lindex $vss_bus 0] 66 [lindex $vss_bus 1]
-for {set k 0} {$k < 11} {incr k} { strap_to $m2 down [expr {-21 + 8.2 * $k}] {*}$vss_bus 5 }
-rect metal5 -31 62 -25 [lindex $vss_bus 1]
+# VSS FROM M2
+# Metal4 to TopMetal2 cover M2's source bar, joined by via arrays. TopMetal2 takes the
+# current to the frame on both sides of Cc: over Cb1 down to the vss pin, and between Cc
+# and the right-hand capacitors. Slt.c keeps a plate within 30 um, hence the widths.
+lassign [dict get $m2 down] y1 y2
+set x1 [expr {[dict get $m2 left] + 0.1}]
+set x2 [expr {[dict get $m2 right] - 0.1}]
+via_row 3 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+via_row 4 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+via_row 5 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}]
+via_row 6 $x1 [expr {$y2 - 2.0}] $x2 [expr {$y2 + 0.1}]
+# Mlp's source joins M2's source bar
+rect metal3 [dict get $mlp left] $y1 $x1 $y2
+rect metal7 -35 95.69 82.5 106.01
+rect metal7 -44 0.3 -16 87.5
+# 12 um wide where it crosses the rfin strap, to keep rfin's capacitance down
+rect metal7 -28 87.5 -16 100
+rect metal7 74.5 46 82.5 106.01
+rect metal7 74.5 0.3 104 46
+# TopMetal1 and TopMetal2 on the frame where the straps land
+foreach {x1 x2} {-43.8 1.8 74.8 103.7} {
+    via_row 5 $x1 0.35 $x2 2.15
+    via_row 6 $x1 0.36 $x2 2.26
+}
 rect metal5 -60 1 -30 4.5
 
 # VB1
 gate_straps $m1 -74 [dict get $m1 right]
-gate_link $m1 -73.5
-stack -73.5 $row_low 2 6
-rect metal6 -74.5 55 -72.65 [expr {$row_low + 0.85}]
+stack_box -75.5 102.64 -72.05 109.36 2 5
+stack_box -73.85 92 -72.05 109.36 5 6
+rect metal6 -74.2 55 -71.7 109.71
 
 # G2 AND RB2
-gate_straps $m2 [dict get $m2 left] 70
-gate_link $m2 69.5
-stack 69.5 $row_low 2 5
-set g2_tab [list 67.5 86 71.5 [expr {$row_low + 0.56}]]
-rect metal5 {*}$g2_tab
+gate_straps $m2 [dict get $m2 left] 71.5
+stack_box 65.5 102.39 71.5 109.61 2 5
+# Four Metal4 risers from Cc's bottom plate feed the lower gate strap along the row, so the
+# strap is not a line fed from one end.
+lassign [dict get $m2 gate_bottom] y1 y2
+foreach x {-4 16 36 56} {
+    rect metal5 [expr {$x - 1.36}] 86 [expr {$x + 1.36}] 90.36
+    via 4 [expr {$x - 1.3}] 86.7 [expr {$x + 1.3}] 90.3
+    rect metal4 [expr {$x - 1.3}] 86.7 [expr {$x + 1.3}] 102.9
+    via 3 [expr {$x - 1.3}] 101.3 [expr {$x + 1.3}] [expr {$y2 - 0.06}]
+    via 2 [expr {$x - 1.3}] [expr {$y1 + 0.06}] [expr {$x + 1.3}] [expr {$y2 - 0.06}]
+}
+rect metal5 65.44 86 71.56 109.67
 label g2 c metal5
 set rb2_y 96
 device rppd [concat $res_bias {bar 0 guard 0}] rb2 72.5 $rb2_y
@@ -442,17 +535,21 @@ set y_high [expr {$rb2_y + $rb2_head}]
 rect metal2 72.1 [expr {$y_high - 0.18}] 72.9 [expr {$y_high + 1.6}]
 
 # VBC
+# The cascodes' gate straps cross the core. On the left a TopMetal2 riser takes them down
+# to Cbc, on the right a TopMetal1 riser, because the vss return holds TopMetal2 there.
 gate_straps $m1c -81.5 81.5
-foreach sign {-1 1} {
-    set x [expr {$sign * 81}]
-    gate_link $m1c $x
-    stack $x $row_high 2 4
-    rect metal4 [expr {$x - 0.5}] 14 [expr {$x + 0.5}] $row_high
-    stack $x 14 4 6
-    rect metal6 [expr {min($x, $sign * 84.5)}] 13 [expr {max($x, $sign * 84.5)}] 15
-}
+stack_box -80.9 112.64 -77.2 119.36 2 6
+via 6 -81.0 112.4 -77.1 119.6
+rect metal7 -81.06 11.04 -77.04 119.66
+via 6 -81.0 11.1 -77.1 17.0
+rect metal6 -84.5 11.04 -77.04 17.06
+stack_box 75.5 112.64 78.9 119.36 2 5
+stack_box 76.35 88 77.35 119.36 5 6
+rect metal6 76.0 11 77.7 119.71
+rect metal6 76.0 11 84.5 17
 
 # VBS
+# The sinks' gate line, with a TopMetal1 riser on each side down to Cbs
 lassign $vbs_line vbs_y1 vbs_y2
 set vbs_mid [expr {($vbs_y1 + $vbs_y2) / 2.0}]
 rect metal3 -99 $vbs_y1 99 $vbs_y2
@@ -464,13 +561,21 @@ foreach {row sign} [list $mkp -1 $mkn 1] {
         gate_straps $row [expr {$x - 0.5}] [dict get $row right]
     }
     gate_link $row $x $vbs_y1
-    via 2 [expr {$x - 0.3}] [expr {$vbs_mid - 0.3}] [expr {$x + 0.3}] [expr {$vbs_mid + 0.3}]
-    set x [expr {$sign * 79}]
-    via 3 [expr {$x - 0.3}] [expr {$vbs_mid - 0.3}] [expr {$x + 0.3}] [expr {$vbs_mid + 0.3}]
-    rect metal4 [expr {$x - 0.5}] 35 [expr {$x + 0.5}] $vbs_y2
-    stack $x 35 4 6
-    rect metal6 [expr {min($x, $sign * 84.5)}] 34 [expr {max($x, $sign * 84.5)}] 36
+    stack $x $vbs_mid 2 3 0.88 3.88
+    # 4 um of line between the sink and its Cbs riser
+    rect metal3 [expr {min($x, $sign * 77) - 0.5}] [expr {$vbs_mid - 2}] [expr {max($x, $sign * 77) + 0.5}] [expr {$vbs_mid + 2}]
 }
+# Each riser keeps 3.8 um (left) or 1.7 um (right) from Cf's top plate beside it.
+via 3 -80.75 98.2 -76.35 101.2
+via 4 -80.75 98.2 -76.35 101.2
+via 5 -78.65 80 -76.35 101.2
+rect metal6 -79.0 33 -76.0 101.55
+rect metal6 -84.5 33 -79.0 37
+via 3 78.0 98.2 80.76 101.2
+via 4 78.0 98.2 80.76 101.2
+via 5 79.7 80 80.76 101.2
+rect metal6 79.35 33 81.11 101.55
+rect metal6 81.11 33 84.5 37
 
 # FOLLOWERS
 # Mirrored about x = 0: every coordinate below takes the side's sign.
@@ -495,8 +600,8 @@ foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
     gate_link $mf $x 84 [expr {$rf_y - $rf_head + 0.45}]
     label_net gf$side metal2 [expr {$x - 0.5}] 95 [expr {$x + 0.5}] 96
     rect metal2 [expr {min($rf, $x) - 0.18}] [expr {$rf_y - $rf_head - 0.2}] [expr {max($rf, $x) + 0.18}] [expr {$rf_y - $rf_head + 0.45}]
-    stack $x 84.6 2 5
-    rect metal5 [expr {$x - 0.7}] 83 [expr {$x + 0.7}] 85.2
+    stack_box [expr {$x - 2}] 83.4 [expr {$x + 2}] 88.4 2 5
+    rect metal5 [expr {$x - 2.06}] 82.5 [expr {$x + 2.06}] 88.46
     set y_top [expr {$rf_y + $rf_head}]
     rect metal2 [expr {$rf - 0.4}] [expr {$y_top - 0.15}] [expr {$rf + 0.4}] [expr {$y_top + 0.95}]
     stack $rf [expr {$y_top + 0.56}] 2 4
@@ -514,13 +619,13 @@ foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
 pin rfin metal6 -50 [expr {[lindex $rfin_strap 0] + 0.5}] -46 [expr {[lindex $rfin_strap 1] - 0.5}] 1
 pin outp metal4 -106.4 110 -105.6 112 2
 pin outn metal4 105.6 110 106.4 112 3
-pin vb1 metal6 -74.4 70 -72.8 72 4
+pin vb1 metal6 -74.0 70 -72.0 72 4
 pin vb2 metal2 72.2 [expr {$y_high + 0.8}] 72.8 [expr {$y_high + 1.5}] 5
-pin vbc metal4 -81.4 60 -80.6 62 6
+pin vbc metal7 -80.5 60 -77.5 62 6
 pin vbs metal3 -1 [expr {$vbs_y1 + 0.1}] 1 [expr {$vbs_y2 - 0.1}] 7
 pin r2hp_b metal5 0 [expr {[lindex $r2hp_line 0] + 0.1}] 2 [expr {[lindex $r2hp_line 1] - 0.1}] 8
 pin vdd metal5 -2 [expr {[lindex $rail 0] + 0.5}] 2 [expr {[lindex $rail 1] - 0.5}] 9
-pin vss metal5 -2 0.3 2 2.2 10
+pin vss metal7 -32 0.5 -28 2.1 10
 
 # OUTPUT
 select top cell
