@@ -24,6 +24,7 @@ set mos_table {
 set res_unit {w 1 l 20}                  ;# R1 and R2 array
 set res_bias {w 0.5 l 9.5}               ;# Rb2
 set res_follower {w 0.5 l 38}            ;# Rfp, Rfn
+set res_stopper {w 1 l 1.6}              ;# Rsp, Rsn (rsil)
 set cap_cc 40                            ;# one of four units
 set cap_cf 32
 set cap_cb1 58
@@ -586,18 +587,40 @@ foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
     set down [dict get $mk down]
     if {$sign < 0} {
         rect metal3 [lindex $frame 0] [lindex $down 0] [dict get $mk left] [lindex $down 1]
-        gate_straps $mf [dict get $mf left] -86
+        gate_straps $mf [dict get $mf left] -91.5
     } else {
         rect metal3 [dict get $mk right] [lindex $down 0] [lindex $frame 2] [lindex $down 1]
-        gate_straps $mf 86 [dict get $mf right]
+        gate_straps $mf 91.5 [dict get $mf right]
     }
-    # gate: Cf's bottom plate and Rf
+    # gate stopper from gf to the gate straps
+    set x_stop [expr {$sign * 92}]
+    set y_stop 110
+    set stop_head [expr {[dict get $res_stopper l] / 2.0 + 0.2}]
+    device rsil [concat $res_stopper {bar 0 guard 0}] rs$side $x_stop $y_stop
+    gate_link $mf $x_stop
+    label_net gf${side}_gate metal2 [expr {$x_stop - 0.5}] 115 [expr {$x_stop + 0.5}] 116
+    rect metal2 [expr {$x_stop - 0.43}] [expr {$y_stop + $stop_head - 0.15}] [expr {$x_stop + 0.43}] \
+        [lindex [dict get $mf gate_bottom] 1]
+    rect metal2 [expr {$x_stop - 0.43}] 106.8 [expr {$x_stop + 0.43}] [expr {$y_stop - $stop_head + 0.15}]
+    # Via1 beside each head, because the generator gives a head two cuts
+    foreach end {-1 1} {
+        set y_head [expr {$y_stop + $end * $stop_head}]
+        rect metal1 [expr {$x_stop - 0.48}] [expr {min($y_head, $y_head + $end * 1.5)}] \
+            [expr {$x_stop + 0.48}] [expr {max($y_head, $y_head + $end * 1.5)}]
+        via 1 [expr {$x_stop - 0.36}] [expr {min($y_head + $end * 0.35, $y_head + $end * 1.44)}] \
+            [expr {$x_stop + 0.36}] [expr {max($y_head + $end * 0.35, $y_head + $end * 1.44)}]
+    }
+    # gf: Cf's bottom plate, Rf and the stopper, on Metal2 and Metal4 2 um wide up to the stopper
     set x [expr {$sign * 86.5}]
+    rect metal2 [expr {min($x, $x_stop) - 1}] 105.8 [expr {max($x, $x_stop) + 0.43}] 108.3
+    rect metal2 [expr {$x - 1}] 84 [expr {$x + 1}] 108.3
+    rect metal4 [expr {$x - 1}] 84 [expr {$x + 1}] 108.3
+    stack_box [expr {$x - 0.94}] 104.4 [expr {$x + 0.94}] 108.24 2 4
     set rf [expr {$sign * $rf_x}]
     set rf_y 141
     set rf_head [expr {[dict get $res_follower l] / 2.0 + 0.24}]
     device rppd [concat $res_follower {bar 0 guard 0}] rf$side $rf $rf_y
-    gate_link $mf $x 84 [expr {$rf_y - $rf_head + 0.45}]
+    rect metal2 [expr {$x - 0.5}] 84 [expr {$x + 0.5}] [expr {$rf_y - $rf_head + 0.45}]
     label_net gf$side metal2 [expr {$x - 0.5}] 95 [expr {$x + 0.5}] 96
     rect metal2 [expr {min($rf, $x) - 0.18}] [expr {$rf_y - $rf_head - 0.2}] [expr {max($rf, $x) + 0.18}] [expr {$rf_y - $rf_head + 0.45}]
     stack_box [expr {$x - 2}] 83.4 [expr {$x + 2}] 88.4 2 5
