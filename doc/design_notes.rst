@@ -395,3 +395,214 @@ window from 5 to 15 ns rather than 15 to 25 ns. IIP3 then read 0.08 dB lower at 
 circuit had not settled, and the bench keeps 15 ns. The model bench's own two-tone run
 is shorter: at tt its IM3 phasors over 5 to 10 ns and over 10 to 15 ns agreed within
 0.3 % at its higher level (30 mV EMF a tone).
+
+Wiring resistance of the drawn core
+-----------------------------------
+
+The sign-off extracts capacitance only, so the core was drawn with every via stack as a
+single cut and showed none of it. Every stack now fills its pad with a cut array, and the
+pads on the RF path grew to carry them. M1's source bar carries Metal4, Metal5 and
+TopMetal1 over its whole length with an array at each level, and a TopMetal1 neck 10 um
+wide joins it to the rfin strap. M2's source bar carries Metal4 up to TopMetal2 in the
+same way, and TopMetal2 returns M2's current to the frame on both sides of Cc: over Cb1
+down to the frame, where the vss pin now sits on TopMetal2, and between Cc and the
+right-hand capacitors. The old path through a 6 um Metal5 strip and Cb1's bottom plate is
+gone, and Mlp's source joins M2's source bar. The gate-line and capacitor taps have arrays
+and wide TopMetal1 or TopMetal2 risers. Cc's bottom plate also feeds M2's lower gate strap
+through four Metal4 risers along the row, so the strap is no longer a line fed from one
+end.
+
+The resistances below are from the drawn geometry at typical: cuts times the per-cut value
+of the kit's extraction deck (9 ohm on Via1 to Via4, 2.2 ohm on TopVia1, 1.1 ohm on
+TopVia2) and squares along the current path times the sheet resistance (88 mohm on Metal2
+to Metal5, 18 mohm on TopMetal1, 11 mohm on TopMetal2). The cuts were counted in
+build/layout/lna_core.gds from ``make layout``, for the old layout at commit 8a9047a. A
+strap or plate is counted from the middle of its via array. M2's source current enters the
+TopMetal2 plate along the row and leaves at both ends, so the plate counts at a twelfth of
+its end-to-end resistance. The source paths start at the Metal3 source bars and leave out
+the devices' own Via2 columns (75 cuts or 0.12 ohm on M1, 240 cuts or 0.04 ohm on M2, the
+same before and after). A tap runs from its line or bus to the capacitor's plate.
+
+============================== ======== ======== ===========
+Path                           Before   After    Budget
+============================== ======== ======== ===========
+M1's source feed, bar to rfin  4.47     0.24     0.3
+M2's source return, to frame   1.37     0.15     0.2
+vb1 tap                        29.6     0.61     2
+vbc tap, left (TopMetal2)      38.2     0.98     2
+vbc tap, right (TopMetal1)     38.2     1.30     2
+vbs tap, left                  25.9     0.72     2
+vbs tap, right                 25.9     1.17     2
+Clp tap, vd1 side              20.4     0.52     2
+Clp tap, nclp side             18.0     0.39     2
+Cf tap, vd1 or vd2 side        20.6     0.86     2 with gf side
+Cf tap, gf side                29.5     1.08     2 with vd side
+g2 tap, Cc to gate straps      27.4     0.22     none
+============================== ======== ======== ===========
+
+Figures are in ohm. M1's feed is 0.17 ohm of arrays (160 cuts of Via3 and Via4, 40 of
+TopVia1) and 0.07 ohm of TopMetal1. M2's return is 0.06 ohm of arrays over the bar (900
+cuts of Via3 and Via4, 200 of TopVia1, 40 of TopVia2), then the left strap (0.12 ohm) in
+parallel with the right one (0.22 ohm). About half of each strap is its landing on the 2.5
+um frame, which takes one row of TopVia2. The old return is 0.20 ohm of eleven straps,
+0.60 ohm of the Metal5 bus, 0.48 ohm of the strip and 0.09 ohm of Cb1's plate, and 0.33
+ohm more along the frame to the old vss pin. The Cf taps were 20.6 ohm on the drain side
+and 29.5 ohm from the bottom plate to the follower's gate. They now sum to 1.94 ohm on
+vd1's side and 1.97 ohm on vd2's (0.89 ohm on the drain side there). The stopper's heads
+each carry six more Via1 cuts beside the generator's two (1.1 ohm a head).
+
+As a cross-check, we extracted the same GDS with wire resistance (a configuration of our
+own with ``parasitics = "rc"``, outside signoff/, through ``signoff extract``) and solved
+the extracted resistors for the resistance between node sets, with each set of device
+terminals tied together. These figures also hold what the geometry leaves out: M1's and
+M2's own columns and contacts (about 0.3 ohm on M1), the gate straps between a tap and its
+devices, and the drain buses between M1c or M2c and a capacitor.
+
+==================================== ======== ========
+Magic, resistance extraction         Before   After
+==================================== ======== ========
+rfin pin to M1's 15 source nodes     4.77     0.52
+vss pin to M2's 40 source nodes      1.61     0.22
+Cb1 to M1's gates                    30.7     1.64
+Cbc to the cascodes' gates           40, 41   2.4, 4.6
+Cbs to the sinks' gates              34, 34   3.8, 3.0
+Clp to M1c's drains                  22.9     2.6
+Cf to M1c's and M2c's drains         23.6, 25 3.8, 6.0
+Cc to M2's gates                     28.7     0.54
+==================================== ======== ========
+
+With the same extraction in noise_hp (``signoff sim`` of a copy of signoff/lna.toml with
+the extracted netlist given as ``extracted``, vb1 and g2 left to the RF model as in
+DR-28's run), nf_hp reads 3.03 dB at tt and 3.82 dB at ss_hot, against 3.52 and 4.37 dB
+before. With every net extracted it reads 3.06 dB at tt. The capacitance-only figure is
+2.85 dB, so 0.18 dB remains at tt, above the 0.15 dB that the recorded run aims at.
+Shorting one group of nets at a time in the extracted netlist shows where it sits at tt:
+the follower gate nets 0.08 dB (part of it Magic's count of the stopper's poly contacts,
+which the rsil model already holds), vss 0.05 dB, vbs 0.04 dB, the drain and cascode nodes
+0.02 dB and rfin 0.01 dB.
+
+Resistor array on a common centroid
+-----------------------------------
+
+R1's units sat in one block beside R2lp's and R2hp's, with centroids at -61.2, -20.7 and
++40.5 um, so a gradient along the array entered R1/R2 at first order. The script now
+orders the units so that each group lies in mirrored pairs about the array's centre,
+spread evenly through each half, and a group with an odd count puts its last unit in the
+middle. With 17, 28 and 40 units the one odd unit is R1's, at the centre, and all three
+centroids are at 0.000 um (printed by ``make layout`` in build/layout/magic.log). Every
+count combination can be drawn. When two counts are odd their units take the two middle
+places, and the centroids stay within 0.06 um of the centre (17, 27 and 40 units). The
+dummies stay at both ends.
+
+With the groups interleaved, each drain and supply net needs a bus along the whole array.
+vd2's bus lies under the heads as before and vd1's 3 um below it, and R1's Metal2 stubs
+cross under vd2's bus. vdd's bus lies over the heads and r2x's outside it. M2c's drain
+straps cross vd1's bus on Metal4.
+
+Cost in the capacitance-only figures
+------------------------------------
+
+Both changes add wiring capacitance, mostly the interleaved array. In Magic's capacitance
+extraction of the final layout (``signoff extract signoff/lna_core.toml``), against commit
+8a9047a:
+
+========================= ========= =========
+Net                       Before    After
+========================= ========= =========
+vd1                       66.6 fF   90.7 fF
+vd2                       166.9 fF  180.4 fF
+of which vd1 to vd2       0.2 fF    9.0 fF
+rfin                      98.1 fF   105.2 fF
+g2                        269.3 fF  292.0 fF
+lna_core.wiring_fF        1652      1830
+========================= ========= =========
+
+A variant of the script with the old block order and the new wiring put vd1 at 68.8 fF and
+vd2 at 172.8 fF in Magic's extraction, so about 23 fF of vd1's increase comes with the
+interleaved array: its bus now runs the whole array, and vd1 faces vd2 at R1's crossings.
+rfin gains 7 fF from the thicker feed and the risers beside Cc, and g2 23 fF from its
+risers and the larger tap.
+
+The benches at tt on the extracted core (``signoff sim signoff/lna.toml BENCH --corner
+tt``), before and after:
+
+======================================= ================== ==================
+Figure                                  Before             After
+======================================= ================== ==================
+ac_hp gain_min_db                       14.90              14.38
+ac_hp gain_vd1_2g_db, gain_vd2_2g_db    12.69, 12.48       12.11, 12.33
+ac_hp k_2g                              0.909              0.907
+sp_hp s11_max_db                        -10.21             -10.02
+sp_hp s11_wide_max_db                   -9.05              -8.88
+sp_lp s11_max_db                        -11.28             -11.05
+noise_hp nf_2g_db                       2.67               2.85
+noise_hp m1_share_pct                   0.84               0.61
+noise_hp worst of 10 mismatch samples   2.76               2.95
+ac_lp gain_min_db                       11.65              11.01
+noise_lp nf_2g_db                       3.73               3.98
+noise_lp m1_share_pct                   6.6                6.3
+drain_balance, tt, ss_cold, ff_cold     0.21, 0.07, 0.39   0.22, 0.53, 0.02
+======================================= ================== ==================
+
+About 0.09 dB of nf_hp and 0.11 dB of nf_lp is the gate stopper (next section). The rest
+is the lower drain gains, and the balance is left for the retrim. The core stays 250 by
+186 um (46,500 um2, signoff's lna_core.area_um2).
+
+Follower gate stopper
+---------------------
+
+DR-43 found the real part of the impedance at the follower gates negative above 10 GHz on
+the extracted core. A bench of our own sweeping ac_hp's test current to 40 GHz (not kept)
+read -0.31 ohm at gfp and +0.25 ohm at gfn at tt. Each follower gate now has 20 ohm of
+rsil in series (w = 1 um, l = 1.6 um, 20.0 ohm at tt in the kit's model), drawn beside the
+gate straps, between gfp and the new net gfp_gate (gfn and gfn_gate likewise). Cf and Rf
+still meet on gfp and gfn, where the benches read. The same sweep after the change,
+extracted:
+
+========== ============ ============ ============ ============
+Corner     gfp, high    gfn, high    gfp, low     gfn, low
+========== ============ ============ ============ ============
+tt         +2.40 ohm    +1.25 ohm    +3.21 ohm    +1.29 ohm
+ss_cold    +1.80 ohm    +1.04 ohm    +2.82 ohm    +1.07 ohm
+========== ============ ============ ============ ============
+
+ff_cold and ss_hot were not run with this sweep. The stopper's thermal noise reaches the
+outputs directly, and costs 0.09 dB of nf_hp (2.58 to 2.67 dB) and 0.11 dB of nf_lp (3.46
+to 3.56 dB) at tt on the schematic (``--schematic --samples 0``).
+
+Vias in Magic's resistance extraction
+-------------------------------------
+
+The first RC extraction of the new layout gave 0.55 ohm from the vss pin to M2's sources,
+where the geometry gives under 0.2 ohm. Magic takes one via area as one node, so an array
+88 um long acts as a single contact at its middle, and the current runs along the bars to
+reach it. Long arrays are now split into pieces of about 4 um (``via_row``) under metals
+drawn whole, which gave 0.39 ohm. Most of the rest was the old vss pin, 30 um along the
+2.5 um frame from the strap's landing, and with the pin on the strap it read 0.19 ohm. The
+final layout, with Metal5 and TopMetal1 over M2's source bar alone, reads 0.22 ohm.
+Splitting the arrays under metals drawn piece by piece first left 0.18 um notches between
+the pieces (M3.b, M4.b, TM1.b and TM2.b).
+
+vd1 against vd2 on the interleaved array
+----------------------------------------
+
+With vd1's bus 1.5 um below vd2's, Magic's extraction put 13.3 fF between them, and the
+two drains swing in antiphase. With the bus 3 um lower and M2c's straps 1 um wide it was
+10.0 fF. In variants of that layout, removing R1's stubs took 5.7 fF away and removing
+M2c's crossings 2.3 fF. R1's stubs are now 0.34 um wide, which leaves 9.0 fF. Metal1 stubs
+cut it to 7.5 fF but put 3.6 fF more on vd1 to vss, so they were not kept.
+
+Other faults met while drawing
+------------------------------
+
+- Metal3 along both of M2's gate straps, under the Metal5 of the vss return as it then
+  was, brought g2 to 330 fF together with the four risers. Without the Metal3, and with
+  Metal5 and TopMetal1 over M2's source bar alone, g2 is 292 fF.
+- The vbs risers on TopMetal1 ran 1.7 um from Cf's top plates and put 4.3 fF on vd1 and on
+  vd2. The left riser now keeps 3.8 um (2.8 fF). The right one has no room to move beside
+  the vbc riser.
+- The vbc pin stayed on the Metal4 riser that was removed, and LVS saw M1c's gates and
+  Cbc's left half as a net of their own. The pin is on the TopMetal2 riser.
+- Clp's TopMetal1 line started at the capacitor's edge and left a 0.2 um notch (TM1.b, and
+  MIM.e against the MIM edge), so Clp's top plate was open in LVS. The line now starts
+  over the plate.
