@@ -145,16 +145,17 @@ xr2h_39 r2x vd2 vss rppd w=1u l=20u
 * The gates sit at vdd through 20 kohm, so vdd ripple on them is common mode. Cf is
 * ten times the follower's Cgs.
 * A follower with a capacitive load shows negative resistance at its gate above 10 GHz
-* (-0.31 ohm at 32 GHz, extracted, tt). 20 ohm of rsil in series with each gate keeps the
-* real part at gfp and gfn at +1.0 ohm or more up to 40 GHz, for about 0.1 dB of NF.
+* (-0.31 ohm at 32 GHz, extracted, tt). 10 ohm of rsil in series with each gate keeps the
+* real part at gfp and gfn positive up to 40 GHz. Its noise reaches the output through the
+* follower, so 20 ohm cost 0.12 dB of nf_hp and 10 ohm costs 0.06 dB.
 xcfp vd1 gfp cap_cmim w=32u l=32u                          ; 1.5 pF
 xrfp vdd gfp vss rppd w=0.5u l=38u
-xrsp gfp gfp_gate vss rsil w=1u l=1.6u                     ; 20 ohm at tt
+xrsp gfp gfp_gate vss rsil w=2u l=1.6u                     ; 10 ohm at tt
 xmfp vdd gfp_gate outp vss sg13_lv_nmos w=100u l=0.13u ng=20  ; 3 mA, Af 0.75 into the mixer (extracted)
 xmkp outp vbs vss vss sg13_lv_nmos w=60u l=0.13u ng=12    ; 3 mA at gm/Id 7.5
 xcfn vd2 gfn cap_cmim w=32u l=32u
 xrfn vdd gfn vss rppd w=0.5u l=38u
-xrsn gfn gfn_gate vss rsil w=1u l=1.6u
+xrsn gfn gfn_gate vss rsil w=2u l=1.6u
 xmfn vdd gfn_gate outn vss sg13_lv_nmos w=100u l=0.13u ng=20
 xmkn outn vbs vss vss sg13_lv_nmos w=60u l=0.13u ng=12
 

@@ -24,7 +24,7 @@ set mos_table {
 set res_unit {w 1 l 20}                  ;# R1 and R2 array
 set res_bias {w 0.5 l 9.5}               ;# Rb2
 set res_follower {w 0.5 l 38}            ;# Rfp, Rfn
-set res_stopper {w 1 l 1.6}              ;# Rsp, Rsn (rsil)
+set res_stopper {w 2 l 1.6}              ;# Rsp, Rsn (rsil)
 set cap_cc 40                            ;# one of four units
 set cap_cf 32
 set cap_cb1 58
@@ -599,16 +599,18 @@ foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
     device rsil [concat $res_stopper {bar 0 guard 0}] rs$side $x_stop $y_stop
     gate_link $mf $x_stop
     label_net gf${side}_gate metal2 [expr {$x_stop - 0.5}] 115 [expr {$x_stop + 0.5}] 116
-    rect metal2 [expr {$x_stop - 0.43}] [expr {$y_stop + $stop_head - 0.15}] [expr {$x_stop + 0.43}] \
-        [lindex [dict get $mf gate_bottom] 1]
-    rect metal2 [expr {$x_stop - 0.43}] 106.8 [expr {$x_stop + 0.43}] [expr {$y_stop - $stop_head + 0.15}]
     # Via1 beside each head, because the generator gives a head two cuts
+    set stop_half [expr {[dict get $res_stopper w] / 2.0}]
+    set strip [expr {$stop_half - 0.08}]
+    rect metal2 [expr {$x_stop - $strip}] [expr {$y_stop + $stop_head - 0.15}] [expr {$x_stop + $strip}] \
+        [lindex [dict get $mf gate_bottom] 1]
+    rect metal2 [expr {$x_stop - $strip}] 106.8 [expr {$x_stop + $strip}] [expr {$y_stop - $stop_head + 0.15}]
     foreach end {-1 1} {
         set y_head [expr {$y_stop + $end * $stop_head}]
-        rect metal1 [expr {$x_stop - 0.48}] [expr {min($y_head, $y_head + $end * 1.5)}] \
-            [expr {$x_stop + 0.48}] [expr {max($y_head, $y_head + $end * 1.5)}]
-        via 1 [expr {$x_stop - 0.36}] [expr {min($y_head + $end * 0.35, $y_head + $end * 1.44)}] \
-            [expr {$x_stop + 0.36}] [expr {max($y_head + $end * 0.35, $y_head + $end * 1.44)}]
+        rect metal1 [expr {$x_stop - $stop_half + 0.02}] [expr {min($y_head, $y_head + $end * 1.5)}] \
+            [expr {$x_stop + $stop_half - 0.02}] [expr {max($y_head, $y_head + $end * 1.5)}]
+        via 1 [expr {$x_stop - $stop_half + 0.14}] [expr {min($y_head + $end * 0.35, $y_head + $end * 1.44)}] \
+            [expr {$x_stop + $stop_half - 0.14}] [expr {max($y_head + $end * 0.35, $y_head + $end * 1.44)}]
     }
     # gf: Cf's bottom plate, Rf and the stopper, on Metal2 and Metal4 2 um wide up to the stopper
     set x [expr {$sign * 86.5}]
