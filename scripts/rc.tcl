@@ -162,8 +162,8 @@ sim_status c [finish $c_channel] $c_log
 
 # FIGURES
 set views [dict create \
-    c [rcreport::figures [slurp $c_log] $benches $corners] \
-    rc [rcreport::figures [slurp $rc_log] $benches $corners]]
+    c [rcreport::log_figures $build/sim_c $benches $corners] \
+    rc [rcreport::log_figures $build/sim_rc $benches $corners]]
 set names {}
 set absent {}
 foreach bench $benches {

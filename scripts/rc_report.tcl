@@ -89,25 +89,36 @@ proc rcreport::value {text} {
 }
 
 # FIGURES
-# Figures per bench and corner from the output of signoff sim: lines 'BENCH CORNER:
-# name=value, ...'. Returns a dict keyed by "bench corner" of figure dicts; a line that
-# is no list of figures is kept under the key error.
-proc rcreport::figures {text benches corners} {
+# Figures per bench and corner from a signoff sim output folder: the lines 'name = value'
+# of each run's deck log and post-script log (FOLDER/spec/BENCH/CORNER/run.log and
+# post.log). signoff's own summary line is cut short after some figures, so the logs are
+# read instead. A run with no deck log gives no entry; a figure that is no number makes
+# the run an error.
+proc rcreport::log_figures {folder benches corners} {
     set result {}
-    foreach line [split $text \n] {
-        if {![regexp {^(\S+) (\S+): (.*)$} $line -> bench corner rest]} continue
-        if {$bench ni $benches || $corner ni $corners} continue
-        set figures {}
-        foreach pair [split $rest ,] {
-            set pair [string trim $pair]
-            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> name value]
-                    || ![string is double -strict $value]} {
-                set figures [dict create error [string trim $rest]]
-                break
+    foreach bench $benches {
+        foreach corner $corners {
+            set run [file join $folder spec $bench $corner]
+            if {![file isfile [file join $run run.log]]} continue
+            set figures {}
+            foreach name {run.log post.log} {
+                set path [file join $run $name]
+                if {![file isfile $path]} continue
+                set channel [open $path r]
+                set text [read $channel]
+                close $channel
+                foreach line [split $text \n] {
+                    if {![regexp {^([a-z][a-z0-9_]*)\s+=\s+(\S+)} $line -> figure value]} continue
+                    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                        set figures [dict create error "$name: $line"]
+                        break
+                    }
+                    dict set figures $figure $value
+                }
+                if {[dict exists $figures error]} break
             }
-            dict set figures $name $value
+            dict set result "$bench $corner" $figures
         }
-        dict set result "$bench $corner" $figures
     }
     return $result
 }

@@ -54,24 +54,33 @@ test rc_report-1.6 {a missing limits file fails} -body {
 } -returnCodes error -match glob -result {*can't be read*}
 
 # FIGURES
-set output {ac tt: gain_db=14.9, swing_v=0.5
-ac ss_hot: gain_db=13.76, swing_v=0.45
-other tt: gain_db=1
-noise tt: lna_core has no layout: set it in [library] or its [[cell]]
-row gain, met on the schematic: 13.76 dB (at least 12) at ss_hot}
+proc write_log {folder bench corner name text} {
+    set run [file join $folder spec $bench $corner]
+    file mkdir $run
+    set channel [open [file join $run $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
 
-test rc_report-2.1 {figures per bench and corner; other benches and rows are skipped} -body {
-    set got [rcreport::figures $output {ac noise} {tt ss_hot}]
-    list [dict keys $got] [dict get $got "ac tt"] [dict get $got "ac ss_hot" gain_db]
-} -result {{{ac tt} {ac ss_hot} {noise tt}} {gain_db 14.9 swing_v 0.5} 13.76}
+set logs [file join $::scratch logs]
+write_log $logs ac tt run.log "Circuit: * run at tt\nNote: No compatibility mode selected!\ngain_min_db         =  1.490435e+01 at=  2.700000e+09\nm2_ma = 5.89533\n"
+write_log $logs ac tt post.log "balance_amp_max_db = 1.59\n"
+write_log $logs ac ss_hot run.log "gain_min_db = 13.76\n"
+write_log $logs other tt run.log "gain_min_db = 1\n"
+write_log $logs noise tt run.log "nf_2g_db = nan\n"
 
-test rc_report-2.2 {a bench line that holds no figures is kept as an error} -body {
-    dict get [rcreport::figures $output {ac noise} {tt ss_hot}] "noise tt" error
-} -result {lna_core has no layout: set it in [library] or its [[cell]]}
+test rc_report-2.1 {figures from the deck and post logs; meas lines keep their first value} -body {
+    set got [rcreport::log_figures $logs {ac noise} {tt ss_hot}]
+    list [lsort [dict keys $got]] [dict get $got "ac tt"] [dict get $got "ac ss_hot" gain_min_db]
+} -result {{{ac ss_hot} {ac tt} {noise tt}} {gain_min_db 1.490435e+01 m2_ma 5.89533 balance_amp_max_db 1.59} 13.76}
 
-test rc_report-2.3 {a value that is no number makes the line an error} -body {
-    dict keys [dict get [rcreport::figures "ac tt: gain_db=14.9, swing_v=nan V" {ac} {tt}] "ac tt"]
+test rc_report-2.2 {a figure that is no number makes the run an error} -body {
+    dict keys [dict get [rcreport::log_figures $logs {noise} {tt}] "noise tt"]
 } -result {error}
+
+test rc_report-2.3 {a run without a deck log gives no entry} -body {
+    dict keys [rcreport::log_figures $logs {ac noise} {ss_cold}]
+} -result {}
 
 # VERDICTS
 set gain [lindex [rcreport::limits $limits] 0]
