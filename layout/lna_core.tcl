@@ -376,8 +376,8 @@ set vd1_bus [list [expr {min(-$tap_x - 1.75, $r1_x1)}] [lindex $bus_outer_low 0]
 set vd2_bus [list $r2_x1 [lindex $bus_low 0] [expr {max($tap_x + 1.75, $r2_x2)}] [lindex $bus_low 1]]
 set vdd_bus [list $top_x1 [lindex $bus_high 0] $top_x2 [lindex $bus_high 1]]
 set r2x_bus [list $r2h_x1 [lindex $bus_outer_high 0] $r2h_x2 [lindex $bus_outer_high 1]]
-label_net vd1 metal3 {*}$vd1_bus
-label_net vd2 metal3 {*}$vd2_bus
+rect metal3 {*}$vd1_bus
+rect metal3 {*}$vd2_bus
 rect metal3 {*}$vdd_bus
 label_net r2x metal3 {*}$r2x_bus
 
@@ -408,6 +408,19 @@ label_net s2 metal4 [expr {$m2c_x0 - 1}] 110 $m2c_x0 111
 foreach x {-64 -60 -56} { strap_to $m1c up $x {*}$bus_outer_low 3 2.0 }
 for {set k 0} {$k < $m2c_count} {incr k} {
     strap_to $m2c up [expr {$m2c_x0 + $k * $m2c_pitch}] {*}$bus_low 3
+}
+# The labels sit where the cascodes' drains land, so vd1 and vd2 are read there.
+label_net vd1 metal3 -60.5 [lindex $bus_outer_low 0] -59.5 [lindex $bus_outer_low 1]
+label_net vd2 metal3 [expr {$m2_x - 0.5}] [lindex $bus_low 0] [expr {$m2_x + 0.5}] [lindex $bus_low 1]
+# The drain buses carry Metal4 and Metal5 (vd2 TopMetal1 too) from the cascodes' straps
+# to Cf's taps, which lie 26 um (vd1) and some 70 um (vd2) from the drains. A TopMetal1
+# run on vd1 would come too close to the vbs riser.
+foreach {bus x1 x2 levels} [list $bus_outer_low [expr {-$tap_x - 0.5}] -55 {3 4} \
+        $bus_low [expr {$m2c_x0 - 1}] [expr {$tap_x + 0.5}] {3 4 5}] {
+    lassign $bus run_y1 run_y2
+    foreach level $levels {
+        via_row $level $x1 [expr {$run_y1 + 0.1}] $x2 [expr {$run_y2 - 0.1}]
+    }
 }
 
 # Cf's taps: a pad on each bus, TopVia1 along the upper part of a TopMetal1 line, and the

@@ -8,8 +8,10 @@ proc fail {message} {
 source [file join [file dirname [file normalize [info script]]] rc_netlist.tcl]
 
 # PATH LIST
-# One path a line: name, from (a node), net, model, on (a net that the model's devices
-# touch), pins (positions on those devices), budget in ohm, and a description.
+# One path a line: name, from, net, model, on (a net that the model's devices touch), pins
+# (positions on those devices), budget in ohm, and a description. from is a node, or a
+# list of model, on and pins, whose pins are then all grounded (the plates of a
+# decoupling capacitor, which are AC ground).
 proc read_paths {path} {
     if {[catch {open $path r} channel]} {
         fail "$path can't be read"
@@ -24,7 +26,14 @@ proc read_paths {path} {
             fail "$path line $number needs eight fields: $line"
         }
         lassign $line name from net model on pins budget about
-        foreach pin $pins {
+        if {[llength $from] != 1 && [llength $from] != 3} {
+            fail "$path line $number: from must be a node or a list of model, on and pins"
+        }
+        set all_pins $pins
+        if {[llength $from] == 3} {
+            lappend all_pins {*}[lindex $from 2]
+        }
+        foreach pin $all_pins {
             if {![string is integer -strict $pin] || $pin < 1} {
                 fail "$path line $number: pin $pin is no position"
             }
@@ -74,6 +83,16 @@ proc terminals {elements path} {
 proc resistance {elements name path folder} {
     set net [dict get $path net]
     set from [dict get $path from]
+    if {[llength $from] == 3} {
+        lassign $from from_model from_on from_pins
+        set starts [lsort -unique [terminals $elements [dict create net $net model $from_model \
+            on $from_on pins $from_pins]]]
+        if {[llength $starts] == 0} {
+            fail "$name: no pin $from_pins of a $from_model on $from_on lies on $net"
+        }
+    } else {
+        set starts [list $from]
+    }
 
     # resistors of the net, and the part of it that the from node reaches
     set resistors {}
@@ -88,15 +107,18 @@ proc resistance {elements name path folder} {
         lappend neighbours($a) $b
         lappend neighbours($b) $a
     }
-    if {![info exists neighbours($from)]} {
-        fail "$name: node $from has no resistor of net $net"
+    foreach start $starts {
+        if {![info exists neighbours($start)]} {
+            fail "$name: node $start has no resistor of net $net"
+        }
+        dict set grounded $start 1
     }
     set ends [terminals $elements $path]
     if {[llength $ends] == 0} {
         fail "$name: no pin [dict get $path pins] of a [dict get $path model] on [dict get $path on] lies on $net"
     }
-    set reached [dict create $from 1]
-    set queue [list $from]
+    set reached $grounded
+    set queue $starts
     while {[llength $queue] > 0} {
         set queue [lassign $queue node]
         foreach next $neighbours($node) {
@@ -108,7 +130,7 @@ proc resistance {elements name path folder} {
     }
     foreach node $ends {
         if {![dict exists $reached $node]} {
-            fail "$name: terminal node $node is not reached from $from"
+            fail "$name: terminal node $node is not reached from [join $starts {, }]"
         }
     }
 
@@ -125,14 +147,15 @@ proc resistance {elements name path folder} {
     foreach resistor $resistors {
         lassign $resistor a b value
         if {![dict exists $reached $a]} continue
-        set a [expr {$a eq $from ? 0 : $a}]
-        set b [expr {$b eq $from ? 0 : $b}]
+        set a [expr {[dict exists $grounded $a] ? 0 : $a}]
+        set b [expr {[dict exists $grounded $b] ? 0 : $b}]
+        if {$a eq $b} continue
         puts $channel "R[incr k] $a $b $value"
     }
     set k 0
     set probes {}
     dict for {node share} $shares {
-        if {$node eq $from} continue
+        if {[dict exists $grounded $node]} continue
         incr k
         puts $channel "I$k 0 $node [expr {double($share) / $count}]"
         lappend probes $k $node $share

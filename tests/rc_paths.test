@@ -126,6 +126,21 @@ test rc_paths-1.7 {one capacitor plate through 4 ohm, and several paths in one l
     list [dict keys $got] [near [dict get $got cap] 4.0] [near [dict get $got sources] 2.0]
 } -result {{cap sources} {} {}}
 
+# From the capacitor's plate (on X0's gate node) to both gates: X0 reads 0 V and X1
+# 0.5 A through 4 + 8 ohm, 6 V, so 3 ohm.
+test rc_paths-1.8 {from a capacitor's plate, grounded, to the gates} -body {
+    set got [resistances $netlist {{tap {cap_cmim gt {1}} gt sg13_lv_nmos gt {2} 2 "the capacitor to the gates"}}]
+    list [lindex [dict get $got tap] 0] [near [dict get $got tap] 3.0] [lindex [dict get $got tap] 2]
+} -result {2 {} missed}
+
+# From both source fingers, grounded together, to the drain-side finger pins on dr: the
+# fingers' source nodes are 0 V and dr lies 1 ohm from vss, which no path reaches, so the
+# pins reachable through src alone are the sources themselves.
+test rc_paths-1.9 {from pins that are also the terminals read zero} -body {
+    set got [resistances $netlist {{self {sg13_lv_nmos gt {1 3}} src sg13_lv_nmos gt {1 3} 2 "sources to themselves"}}]
+    near [dict get $got self] 0.0
+} -result {}
+
 # FAILURES
 test rc_paths-2.1 {a from node that is not in the netlist fails} -body {
     fails {*node nosuch has no resistor of net nosuch*} $netlist {{lost nosuch nosuch sg13_lv_nmos gt {1 3} 1 "nothing"}}
@@ -154,6 +169,14 @@ test rc_paths-2.6 {a garbled netlist line fails} -body {
 
 test rc_paths-2.7 {an empty path list fails} -body {
     fails {*lists no path*} $netlist {{# nothing}}
+} -result {}
+
+test rc_paths-2.8 {a from list without pins fails} -body {
+    fails {*from must be a node or a list of model, on and pins*} $netlist {{bad {cap_cmim gt} gt sg13_lv_nmos gt {2} 2 "no pins"}}
+} -result {}
+
+test rc_paths-2.9 {a from device that is not on the net fails} -body {
+    fails {*no pin 1 of a cap_cmim on absent lies on gt*} $netlist {{bad {cap_cmim absent {1}} gt sg13_lv_nmos gt {2} 2 "nothing"}}
 } -result {}
 
 file delete -force $scratch
