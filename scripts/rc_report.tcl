@@ -113,7 +113,7 @@ proc rcreport::log_figures {folder benches corners} {
                         set figures [dict create error "$name: $line"]
                         break
                     }
-                    dict set figures $figure $value
+                    dict set figures $figure [format %.6g $value]
                 }
                 if {[dict exists $figures error]} break
             }

@@ -69,10 +69,10 @@ write_log $logs ac ss_hot run.log "gain_min_db = 13.76\n"
 write_log $logs other tt run.log "gain_min_db = 1\n"
 write_log $logs noise tt run.log "nf_2g_db = nan\n"
 
-test rc_report-2.1 {figures from the deck and post logs; meas lines keep their first value} -body {
+test rc_report-2.1 {figures from the deck and post logs to six digits; meas lines keep their first value} -body {
     set got [rcreport::log_figures $logs {ac noise} {tt ss_hot}]
     list [lsort [dict keys $got]] [dict get $got "ac tt"] [dict get $got "ac ss_hot" gain_min_db]
-} -result {{{ac ss_hot} {ac tt} {noise tt}} {gain_min_db 1.490435e+01 m2_ma 5.89533 balance_amp_max_db 1.59} 13.76}
+} -result {{{ac ss_hot} {ac tt} {noise tt}} {gain_min_db 14.9044 m2_ma 5.89533 balance_amp_max_db 1.59} 13.76}
 
 test rc_report-2.2 {a figure that is no number makes the run an error} -body {
     dict keys [dict get [rcreport::log_figures $logs {noise} {tt}] "noise tt"]
