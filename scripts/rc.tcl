@@ -273,8 +273,11 @@ lappend lines ""
 lappend lines "PATH RESISTANCE AT TT"
 lappend lines ""
 paragraph "scripts/rc_paths.tcl on the extraction before the merge: the net's resistors alone,\
-the label grounded and 1 A shared equally over the pins. The mean pin voltage is the\
-effective series resistance."
+the label (or a bias line's decoupling capacitor, whose plates are AC ground) grounded and\
+1 A shared equally over the pins. The mean pin voltage is the effective series\
+resistance. vd1 and vd2 are labelled where the cascodes' drains land. M1's and M2's\
+source paths include the cells' own source columns (Via2 strips and contacts), which the\
+kit's RF cell fixes."
 lappend lines ""
 if {$paths_table ne ""} {
     lappend lines {*}[split $paths_table \n]
