@@ -125,6 +125,17 @@ Low-power mode
 The low-power gain row is reported only. Its least value lies at the top of the band,
 where the pole at the auxiliary drain takes the gain below 12 dB.
 
+Output balance
+~~~~~~~~~~~~~~
+
+The balance rows (balance_amp and balance_phase in the high-mode and low-power tables)
+give the worst amplitude of outp against outn and the worst phase departure from 180
+degrees over 0.7 to 2.7 GHz, from ac_hp and ac_lp on the extracted core. outp is larger
+at the bottom of the band and smaller at the top, because the drain of the common-gate
+stage has the lower pole, and the phase departure is largest between 2.2 and 2.5 GHz. In
+the high mode the balance misses its aim of 1 dB and 10 degrees. A mixer that needs a
+tighter balance for its second-order products must allow for it.
+
 Both modes
 ~~~~~~~~~~
 

@@ -277,11 +277,10 @@ ac_lp and noise_lp after ``make layout`` and ``signoff extract``), with the fina
 
 The built trim lies past the least share, because the stack needs the lower I2 R2 at the
 crossings (see above), and it costs 0.04 dB of noise figure at tt. The schematic carries
-the same unit counts. M1's share is the bench's transfer method (a test current from s1
-to rfin, times the drain noise of a probe of M1's three cells), which works on both
-views. On the schematic it reads about 1.7 times the sum of M1's own noise sources that
-ngspice reports per device, because the probe's gate is held by an ideal source and
-misses the induced gate noise that correlates with the drain noise.
+the same unit counts. M1's share in this table is the bench's first method (a test
+current from s1 to rfin, times the drain noise of a probe whose terminals followed M1's by
+controlled sources), which copied the circuit's own noise into the probe. See M1's share
+of the output noise below.
 
 Low-power cancellation
 ----------------------
@@ -586,15 +585,42 @@ Cf to M1c's and M2c's drains         23.6, 25 3.8, 6.0
 Cc to M2's gates                     28.7     0.54
 ==================================== ======== ========
 
-With the same extraction in noise_hp (``signoff sim`` of a copy of signoff/lna.toml with
-the extracted netlist given as ``extracted``, vb1 and g2 left to the RF model as in
-DR-28's run), nf_hp reads 3.03 dB at tt and 3.82 dB at ss_hot, against 3.52 and 4.37 dB
-before. With every net extracted it reads 3.06 dB at tt. The capacitance-only figure is
-2.85 dB, so 0.18 dB remains at tt, above the 0.15 dB that the recorded run aims at.
-Shorting one group of nets at a time in the extracted netlist shows where it sits at tt:
-the follower gate nets 0.08 dB (part of it Magic's count of the stopper's poly contacts,
-which the rsil model already holds), vss 0.05 dB, vbs 0.04 dB, the drain and cascode nodes
-0.02 dB and rfin 0.01 dB.
+With the same extraction in noise_hp (a copy of signoff/lna.toml with the extracted
+netlist given as ``extracted``, vb1 and g2 left to the RF model as in DR-28's run), nf_hp
+read 3.03 dB at tt and 3.82 dB at ss_hot with the 20-ohm stoppers, against 3.52 and
+4.37 dB before. Shorting one group of nets at a time showed where the rest sat at tt: the
+follower gate nets 0.08 dB, vss 0.05 dB, vbs 0.04 dB, the drain and cascode nodes 0.02 dB
+and rfin 0.01 dB.
+
+The recorded run of the final layout (``make rc``, doc/runs/rc.txt) meets every row on
+the RC view: nf_hp 2.96 dB at tt and 3.73 dB at ss_hot, nf_lp 5.02 dB at ss_hot, gain_hp
+13.09 dB at ss_hot. nf_hp lies 0.154 dB above the capacitance-only view at tt, just over
+the 0.15 dB aim. Its path table meets every tap budget (1.2 to 2.0 ohm) but gives 0.52 ohm
+from the rfin pin to M1's sources and 0.22 ohm from M2's sources to the vss pin, against
+0.3 and 0.2 ohm. Both figures include the RF cells' own source columns. In the network
+that the path run solves, every source column of M1 fans out from one node of the feed,
+which sits 0.21 ohm from the pin, and the 15 columns (a Via2 strip of one cut's width and
+the generator's contacts each) add the other 0.30 ohm. The feed itself is within its
+budget, while the cells' columns are fixed by the kit's RF cell, so the measured path
+stays above 0.3 ohm.
+
+Drain buses and Cf's taps
+-------------------------
+
+The first path run of the new layout gave 8.5 ohm from vd2 to Cf of outn and 1.8 ohm on
+the vd1 side, where the geometry gave under 2 ohm for each tap. The labels vd1 and vd2
+covered the whole 160 um buses, and Magic put each label's node at the bus's lower left
+corner, which for vd2 lies at the far end from Cf. The labels now sit where the cascodes'
+drains land. From there vd2's Metal3 bus alone still ran about 70 um to Cf's tap (2.5 ohm),
+because the interleaved array spreads the bus along the whole row. Both buses now carry
+Metal4 and Metal5 between the cascodes and Cf (vd2 TopMetal1 too), which gives 1.65 and
+1.17 ohm. A TopMetal1 run on vd1 came within 1.64 um of the vbs riser (TM1.b), so vd1 has
+none. The runs cost 0.01 dB of nf_hp and 0.09 dB of gain at tt on the capacitance-only
+view.
+
+The bias lines reach their pins through the bias's RC filters (200 kohm and more), so a
+pin is no AC ground. Their taps are taken from the plates of the decoupling capacitors
+(vb1 1.70, vbc 1.93 and vbs 1.96 ohm to the gates). From the pins they read up to 4 ohm.
 
 Resistor array on a common centroid
 -----------------------------------
@@ -659,7 +685,7 @@ noise_lp m1_share_pct                   6.6                6.3
 drain_balance, tt, ss_cold, ff_cold     0.21, 0.07, 0.39   0.22, 0.53, 0.02
 ======================================= ================== ==================
 
-About 0.09 dB of nf_hp and 0.11 dB of nf_lp is the gate stopper (next section). The rest
+With 20-ohm stoppers, about 0.09 dB of nf_hp and 0.11 dB of nf_lp was the stoppers (next section). The rest
 is the lower drain gains, and the balance is left for the retrim. The core stays 250 by
 186 um (46,500 um2, signoff's lna_core.area_um2).
 
@@ -667,23 +693,15 @@ Follower gate stopper
 ---------------------
 
 DR-43 found the real part of the impedance at the follower gates negative above 10 GHz on
-the extracted core. A bench of our own sweeping ac_hp's test current to 40 GHz (not kept)
-read -0.31 ohm at gfp and +0.25 ohm at gfn at tt. Each follower gate now has 20 ohm of
-rsil in series (w = 1 um, l = 1.6 um, 20.0 ohm at tt in the kit's model), drawn beside the
-gate straps, between gfp and the new net gfp_gate (gfn and gfn_gate likewise). Cf and Rf
-still meet on gfp and gfn, where the benches read. The same sweep after the change,
-extracted:
-
-========== ============ ============ ============ ============
-Corner     gfp, high    gfn, high    gfp, low     gfn, low
-========== ============ ============ ============ ============
-tt         +2.40 ohm    +1.25 ohm    +3.21 ohm    +1.29 ohm
-ss_cold    +1.80 ohm    +1.04 ohm    +2.82 ohm    +1.07 ohm
-========== ============ ============ ============ ============
-
-ff_cold and ss_hot were not run with this sweep. The stopper's thermal noise reaches the
-outputs directly, and costs 0.09 dB of nf_hp (2.58 to 2.67 dB) and 0.11 dB of nf_lp (3.46
-to 3.56 dB) at tt on the schematic (``--schematic --samples 0``).
+the extracted core: ac_hp's test current swept to 40 GHz read -0.31 ohm at gfp (32 GHz)
+and +0.25 ohm at gfn at tt. Ideal series resistors in the extracted netlist gave a least
+real part of -0.13 ohm with 2 ohm, +0.14 ohm with 5 ohm, +0.39 ohm with 10 ohm and
++0.82 ohm with 20 ohm over the four corners and both modes. The first stopper was 20 ohm
+of rsil, but its thermal noise reaches the outputs through the followers: in noise_hp at
+tt on the extracted core, ideal resistors of 10 and 20 ohm raised nf_hp by 0.058 and
+0.116 dB. The stoppers are now 10 ohm (rsil, w = 2 um, l = 1.6 um, between gfp and
+gfp_gate, gfn and gfn_gate likewise), and the rows sweep 0.1 to 40 GHz. In the CI run
+the least real part is 0.63 ohm (ss_cold, high mode).
 
 Vias in Magic's resistance extraction
 -------------------------------------
@@ -721,3 +739,98 @@ Other faults met while drawing
 - Clp's TopMetal1 line started at the capacitor's edge and left a 0.2 um notch (TM1.b, and
   MIM.e against the MIM edge), so Clp's top plate was open in LVS. The line now starts
   over the plate.
+
+M1's share of the output noise
+------------------------------
+
+The first noise benches read M1's share as a test current's transfer from s1 to rfin times
+the drain noise of a probe whose terminals followed M1's through controlled sources. The
+controlled sources copy the circuit's noise at M1's terminals into the probe, and on the
+extracted core the bench read 0.84 % where M1's 30 fingers give 0.43 %. Holding the probe
+at M1's DC voltages from independent sources and keeping the drain transfer gave 0.82 %
+against 1.09 % for M1's own instances on the schematic view at tt. That misses the noise
+of the well and bulk network, which enters the circuit at the source junction on rfin
+(0.28 % of the output noise) rather than as a drain current.
+
+The share is now the sum of the contributions that ngspice reports for M1's own devices
+(scripts/m1_share.tcl reads them from noise_2g.txt and finds M1's fingers in the run's
+netlist by their nets), so it is exact on each view. Beside it, the probe's short-circuit
+noise currents at drain, gate and source are injected into s1, vb1 and rfin through
+noiseless high-pass paths in a second run, which carries the correlations between its
+terminals. On the schematic view both read 1.069 % at tt (doc/runs/m1_share.txt). On the
+extracted core the probe reads 0.660 % against 0.333 %, because the probe holds the
+schematic's three cells with their gate resistance while the extracted view has 30
+fingers with theirs in parallel.
+
+M2's current from R2's drop
+---------------------------
+
+M2's current was read from a one-finger probe with its source on node 0, so a resistance
+in M2's source return never showed (the probe read 5.98 mA where M2 carried 5.19 mA in
+DR-28's run). ac_hp, ac_lp and bias now hold one rppd unit at the voltages of R2lp's and
+R2hp's units and scale its current by their counts. In doc/runs/rc.txt at tt that reads
+5.83 mA on the RC view against 5.89 mA from the probe, and 5.90 mA on both on the
+capacitance-only view.
+
+Balance retrim after the common centroid
+----------------------------------------
+
+With the array on a common centroid, M1's share at tt on the extracted core fell from
+0.434 % (block array) to 0.333 % (own fingers, noise_hp). The unit counts were then swept
+on the extracted netlist of the new layout at tt and ss_hot, with units removed or repeated
+in the netlist (noise_hp, noise_lp and ac_hp):
+
+=========================== ========== ========== ================ ==========
+R1, R2lp, R2hp units        nf_hp tt   nf_hp      balance tt       M2c tt
+                                       ss_hot
+=========================== ========== ========== ================ ==========
+18, 28, 40                  2.84 dB    3.61 dB    +1.09, -1.26 dB  0.268 V
+17, 28, 40 (built)          2.79 dB    3.55 dB    +1.50, -1.08 dB  0.268 V
+16, 28, 40                  2.75 dB    3.49 dB    +1.93, -0.90 dB  0.268 V
+15, 28, 40                  2.70 dB    3.44 dB    +2.38, -0.73 dB  0.268 V
+17, 28, 37                  2.78 dB    3.53 dB    +1.23, -1.28 dB  0.251 V
+=========================== ========== ========== ================ ==========
+
+A higher R1 lowers the noise figure but moves the output balance further from 0 dB at
+0.7 GHz, and fewer R2hp units take stack headroom that the crossings need (M2c 0.063 V at
+ff, 1.08 V, 85 C, wcs with the built trim). The counts stay 17, 28 and 40.
+
+Noise figure margin at ss_hot
+-----------------------------
+
+nf_hp at ss_hot on the capacitance-only view was 3.40 dB before this revision and is 3.56
+dB now (CI run), against an aim of 3.3 dB. The stoppers take 0.06 dB, the interleaved
+array and the drain buses' extra capacitance about 0.1 dB. Other routes were tried on the
+extracted netlist at ss_hot: the sinks at 4 um a finger (replica scaled with them) gave
+-0.04 dB for less sink headroom, the followers' current 9 % higher -0.04 dB for 0.66 mW,
+and R1 two units higher -0.12 dB for 0.9 dB more output imbalance. None was kept, so the
+aim is not reached. The limit of 4.0 dB is met with 0.44 dB on this view and 0.27 dB on
+the RC view.
+
+Output balance
+--------------
+
+ac_hp now prints the output balance over 0.7 to 2.7 GHz. In the high mode at tt it runs
+from +1.5 dB at 0.7 GHz to -1.1 dB at 2.7 GHz, with the phase 9 to 16 degrees from 180
+(CI run), against an aim of 1 dB and 10 degrees. The ratio slopes because the drain poles
+differ: vd1's lies near 2.4 GHz (R1 306 ohm with about 220 fF) and vd2's near 4.4 GHz (R2
+83 ohm with about 430 fF), and the balance is set at 2 GHz, where the cancellation needs
+it. A slope of 2.6 dB can't be held within 1 dB by the unit counts. Halving M1c took the
+balance to 1.27 dB and 9.7 degrees but left M1 0.052 V above Vdsat at tt, because M1's
+bias replica and vbc follow M1c's density. About 250 fF more on vd2 would match the poles
+and cost some 0.9 dB of gain at 2.7 GHz and noise figure at 2 GHz. Neither was kept, and
+the stretch rows stay missed.
+
+Summary line of signoff sim
+---------------------------
+
+The first ``make rc`` after the bench changes gave no figure for ac_hp on either view and
+no M1 share on the RC view. signoff sim's summary line ends in 'and 7 more' once a bench
+prints many figures, and rc.tcl read its figures from that line. It now reads each run's
+deck and post-script logs. The RC configuration also lacked the benches' post scripts.
+
+First command on a fresh clone
+------------------------------
+
+``make main`` ran func, which needs build/layout/lna_core.gds, without building it, so it
+failed on a fresh clone. main and bench now depend on layout.

@@ -17,9 +17,12 @@ schematics), from the whole run of ``signoff run signoff/lna_schematic.toml`` (s
 view at thirteen corners), and from doc/runs/crossings.txt (``make crossings``), as each
 line says. Ls is a lumped L with Q = 10 in every view.
 
-DR-32 to DR-36 come from a review of the signed-off build and concern the real-number
-model. Their figures come from ``signoff sim signoff/lna.toml model`` at tt and ss_hot on
-the extracted core and from tests/model.test, as each line says.
+DR-28 to DR-37, DR-43 and DR-44 come from a review of the signed-off build. The figures
+of DR-32 to DR-36, which concern the real-number model, come from ``signoff sim
+signoff/lna.toml model`` at tt and ss_hot on the extracted core and from tests/model.test.
+The others come from doc/runs/rc.txt (``make rc``, Magic's extraction with wire and via
+resistance beside the capacitance-only view), doc/runs/m1_share.txt (``make m1-share``)
+and the CI run of signoff/lna.toml, as each line says.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +271,48 @@ the extracted core and from tests/model.test, as each line says.
      - Step limits of 20 to 50 ns, breakpoints only over func's measured window, few
        saved nets. See the design notes (Transient run time on the extracted core).
      - CI wall time in the README.
+   * - DR-28
+     - Every via stack of the core was one cut and M2's sources returned through a strip
+       and Cb1's plate. With wire and via resistance extracted, nf_hp read 3.52 dB at tt
+       and 4.37 dB at ss_hot, nf_lp 5.68 dB at ss_hot.
+     - serious
+     - Via arrays that fill their pads, M1's source feed and M2's return on thick metal
+       with arrays, taps on arrays and thick risers, the drain buses doubled on Metal4
+       and Metal5 (vd2 on TopMetal1 too) from the cascodes to Cf's taps. The design notes
+       give each path from the drawn geometry before and after.
+     - doc/runs/rc.txt: every row met on the RC view, nf_hp 2.96 dB at tt and 3.73 dB at
+       ss_hot, nf_lp 5.02 dB at ss_hot, 0.154 dB above the capacitance-only nf_hp at tt
+       (aim 0.15). Taps 1.2 to 2.0 ohm (budget 2). M1's source path 0.52 ohm and M2's
+       0.22 ohm with the cells' own columns, against 0.3 and 0.2 ohm: missed as
+       measured, see the design notes.
+   * - DR-29
+     - M2's current was read from a one-finger probe with its source on node 0, so a
+       source return resistance never showed.
+     - moderate
+     - ac_hp, ac_lp and bias read M2's current from R2's drop: one rppd unit held at the
+       voltages of R2lp's and R2hp's units, times their counts. The probe's figure stays
+       beside it as m2_probe_ma.
+     - doc/runs/rc.txt, ac_hp at tt: 5.83 mA from R2 against 5.89 mA from the probe on
+       the RC view, 5.90 mA on both on the capacitance-only view.
+   * - DR-30
+     - M1's share copied the circuit's noise into the probe through its controlled
+       sources (0.84 % where M1's 30 extracted fingers give 0.43 %).
+     - moderate
+     - M1's share is the sum of M1's own devices' contributions as the view has them
+       (scripts/m1_share.tcl finds them in the run's netlist). A probe of M1's schematic
+       cells at M1's DC voltages, from independent sources, injects its short-circuit
+       noise currents into M1's nodes in a second run and is printed beside it.
+     - doc/runs/m1_share.txt: 1.069 % by both methods on the schematic view at tt. On the
+       extracted core 0.333 % (fingers) against 0.660 % (probe), which keeps the
+       schematic cells' gate resistance. tests/m1_share.test.
+   * - DR-31
+     - R1's, R2lp's and R2hp's units sat in blocks with centroids at -61, -21 and +41 um.
+     - minor
+     - The units are spread on a common centroid (all three at 0.000 um, R1's odd unit in
+       the middle). The unit counts were swept on the extracted core and kept at 17, 28
+       and 40.
+     - build/layout/magic.log prints the centroids. Design notes (Balance retrim after the
+       common centroid): M1's share 0.434 % before, 0.333 % after at tt.
    * - DR-32
      - The model's noise figure was one draw with about 0.2 dB of spread, so
        model_nf_err_hp and the planted fault's miss of model_nf_hp (at ss_hot alone, by
@@ -321,3 +366,26 @@ the extracted core and from tests/model.test, as each line says.
      - Model bench at tt: 4.40 us and 10.8 ns (ss_hot 4.51 us and 19.0 ns), which the
        model's own run shows within 0.1 ns, the settling of its drain poles.
        tests/model.test model-7.1 to model-7.12 and model-8.12 to model-8.14.
+   * - DR-37
+     - ``make main`` failed on a fresh clone because func needs the drawn core.
+     - minor
+     - main and bench depend on layout.
+     - ``make main`` on a fresh clone with an empty HOME, before the final CI run.
+   * - DR-43
+     - The least real part at the follower gates fell to -0.31 ohm at 32 GHz (extracted,
+       tt), above the rows' 10 GHz.
+     - moderate
+     - 10 ohm of rsil in series with each follower gate. The rows sweep 0.1 to 40 GHz in
+       both modes. 20 ohm cost 0.12 dB of nf_hp, 10 ohm 0.06 dB.
+     - follower_gate_hp and follower_gate_lp at every corner: at least 0.63 ohm
+       (ss_cold, high mode) in the CI run.
+   * - DR-44
+     - No row or table gave the output balance.
+     - minor
+     - ac_hp and ac_lp print the worst amplitude and phase balance over 0.7 to 2.7 GHz
+       and both at 2 GHz (scripts/balance.tcl). Stretch rows hold the high mode to 1 dB
+       and 10 degrees, and the datasheet gives both modes. The aim is missed: the vd1
+       pole lies near 2.4 GHz and vd2's near 4.4 GHz, so the ratio slopes by 2.6 dB over
+       the band (design notes, Output balance).
+     - balance_amp_hp 1.52 dB and balance_phase_hp 16.1 degrees at tt, missed stretch
+       rows in the CI run. tests/balance.test.
