@@ -431,7 +431,13 @@ on a copy of the clone:
   5.889 +- 0.043 dB at tt and 7.214 +- 0.047 dB at ss_hot (the transistors 6.03 and
   7.39 dB), so the row is missed by 0.39 and 1.71 dB.
 
-This is tests/faults/m2_low_leg_narrow.patch.
+With the redrawn core of this revision, the same slip left M2 so far off that the bench
+stopped on the pole fit at three corners in the fault's rerun of the CI run, which the
+sign-off counts as a failed run rather than a miss. With l = 3.5 um, M2 takes 0.44 mA in
+the low-power mode at tt, and the model bench gives model_nf_lp 5.87 dB at tt, 7.20 dB at
+ss_hot, 4.68 dB at ss_cold and 4.87 dB at ff_cold (``signoff sim signoff/lna.toml model``
+on a patched copy), so the row is missed by 0.37 and 1.70 dB. l = 3 um missed at tt by
+0.07 dB only. This is tests/faults/m2_low_leg_narrow.patch.
 
 Correlated noise of the default seeds
 -------------------------------------
