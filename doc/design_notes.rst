@@ -707,7 +707,7 @@ of rsil, but its thermal noise reaches the outputs through the followers: in noi
 tt on the extracted core, ideal resistors of 10 and 20 ohm raised nf_hp by 0.058 and
 0.116 dB. The stoppers are now 10 ohm (rsil, w = 2 um, l = 1.6 um, between gfp and
 gfp_gate, gfn and gfn_gate likewise), and the rows sweep 0.1 to 40 GHz. In the CI run
-the least real part is 0.63 ohm (ss_cold, high mode).
+the least real part is 0.61 ohm (ss_cold, high mode).
 
 Vias in Magic's resistance extraction
 -------------------------------------

@@ -321,10 +321,11 @@ and the CI run of signoff/lna.toml, as each line says.
      - The added density is the noisy model's output less a noiseless copy's over 20 us,
        the source's share comes from the gain of a clean tone, and the bench prints the
        spread as the standard error over 20 groups. The planted fault now narrows M2's
-       low-power leg (xmp4 at the shift sinks' length) and is aimed at model_nf_lp.
+       low-power leg (xmp4 at l = 3.5 um) and is aimed at model_nf_lp.
      - Model bench at tt: nf_hp 2.684 +- 0.027 dB, nf_lp 3.714 +- 0.033 dB (transistors
-       2.668 and 3.726 dB). The fault on a copy of the clone: model_nf_lp 5.889 +- 0.043 dB
-       at tt and 7.214 +- 0.047 dB at ss_hot against 5.5 dB. tests/model.test model-4.5
+       2.668 and 3.726 dB). These figures predate the redrawn core. The fault on a patched
+       copy of the final core: model_nf_lp 5.87 dB at tt and 7.20 dB at ss_hot against
+       5.5 dB, failed in the CI run's fault rerun. tests/model.test model-4.5
        to model-4.7 and model-4.11.
    * - DR-33
      - The low-power a3 is expansive (+1.60 V^-2 at tt, +3.56 V^-2 at ff_cold), and the
@@ -377,7 +378,7 @@ and the CI run of signoff/lna.toml, as each line says.
      - moderate
      - 10 ohm of rsil in series with each follower gate. The rows sweep 0.1 to 40 GHz in
        both modes. 20 ohm cost 0.12 dB of nf_hp, 10 ohm 0.06 dB.
-     - follower_gate_hp and follower_gate_lp at every corner: at least 0.63 ohm
+     - follower_gate_hp and follower_gate_lp at every corner: at least 0.61 ohm
        (ss_cold, high mode) in the CI run.
    * - DR-44
      - No row or table gave the output balance.

@@ -35,32 +35,34 @@ rfin sits at vss through Ls, which carries all of M1's bias current. A source or
 
 ## Results
 
-The figures come from `signoff run signoff/lna.toml --release`, `signoff run signoff/lna_core.toml --release` and `signoff run signoff/lna_schematic.toml --release` on this machine, each of which ended in SIGNOFF PASS, on an earlier commit with the same circuits, layout and benches. The whole CI run of this revision (`.ci/run` on a clean clone) ran the same configurations without `--release`. The view column says what was simulated. In the extracted view, lna_core is simulated as Magic extracts it from its layout (capacitance only, one device per finger, the kit's RF model on M1 and M2), while lna_bias and Ls stay schematic; signoff labels those rows "on the schematic" for that reason. The schematic view is signoff/lna_schematic.toml, with one RF-model instance per drawn gate-ring cell, at the four corners and nine crossings. Ls is a lumped L with Q = 10 in both. The model rows compare the real-number model, with parameters from block runs of the extracted core at the same corner, with the whole circuit's transistors. doc/datasheet.rst holds every row with its least, typical and greatest value.
+The figures come from the CI run of this revision (`.ci/run` on a clean clone, which ran `signoff run` on signoff/lna.toml, signoff/lna_core.toml and signoff/lna_schematic.toml, each ending in SIGNOFF PASS), and the rows marked with wire resistance from doc/runs/rc.txt (`make rc`). The view column says what was simulated. In the extracted view, lna_core is simulated as Magic extracts it from its layout (capacitance only, one device per finger, the kit's RF model on M1 and M2), while lna_bias and Ls stay schematic; signoff labels those rows "on the schematic" for that reason. The schematic view is signoff/lna_schematic.toml, with one RF-model instance per drawn gate-ring cell, at the four corners and nine crossings. Ls is a lumped L with Q = 10 in both. The model rows compare the real-number model, with parameters from block runs of the extracted core at the same corner, with the whole circuit's transistors. doc/datasheet.rst holds every row with its least, typical and greatest value.
 
 | Row | Limit | View | tt | Worst corner |
 |---|---|---|---|---|
-| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 14.9 dB | 13.8 dB (ss_hot) |
-| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 11.6 dB | 10.5 dB (ss_hot) |
-| S11, high mode | at most -8 dB | extracted | -10.2 dB | -10.0 dB (ff_cold) |
-| S11, low-power mode | at most -8 dB | extracted | -11.3 dB | -11.0 dB (ff_cold) |
-| Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted | 2.67 dB | 3.40 dB (ss_hot) |
-| Noise figure at 2 GHz, high mode | at most 4.0 dB | schematic | 2.58 dB | 3.28 dB (ff, 1.08 V, 85 C, bcs) |
-| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted | 3.73 dB | 4.59 dB (ss_hot) |
-| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | schematic | 3.46 dB | 4.22 dB (ss_hot) |
-| Noise figure, high mode, 10 mismatch samples | at most 4.0 dB | extracted | 2.76 dB (worst sample) | tt only |
-| M1's share of the output noise at 2 GHz, high and low-power mode | reported | extracted | 0.84 %, 6.6 % | 1.38 % (ss_hot), 6.6 % (tt) |
-| IIP3, high mode, tones at 2.0 and 2.2 GHz | at least -12 dBm | extracted | 3.4 dBm | -0.1 dBm (ss_cold) |
+| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 14.3 dB | 13.2 dB (ss_hot) |
+| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 10.9 dB | 9.8 dB (ss_hot) |
+| S11, high mode | at most -8 dB | extracted | -10.0 dB | -9.9 dB (ff_cold) |
+| S11, low-power mode | at most -8 dB | extracted | -11.1 dB | -10.8 dB (ff_cold) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted | 2.80 dB | 3.56 dB (ss_hot) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted with wire resistance (doc/runs/rc.txt) | 2.96 dB | 3.73 dB (ss_hot) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | schematic | 2.63 dB | 3.35 dB (ff, 1.08 V, 85 C, bcs) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted | 3.92 dB | 4.83 dB (ss_hot) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted with wire resistance (doc/runs/rc.txt) | 4.10 dB | 5.02 dB (ss_hot) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | schematic | 3.51 dB | 4.30 dB (ss_hot) |
+| Noise figure, high mode, 10 mismatch samples | at most 4.0 dB | extracted | 2.90 dB (worst sample) | tt only |
+| M1's share of the output noise at 2 GHz (M1's own devices), high and low-power mode | reported | extracted | 0.33 %, 3.2 % | 0.59 %, 3.3 % (ss_hot) |
+| IIP3, high mode, tones at 2.0 and 2.2 GHz | at least -12 dBm | extracted | 3.7 dBm | 0.2 dBm (ss_cold) |
 | VDD ripple, 1 to 100 MHz, both modes, 10 mismatch samples | at most -20 dB | extracted | -30.5 dB | -25.4 dB (ss_cold) |
 | Supply power, high mode | at most 18 mW | extracted | 16.4 mW | tt only |
-| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | extracted | 610, 1174 | 610, 1174 (tt) |
+| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | extracted | 721, 1391 | 721, 1391 (tt) |
 | Greatest abs(Delta), high and low-power mode | below 1 | extracted | 0.20, 0.19 | 0.21, 0.21 (ff_cold) |
-| Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 16.0 dB | 14.9 dB (ss_hot) |
+| Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 15.6 dB | 14.4 dB (ss_hot) |
 | Power-up settling | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
-| Drain balance of the drawn core | at most 2 dB | extracted | 0.21 dB | 0.39 dB (ff_cold) |
-| Stretch: noise figure at 2 GHz, high mode | at most 3.0 dB | extracted | 2.67 dB (met) | tt only |
-| Stretch: S11 over 0.6 to 3 GHz, high mode | at most -10 dB | extracted | -9.05 dB (missed) | tt only |
-| Stretch: S11 over 0.6 to 3 GHz, low-power mode | at most -10 dB | extracted | -10.06 dB (met) | tt only |
-| M1's share of the output noise, high mode, 10 mismatch samples | at most 3 % | extracted | 1.12 % (worst sample) | tt only |
+| Drain balance of the drawn core | at most 2 dB | extracted | 0.22 dB | 0.54 dB (ss_cold) |
+| Stretch: noise figure at 2 GHz, high mode | at most 3.0 dB | extracted | 2.80 dB (met) | tt only |
+| Stretch: S11 over 0.6 to 3 GHz, high mode | at most -10 dB | extracted | -8.88 dB (missed) | tt only |
+| Stretch: S11 over 0.6 to 3 GHz, low-power mode | at most -10 dB | extracted | -9.85 dB (missed) | tt only |
+| M1's share of the output noise, high mode, 10 mismatch samples | at most 3 % | extracted | 0.46 % (worst sample) | tt only |
 | Vds - Vdsat of M1, M1c, M2 and M2c, high mode | at least 0.05 V | extracted | 0.103, 0.329, 0.080, 0.268 V | 0.089 V (M1, ss_hot), 0.060 V (M2, ss_hot) |
 | Vds - Vdsat of M1, M1c, M2 and M2c, high mode | at least 0.05 V | schematic | 0.103, 0.329, 0.080, 0.268 V | 0.056 V (M2, tt, 1.08 V, 85 C, wcs), 0.063 V (M2c, ff, 1.08 V, 85 C, wcs) |
 | Vds - Vdsat of the follower sinks | at least 0.05 V | extracted | 0.292 V | 0.140 V (ss_cold) |
@@ -70,18 +72,21 @@ The figures come from `signoff run signoff/lna.toml --release`, `signoff run sig
 | Least Vds - Vdsat of M2 and M2c during both mode changes | at least 0.05 V | extracted | 0.080, 0.268 V | 0.060 V (M2, ss_hot) |
 | Supply current with no reference current | at most 10 uA | extracted | 0.13 uA | 0.15 uA (ss_hot) |
 | M2's current with the mode pin open | at most 2.5 mA | extracted | 2.21 mA | 2.21 mA (tt) |
-| Least real part at the follower gates, high and low-power mode | above 0 ohm | extracted | 6.4, 4.9 ohm | 5.3, 4.6 ohm (ss_cold) |
+| Least real part at the follower gates, 0.1 to 40 GHz, high and low-power mode | above 0 ohm | extracted | 0.75, 0.78 ohm | 0.61, 0.64 ohm (ss_cold) |
+| Stretch: output balance over 0.7 to 2.7 GHz, high mode | at most 1 dB and 10 degrees | extracted | 1.52 dB, 16.1 degrees (missed) | 1.57 dB, 17.3 degrees (ff_cold) |
+| Output balance over 0.7 to 2.7 GHz, low-power mode | reported | extracted | 2.46 dB, 14.7 degrees | 2.46 dB (tt), 16.0 degrees (ss_hot) |
 | Markers of our own LU.b and wide-metal spacing decks | 0 | layout | 0 | 0 (a count, the same at every corner) |
-| Model against transistors, gain at 2 GHz, high mode | at most 1 dB | model | 0.032 dB | 0.032 dB (ss_cold) |
-| Model against transistors, gain at 2 GHz, low-power mode | at most 1 dB | model | 0.023 dB | 0.027 dB (ff_cold) |
-| Model against transistors, worst gain at 0.7, 2 and 2.7 GHz, both modes | reported | model | 0.10 dB | 0.12 dB (ss_hot) |
-| Model's noise figure at 2 GHz, high and low-power mode | at most 4.0 and 5.5 dB | model | 2.61 dB, 3.69 dB | 3.33 dB, 4.54 dB (ss_hot) |
-| Model's IIP3, high mode | reported | model | 2.8 dBm | -1.0 dBm (ss_cold) |
-| Model's noise figure against noise_hp's, high mode | reported (at most 0.5 dB) | model | 0.057 dB | 0.068 dB (ff_cold) |
+| Model against transistors, gain at 2 GHz, high mode | at most 1 dB | model | 0.038 dB | 0.039 dB (ss_cold) |
+| Model against transistors, gain at 2 GHz, low-power mode | at most 1 dB | model | 0.022 dB | 0.025 dB (ff_cold) |
+| Model against transistors, phase at 2 GHz, high and low-power mode | at most 5 degrees | model | 0.043, 0.049 degrees | 0.050 (ss_cold), 0.068 degrees (ss_hot) |
+| Model against transistors, worst gain at 0.7, 2 and 2.7 GHz, both modes | reported | model | 0.09 dB | 0.11 dB (ss_hot) |
+| Model's noise figure at 2 GHz, high and low-power mode | at most 4.0 and 5.5 dB | model | 2.82 dB, 3.91 dB | 3.58 dB, 4.82 dB (ss_hot) |
+| Model's IIP3, high mode | reported | model | 3.2 dBm | -0.7 dBm (ss_cold) |
+| Model's noise figure against noise_hp's, high mode | reported (at most 0.5 dB) | model | 0.020 dB | 0.022 dB (ss_hot) |
 
-The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). Every row that has a limit is met at every corner of its configuration, and the one stretch row missed is S11 over 0.6 to 3 GHz in the high mode. The model's IIP3 (the model bench's two-tone through lna_input) lies 0.3 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
+The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). Every row that has a limit is met at every corner of its configuration, on the capacitance-only and on the RC view. The stretch rows missed are S11 over 0.6 to 3 GHz in both modes and the output balance in the high mode (design notes, Output balance). The noise figure at ss_hot stays above the 3.3 dB aim (design notes, Noise figure margin at ss_hot). The model's IIP3 (the model bench's two-tone through lna_input) lies 0.3 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
 
-The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). `signoff run signoff/lna.toml --release` took 13.5 minutes on 8 cores of this machine, with 70 minutes of CPU time, and `.ci/run` prints its own wall time as its last line. CI was not timed on 2 cores for this revision. The CPU time suggests about 35 to 40 minutes there, above the 30-minute aim, because the model bench and its planted fault run at every corner.
+The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). The CI run took 814 s on 8 cores, and `.ci/run` prints its own wall time as its last line. CI was not timed on 2 cores for this revision.
 
 ## Use
 
