@@ -53,7 +53,7 @@ m1-share: layout
 .PHONY: rc
 RC_JOBS ?= 2
 rc: layout
-	SIGNOFF=$(SIGNOFF) tclsh scripts/rc.tcl $(RC_JOBS)
+	SIGNOFF=$(SIGNOFF) tclsh scripts/runs/rc.tcl $(RC_JOBS)
 
 # Curves for the datasheet at tt on the extracted core, outside CI, one bench at a time.
 PLOT_BENCHES := gain_curves s11_curves nf_curves
@@ -62,11 +62,11 @@ plots: layout
 	  apt-get install -y --no-install-recommends gnuplot-nox >/dev/null 2>&1 || \
 	  { apt-get update >/dev/null && apt-get install -y --no-install-recommends gnuplot-nox >/dev/null; }; }
 	for bench in $(PLOT_BENCHES); do $(SIGNOFF) sim plots/lna_plots.toml $$bench --corner tt || exit 1; done
-	tclsh scripts/plots.tcl
+	tclsh scripts/doc/plots.tcl
 
 # Tables from the values that signoff run leaves in build/signoff (make test first).
 datasheet:
-	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/datasheet.tcl
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/doc/datasheet.tcl
 
 test: layout
 	tclsh tests/all.tcl
@@ -88,7 +88,7 @@ model:
 model-iip3: model layout
 	$(SIGNOFF) sim signoff/lna.toml model --corner $(CORNER)
 	mkdir -p doc/runs
-	tclsh scripts/model_iip3.tcl $(MODEL_BUILD)/lna_tb $(PARAMS) $(CORNER) doc/runs/model_iip3.txt
+	tclsh scripts/runs/model_iip3.tcl $(MODEL_BUILD)/lna_tb $(PARAMS) $(CORNER) doc/runs/model_iip3.txt
 
 clean:
 	rm -rf build

@@ -504,7 +504,7 @@ reads 3.52 dB at tt and 4.37 dB at ss_hot, nf_lp 5.68 dB at ss_hot and gain_hp 1
 at tt, against 2.67, 3.40, 4.59 and 14.90 dB on the capacitance-only view of the same
 run. nf_hp and nf_lp miss their limits at ss_hot. The cause is one via cut on every
 stack of the core: 4.8 ohm in series with M1's sources, 1.66 ohm in M2's source return
-and 10 to 31 ohm on the bias-line and capacitor taps (scripts/rc_paths.tcl at tt),
+and 10 to 31 ohm on the bias-line and capacitor taps (scripts/runs/rc_paths.tcl at tt),
 against budgets of 0.3, 0.2 and 2 ohm. The repair is in the layout: via arrays that fill
 their pads, wide vss straps from M2's sources to the frame and M1's source feed on thick
 metal, after which ``make rc`` is run again.
@@ -759,7 +759,7 @@ of the well and bulk network, which enters the circuit at the source junction on
 (0.28 % of the output noise) rather than as a drain current.
 
 The share is now the sum of the contributions that ngspice reports for M1's own devices
-(scripts/m1_share.tcl reads them from noise_2g.txt and finds M1's fingers in the run's
+(scripts/bench/m1_share.tcl reads them from noise_2g.txt and finds M1's fingers in the run's
 netlist by their nets), so it is exact on each view. Beside it, the probe's short-circuit
 noise currents at drain, gate and source are injected into s1, vb1 and rfin through
 noiseless high-pass paths in a second run, which carries the correlations between its

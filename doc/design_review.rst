@@ -299,7 +299,7 @@ and the CI run of signoff/lna.toml, as each line says.
        sources (0.84 % where M1's 30 extracted fingers give 0.43 %).
      - moderate
      - M1's share is the sum of M1's own devices' contributions as the view has them
-       (scripts/m1_share.tcl finds them in the run's netlist). A probe of M1's schematic
+       (scripts/bench/m1_share.tcl finds them in the run's netlist). A probe of M1's schematic
        cells at M1's DC voltages, from independent sources, injects its short-circuit
        noise currents into M1's nodes in a second run and is printed beside it.
      - doc/runs/m1_share.txt: 1.069 % by both methods on the schematic view at tt. On the
@@ -384,7 +384,7 @@ and the CI run of signoff/lna.toml, as each line says.
      - No row or table gave the output balance.
      - minor
      - ac_hp and ac_lp print the worst amplitude and phase balance over 0.7 to 2.7 GHz
-       and both at 2 GHz (scripts/balance.tcl). Stretch rows hold the high mode to 1 dB
+       and both at 2 GHz (scripts/bench/balance.tcl). Stretch rows hold the high mode to 1 dB
        and 10 degrees, and the datasheet gives both modes. The aim is missed: the vd1
        pole lies near 2.4 GHz and vd2's near 4.4 GHz, so the ratio slopes by 2.6 dB over
        the band (design notes, Output balance).

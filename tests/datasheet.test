@@ -39,7 +39,7 @@ proc run_generator {folder args} {
     set arguments [list -root $folder -runs [file join $folder runs] -gds $::gds \
         -output [file join $folder tables.rst] {*}$args]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts datasheet.tcl] \
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts doc datasheet.tcl] \
             {*}$arguments 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {

@@ -11,8 +11,8 @@ file mkdir $scratch
 proc run_snippet {body} {
     set script [string cat \
             "set script_name fourier\n" \
-            "source [list [file join $::root scripts post_common.tcl]]\n" \
-            "source [list [file join $::root scripts fourier.tcl]]\n" \
+            "source [list [file join $::root scripts lib post_common.tcl]]\n" \
+            "source [list [file join $::root scripts lib fourier.tcl]]\n" \
             $body]
     set status 0
     if {[catch {exec [info nameofexecutable] << $script} output options]} {

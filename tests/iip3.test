@@ -18,7 +18,7 @@ proc run_script {args} {
     set outFile [file join $::scratch stdout.txt]
     set errFile [file join $::scratch stderr.txt]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts iip3.tcl] {*}$args \
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts bench iip3.tcl] {*}$args \
             >$outFile 2>$errFile} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {

@@ -12,7 +12,7 @@ proc run_script {folder} {
     set outFile [file join $::scratch stdout.txt]
     set errFile [file join $::scratch stderr.txt]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts m1_share.tcl] $folder \
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts bench m1_share.tcl] $folder \
             >$outFile 2>$errFile} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {

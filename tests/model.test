@@ -518,7 +518,7 @@ proc sweep {params output} {
     if {![file executable $::testbench]} {
         return -code error "the model did not build: $::buildError"
     }
-    run [list [info nameofexecutable] [file join $::root scripts model_iip3.tcl] $::testbench $params tt $output]
+    run [list [info nameofexecutable] [file join $::root scripts runs model_iip3.tcl] $::testbench $params tt $output]
 }
 
 test model-9.1 {sweep of a cubic, flat where the cubic rules} -body {

@@ -12,8 +12,8 @@ file mkdir $scratch
 proc run_snippet {body} {
     set script [string cat \
             "set script_name model.tcl\n" \
-            "source [list [file join $::root scripts post_common.tcl]]\n" \
-            "source [list [file join $::root scripts model_fit.tcl]]\n" \
+            "source [list [file join $::root scripts lib post_common.tcl]]\n" \
+            "source [list [file join $::root scripts model model_fit.tcl]]\n" \
             $body]
     set status 0
     if {[catch {exec [info nameofexecutable] << $script} output options]} {

@@ -48,7 +48,7 @@ proc fails {folder pattern} {
     set output [file join $folder out]
     file mkdir $output
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts plots.tcl] \
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts doc plots.tcl] \
             $folder $output 2>@1} message options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }

@@ -28,7 +28,7 @@ proc run_script {netlist paths} {
     set outFile [file join $::scratch stdout.txt]
     set errFile [file join $::scratch stderr.txt]
     set status 0
-    if {[catch {exec [info nameofexecutable] [file join $::root scripts rc_paths.tcl] $netlist \
+    if {[catch {exec [info nameofexecutable] [file join $::root scripts runs rc_paths.tcl] $netlist \
             $paths [file join $::scratch decks] >$outFile 2>$errFile} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases rc]
-source [file join $root scripts rc_report.tcl]
+source [file join $root scripts runs rc_report.tcl]
 
 close [file tempfile scratch]
 file delete $scratch

@@ -23,7 +23,7 @@ proc run_script {folder args} {
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $folder
     set status 0
-    set failed [catch {exec [info nameofexecutable] [file join $::root scripts rule_decks.tcl] {*}$args \
+    set failed [catch {exec [info nameofexecutable] [file join $::root scripts bench rule_decks.tcl] {*}$args \
             >$outFile 2>$errFile} message options]
     unset ::env(SIGNOFF_DIR)
     array set ::env $saved
@@ -296,9 +296,9 @@ test rule_decks-6.10 {two arguments} -body {
 # empty tree stands for a checkout that has not run make layout.
 test rule_decks-6.11 {no argument reads build/layout/lna_core.gds} -body {
     set tree [folder tree]
-    file mkdir [file join $tree scripts]
-    file copy -force [file join $root scripts rule_decks.tcl] [file join $tree scripts]
-    set failed [catch {exec [info nameofexecutable] [file join $tree scripts rule_decks.tcl]} message]
+    file mkdir [file join $tree scripts bench]
+    file copy -force [file join $root scripts bench rule_decks.tcl] [file join $tree scripts bench]
+    set failed [catch {exec [info nameofexecutable] [file join $tree scripts bench rule_decks.tcl]} message]
     list $failed [string match "*build/layout/lna_core.gds: no such file*" $message]
 } -result {1 1}
 

@@ -103,7 +103,7 @@ meas ac k_2g find divider at=2e9
 meas ac outp_over_vd1_2g find follower at=2e9
 
 * OUTPUT BALANCE
-* scripts/balance.tcl takes the amplitude and phase of outp against outn over the band.
+* scripts/bench/balance.tcl takes the amplitude and phase of outp against outn over the band.
 set wr_singlescale
 set wr_vecnames
 wrdata balance.txt v(outp) v(outn)

@@ -1,6 +1,6 @@
 * Noise figure at 2 GHz in either mode, and M1's share of the output noise. The share is
 * the sum of M1's own devices' contributions at the output, as the view has them:
-* scripts/m1_share.tcl finds M1's fingers in the run's netlist (gate on vb1, channel
+* scripts/bench/m1_share.tcl finds M1's fingers in the run's netlist (gate on vb1, channel
 * between s1 and rfin) and reads their contributions from noise_2g.txt. A probe of M1's
 * three schematic RF cells, injected into M1's nodes in a second run, gives the same
 * share on the schematic view. On the extracted view the probe keeps the schematic cells'

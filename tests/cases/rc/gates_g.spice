@@ -1,4 +1,4 @@
-* gates.spice with the gate nets g merged by scripts/rc_gates.tcl
+* gates.spice with the gate nets g merged by scripts/runs/rc_gates.tcl
 .subckt core a g vss
 X0 d g s__label3xt0 vss sg13_lv_nmos w=5u l=0.13u pre_layout=0 rfmode=1
 X1 s__label3xt1 g d vss sg13_lv_nmos w=5u l=0.13u pre_layout=0 rfmode=1

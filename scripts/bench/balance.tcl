@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set script_name {balance.tcl}
-source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
 
 # The amplitude balance is |outp| over |outn| in dB, and the phase balance is how far the
 # phase of outp against outn is from 180 degrees, both over 0.7 to 2.7 GHz.

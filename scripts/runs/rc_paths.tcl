@@ -192,7 +192,7 @@ proc resistance {elements name path folder} {
 
 # MAIN
 if {[llength $argv] != 3} {
-    fail "usage: tclsh scripts/rc_paths.tcl extracted.spice paths.txt folder"
+    fail "usage: tclsh scripts/runs/rc_paths.tcl extracted.spice paths.txt folder"
 }
 lassign $argv input list folder
 set paths [read_paths $list]

@@ -5,7 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
 # Figures and the report categories that add up to each.
 set decks {
@@ -22,7 +22,7 @@ set decks {
 
 # INPUT
 if {[llength $argv] > 1} {
-    fail "usage: tclsh scripts/rule_decks.tcl ?layout.gds?"
+    fail "usage: tclsh scripts/bench/rule_decks.tcl ?layout.gds?"
 }
 if {[llength $argv] == 1} {
     set gds [file normalize [lindex $argv 0]]

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set script_name {model_iip3.tcl}
-source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
 
 # The testbench validates the whole file. Only rs_ohm is needed here, to set the EMF.
 proc source_resistance {path} {
@@ -48,7 +48,7 @@ proc twotone {testbench params emf} {
 
 # ARGUMENTS
 if {[llength $argv] != 4} {
-    fail "usage: tclsh scripts/model_iip3.tcl TESTBENCH PARAMS CORNER OUTPUT"
+    fail "usage: tclsh scripts/runs/model_iip3.tcl TESTBENCH PARAMS CORNER OUTPUT"
 }
 lassign $argv testbench params corner output
 if {![file executable $testbench]} {

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 
 set script_name {model.tcl}
-set scripts [file dirname [file normalize [info script]]]
-source [file join $scripts post_common.tcl]
-source [file join $scripts fourier.tcl]
-source [file join $scripts model_fit.tcl]
+set scripts [file dirname [file dirname [file normalize [info script]]]]
+source [file join $scripts lib post_common.tcl]
+source [file join $scripts lib fourier.tcl]
+source [file join $scripts model model_fit.tcl]
 
 # ENVIRONMENT
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -345,7 +345,7 @@ foreach mode {lp hp} run $entryRuns {
 # PARAMETER FILE
 set paramsPath [file join $folder model_params.txt]
 set channel [open $paramsPath w]
-puts $channel "# Written by scripts/model.tcl from the block runs at corner $corner."
+puts $channel "# Written by scripts/model/model.tcl from the block runs at corner $corner."
 foreach mode {hp lp} {
     foreach name {gain_d1 pole_d1_hz gain_d2 pole_d2_hz a3 noise ripple_gain rin_ohm cin_f delay_s \
             entry_delay_s} {

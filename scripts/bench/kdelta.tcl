@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set script_name {kdelta.tcl}
-source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
 
 # COMPLEX ARITHMETIC
 proc cadd {x y} {list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]}

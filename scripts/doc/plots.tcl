@@ -1,15 +1,15 @@
 set script_name plots.tcl
-source [file join [file dirname [info script]] post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
 
 set config plots/lna_plots.toml
 set view "tt, extracted core"
 
 if {[llength $argv] > 2} {
-    fail "usage: tclsh scripts/plots.tcl ?runs-folder? ?output-folder?"
+    fail "usage: tclsh scripts/doc/plots.tcl ?runs-folder? ?output-folder?"
 }
 set runs [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff"}]
 set output [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc"}]
-set scripts [file join [file dirname [file dirname [file normalize [info script]]]] doc plots]
+set scripts [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] doc plots]
 
 # CURVE FILES
 # A curve is what wrdata writes with wr_singlescale and wr_vecnames: a header line with

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set script_name {bias.tcl}
-source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
 
 # INPUT FOLDER
 set folder [input_folder]

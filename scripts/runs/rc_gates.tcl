@@ -8,7 +8,7 @@ proc fail {message} {
 source [file join [file dirname [file normalize [info script]]] rc_netlist.tcl]
 
 if {[llength $argv] < 3} {
-    fail "usage: tclsh scripts/rc_gates.tcl extracted.spice merged.spice NET ?NET ...?"
+    fail "usage: tclsh scripts/runs/rc_gates.tcl extracted.spice merged.spice NET ?NET ...?"
 }
 set nets [lrange $argv 2 end]
 lassign $argv input output
@@ -63,7 +63,7 @@ foreach element $elements {
 }
 dict set netlist elements $kept
 
-set header [list "[file tail $input] with the gate nets $nets merged by scripts/rc_gates.tcl"]
+set header [list "[file tail $input] with the gate nets $nets merged by scripts/runs/rc_gates.tcl"]
 if {[catch {rcnet::write $output $netlist $header} message]} {
     fail "$output: $message"
 }

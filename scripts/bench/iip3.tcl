@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 
 set script_name {iip3.tcl}
-source [file join [file dirname [file normalize [info script]]] post_common.tcl]
-source [file join [file dirname [file normalize [info script]]] fourier.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib fourier.tcl]
 
 proc read_settings {path} {
     set settings {}

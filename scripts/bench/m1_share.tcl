@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 set script_name {m1_share.tcl}
-source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib post_common.tcl]
 
 # NET NAMES
 # An RC extraction splits a net into NAME__labelNxtM pieces, which are still NAME.

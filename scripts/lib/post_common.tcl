@@ -16,7 +16,7 @@ proc parse_number {text where} {
 # The bench's run folder: the one argument, else SIGNOFF_DIR.
 proc input_folder {} {
     if {[llength $::argv] > 1} {
-        fail "usage: tclsh scripts/$::script_name ?folder?"
+        fail "usage: tclsh scripts/bench/$::script_name ?folder?"
     }
     if {[llength $::argv] == 1} {
         return [lindex $::argv 0]

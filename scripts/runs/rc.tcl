@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
-source [file join $root scripts rc_report.tcl]
+source [file join $root scripts runs rc_report.tcl]
 
 if {[llength $argv] > 1 || ([llength $argv] == 1 && ![string is integer -strict [lindex $argv 0]])} {
-    puts stderr "usage: tclsh scripts/rc.tcl ?jobs?"
+    puts stderr "usage: tclsh scripts/runs/rc.tcl ?jobs?"
     exit 1
 }
 set jobs [expr {[llength $argv] ? max(1, [lindex $argv 0]) : 2}]
@@ -131,7 +131,7 @@ if {$extract_ok} {
 set gates_ok 0
 set gates_summary {}
 if {$extract_ok} {
-    set gates_ok [run $build/gates.log [info nameofexecutable] scripts/rc_gates.tcl $extracted $merged {*}$gate_nets]
+    set gates_ok [run $build/gates.log [info nameofexecutable] scripts/runs/rc_gates.tcl $extracted $merged {*}$gate_nets]
     set gates_summary [string trim [slurp $build/gates.log]]
     if {!$gates_ok} {
         problem "gate nets not merged: $gates_summary"
@@ -143,7 +143,7 @@ if {$extract_ok} {
 set paths_ok 0
 set paths_table {}
 if {$extract_ok} {
-    set paths_ok [run $build/paths.log [info nameofexecutable] scripts/rc_paths.tcl $extracted rc/paths.txt $build/paths]
+    set paths_ok [run $build/paths.log [info nameofexecutable] scripts/runs/rc_paths.tcl $extracted rc/paths.txt $build/paths]
     set paths_table [string trimright [slurp $build/paths.log]]
     if {!$paths_ok} {
         problem "path resistance failed: $paths_table"
@@ -241,7 +241,7 @@ set source "the layout of commit $commit"
 if {$changed ne ""} {
     append source ", with uncommitted changes in layout/"
 }
-paragraph "Written by scripts/rc.tcl (make rc) from $source. Not a sign-off."
+paragraph "Written by scripts/runs/rc.tcl (make rc) from $source. Not a sign-off."
 lappend lines ""
 set text "lna_core was extracted from build/layout/lna_core.gds by Magic with wire and via\
 resistance (signoff extract rc/lna_core_rc.toml lna_core, parasitics = \"rc\")."
@@ -254,7 +254,7 @@ append text " Magic's resistances are the typical values of the kit's extraction
 paragraph $text
 lappend lines ""
 paragraph "M1 and M2 carry the kit's RF model (rfmode=1), which holds each finger's gate\
-resistance. So that it is not counted twice, scripts/rc_gates.tcl merged every node of vb1\
+resistance. So that it is not counted twice, scripts/runs/rc_gates.tcl merged every node of vb1\
 and of g2 into one node, dropping their resistors and keeping their capacitors. This also\
 leaves out the straps and taps outside the RF cells (from the vb1 pin to M1's gates, from\
 Cc and Rb2 to M2's gates), whose resistance the path table shows."
@@ -272,7 +272,7 @@ budget missed here is a miss of the layout at commit $commit."
 lappend lines ""
 lappend lines "PATH RESISTANCE AT TT"
 lappend lines ""
-paragraph "scripts/rc_paths.tcl on the extraction before the merge: the net's resistors alone,\
+paragraph "scripts/runs/rc_paths.tcl on the extraction before the merge: the net's resistors alone,\
 the label (or a bias line's decoupling capacitor, whose plates are AC ground) grounded and\
 1 A shared equally over the pins. The mean pin voltage is the effective series\
 resistance. vd1 and vd2 are labelled where the cascodes' drains land. M1's and M2's\
