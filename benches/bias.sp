@@ -18,9 +18,7 @@ xloadn outn lo 0 mixer_load
 
 * PROBES
 * Each sink has 12 fingers of 5 um. M1's current is read from Ls, which carries all of
-* it, and M2's from R2's 28 low-power and 40 high-mode units.
-xpr2l vdd xdut.xcore.vd2 rppd_probe
-xpr2h xdut.xcore.r2x xdut.xcore.vd2 rppd_probe
+* it, and M2's as the sum of its cascode fingers' currents, as ac_hp reads it.
 xpkp outp xdut.vbs 0 nmos_probe wf=5u
 
 .option method=gear reltol=1e-4
@@ -33,8 +31,10 @@ echo "* bias operating points" > bias_op.txt
 * HIGH MODE AT THE RUN'S SUPPLY
 * xmpr works in triode by design and xmt3 is switched off in this mode, so both are left out.
 op
+shell tclsh $ROOT/scripts/bench/finger_current.tcl cells.spice m2c_current.ctl m2c_ids vbc vd2 s2
 let m1 = 1e3*v(rfin)/@r.xdut.xls.rloss[resistance]
-let m2 = 1e3*(28*i(v.xpr2l.vsense) + 40*i(v.xpr2h.vsense))
+source m2c_current.ctl
+let m2 = 1e3*m2c_ids
 let sink = 12e3*@n.xpkp.xm.nsg13_lv_nmos[ids]
 let vbc = v(xdut.vbc)
 let supply = v(vdd)
@@ -77,7 +77,8 @@ echo "run_hp device xmg $&@n.xdut.xbias.xmg.nsg13_lv_nmos[vds] $&@n.xdut.xbias.x
 * The high-mode leg and its replica cascode carry no current here, so they are left out.
 alter vmode dc=0
 op
-let m2 = 1e3*(28*i(v.xpr2l.vsense) + 40*i(v.xpr2h.vsense))
+source m2c_current.ctl
+let m2 = 1e3*m2c_ids
 echo "run_lp m2_ma $&m2" >> bias_op.txt
 echo "run_lp device xmpb $&@n.xdut.xbias.xmpb.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmpb.nsg13_lv_pmos[vdss]" >> bias_op.txt
 echo "run_lp device xmp0 $&@n.xdut.xbias.xmp0.nsg13_lv_pmos[vds] $&@n.xdut.xbias.xmp0.nsg13_lv_pmos[vdss]" >> bias_op.txt

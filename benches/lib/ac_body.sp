@@ -47,17 +47,27 @@ echo "sink_p_vds_vdsat_v = $&hr_kp"
 echo "sink_n_vds_vdsat_v = $&hr_kn"
 echo "sink_gm_id = $&gmid_k"
 
+* M2'S CURRENT
+* The sum of M2's cascode fingers' drain currents, which scripts/bench/finger_current.tcl
+* finds by their nets (gate on vbc, channel between vd2 and s2) in the run's netlist. R2's
+* drop through the unit probes is printed beside it: it takes its voltages at the labels,
+* so on an RC view it reads the wiring's drop as well. PSP's ids is positive in either
+* orientation of a finger.
+shell tclsh $ROOT/scripts/bench/finger_current.tcl cells.spice m2c_current.ctl m2c_ids vbc vd2 s2
+source m2c_current.ctl
+
 * INPUT AND AUXILIARY STACKS
-* M1's current is read from Ls, which carries all of it, and M2's from R2's drop, so a
-* resistance in either source return shows on any view. m2_probe_ma is the one-finger
-* probe's current times the finger count, with its source on vss itself.
+* M1's current is read from Ls, which carries all of it, so a resistance in its source
+* return shows on any view. m2_probe_ma is the one-finger probe's current times the
+* finger count, with its source on vss itself.
 let hr_1 = @n.xpm1.xm.nsg13_lv_nmos[vds]-@n.xpm1.xm.nsg13_lv_nmos[vdss]
 let hr_1c = @n.xpm1c.xm.nsg13_lv_nmos[vds]-@n.xpm1c.xm.nsg13_lv_nmos[vdss]
 let hr_2 = @n.xpm2.xm.nsg13_lv_nmos[vds]-@n.xpm2.xm.nsg13_lv_nmos[vdss]
 let hr_2c = @n.xpm2c.xm.nsg13_lv_nmos[vds]-@n.xpm2c.xm.nsg13_lv_nmos[vdss]
 let id_1 = 1e3*v(rfin)/@r.xdut.xls.rloss[resistance]
 let gm_1 = 1e3*n_m1*(@n.xpm1.xm.nsg13_lv_nmos[gm]+@n.xpm1.xm.nsg13_lv_nmos[gmb])
-let id_2 = 1e3*(n_r2lp*i(v.xpr2l.vsense) + n_r2hp*i(v.xpr2h.vsense))
+let id_2 = 1e3*m2c_ids
+let id_2_drop = 1e3*(n_r2lp*i(v.xpr2l.vsense) + n_r2hp*i(v.xpr2h.vsense))
 let id_2_probe = 1e3*n_m2*@n.xpm2.xm.nsg13_lv_nmos[ids]
 let gm_2 = 1e3*n_m2*@n.xpm2.xm.nsg13_lv_nmos[gm]
 let r2 = 1e3*(v(vdd) - v(xdut.xcore.vd2))/id_2
@@ -70,6 +80,8 @@ echo "m1_ma = $&id_1"
 echo "m1_gm_gmb_ms = $&gm_1"
 echo "m2_ma = $&id_2"
 echo "m2_probe_ma = $&id_2_probe"
+echo "m2_r2_drop_ma = $&id_2_drop"
+echo "m2c_devices = $&m2c_ids_devices"
 echo "m2_gm_ms = $&gm_2"
 echo "r2_ohm = $&r2"
 echo "msw_share_of_leg = $&msw_share"
