@@ -22,6 +22,7 @@ layout:
 	@# Magic exits 0 after an error in its script.
 	@! grep -A3 "^Error" build/layout/magic.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/lna_core.gds lna_core
+	$(PYTHON_EXE) layout/paths.py build/layout/lna_core.drawn_paths build/layout/lna_core.gds lna_core build/layout/lna_core.paths
 
 render: layout
 	$(PYTHON_EXE) layout/render.py build/layout/lna_core.gds lna_core doc/lna_core.png
@@ -54,6 +55,14 @@ m1-share: layout
 RC_JOBS ?= 2
 rc: layout
 	SIGNOFF=$(SIGNOFF) tclsh scripts/runs/rc.tcl $(RC_JOBS)
+
+# Cumulative antenna ratio of every gate net of the drawn core at each metal, from the
+# kit's deck with its ratios set to 0 in a copy of its folder. Kept as a recorded run,
+# outside CI.
+.PHONY: antenna-ratios
+antenna-ratios: layout
+	mkdir -p doc/runs
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) scripts/runs/antenna_ratios.py build/layout/lna_core.gds lna_core doc/runs/antenna_ratios.txt
 
 # Curves for the datasheet at tt on the extracted core, outside CI, one bench at a time.
 PLOT_BENCHES := gain_curves s11_curves nf_curves

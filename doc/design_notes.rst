@@ -840,3 +840,500 @@ First command on a fresh clone
 
 ``make main`` ran func, which needs build/layout/lna_core.gds, without building it, so it
 failed on a fresh clone. main and bench now depend on layout.
+
+Current density of the drawn core
+---------------------------------
+
+Every DC path of lna_core is held to the Maximum Current Densities of the kit's SG13G2
+Process Specification (section 2.15, 11 years at 105 C) and to its rppd limit of 1.2
+mA/um of width. The limits are 1 mA/um on Metal1 wider than 0.36 um (0.36 mA below),
+2 mA/um on Metal2 to Metal5 wider than 0.3 um (0.6 mA below), 15 and 16 mA/um on
+TopMetal1 and TopMetal2, and 0.3, 0.4, 1.4 and 10 mA a cut on Contact, Via1 to Via4,
+TopVia1 and TopVia2. A narrow line's limit is its fixed current, shown below per um of
+its width.
+
+layout/lna_core.tcl lists each path as it is drawn: its layer, its width or its via area,
+and its current as shares of eight branch currents. ``make layout`` then counts the cuts
+of each via area in the GDS (layout/paths.py) and writes build/layout/lna_core.paths. The
+core_currents bench of signoff/lna_core.toml runs one operating point on the extracted core
+with the schematic bias and prints the branch currents, M1's from Ls and the others from
+one-unit probes at the real devices' terminal voltages (R1's probe agrees with Ls
+within 1e-5 %). scripts/bench/current_density.tcl, its post script, takes the GDS and the cell
+name, so any drawn cell with its own path table can run it. It prints the number of paths
+over their limit and the worst ratio, and writes its table beside the run's log. The row
+current_density (at most 0 paths over) runs at ff_cold, where M2 and the followers draw
+the most.
+
+==================== ========= ========= =========
+Branch (mA)          tt        ss_cold   ff_cold
+==================== ========= ========= =========
+m1 (M1, M1c, R1)     1.353     1.322     1.313
+m2 (M2, M2c)         5.895     5.648     5.909
+r2l (R2lp)           2.644     2.571     2.595
+r2h (R2hp and Msw)   3.251     3.077     3.314
+fp, fn (followers)   3.045     2.737     3.261
+kp, kn (sinks)       3.045     2.737     3.261
+==================== ========= ========= =========
+
+These come from ``signoff sim signoff/lna_core.toml core_currents`` at each corner on the
+extracted core. The worst path reached 0.846 of its limit at tt, 0.760 at ss_cold and
+0.906 at ff_cold.
+
+The table rests on these rules:
+
+- A bus or a row's bar is fed at its straps. Each resistor unit or transistor cell is
+  taken by its nearest strap, and the line beside a strap carries what that strap takes
+  from that side. Past the outer straps this is exact.
+- Where a bus has Metal4 and Metal5 above it (the right part of vd2, the left part of
+  vd1), only its Metal3 is counted.
+- On a transistor's diffusion column, contacts and Via1 cuts alternate along the whole
+  Metal1 strip, so the strip carries at most the current between neighbours. It is held to
+  two contacts' share of the column (with even sharing the worst point carries 0.084 of the
+  column). The column's Metal2 strip is held to the whole column current, which flows to
+  our Via2 in its upper half. The worst column is an inner one, which carries two fingers.
+- The TopMetal2 straps of vss and the frame are taken to carry all of M2's current on
+  either side, with the sinks' current added. The frame's five metals share by their
+  sheet resistance.
+- One unit of each resistor group is listed, since every unit of a group carries the same
+  current. The gates, Rb2, Rf, the gate stoppers and the Clp switch carry no DC.
+
+With the buses as they were (1.2 um of Metal3), two of the 348 paths were over at
+ff_cold: vd2's bus left of M2c's first strap at 1.231 of its limit (2.955 mA, 2.46 mA/um)
+and r2x's bus left of Msw's first strap at 1.001 (2.403 mA, 2.00 mA/um). At tt they carry
+2.46 and 1.96 mA/um. Both buses collect R2's units from the whole array and deliver them to
+straps that lie right of the array's centre.
+
+The repair widens r2x's bus to 2 um along its length, towards the vdd bus (0.7 um apart),
+and vd2's to 2 um from its left end to M2c's straps. vd1's bus stays where it was, 2.2 um
+from the widened part. The core keeps its size (250 by 186 um, 46,500 um2, signoff's
+lna_core.area_um2) and passes DRC, LVS and the drain balance (``signoff run
+signoff/lna_core.toml``, SIGNOFF PASS). The drain balance is 0.24, 0.56 and 0.01 dB at tt,
+ss_cold and ff_cold. No path is over now, and the worst is the sinks' column Metal2 at
+0.906 of 0.6 mA.
+
+The widening adds capacitance to the drains. In Magic's capacitance-only extraction vd1
+to vd2 rose from 10.07 to 11.37 fF, vd1 from 94.5 to 95.5 fF and vd2 from 196.4 to 198.4
+fF. On the extracted core at ss_hot (``signoff sim signoff/lna.toml ac_hp`` and
+``noise_hp --corner ss_hot``, the same commit with the old and the new buses):
+
+================================ ========== ==========
+Row at ss_hot                    1.2 um     widened
+================================ ========== ==========
+gain_hp (least, 0.7 to 2.7 GHz)  13.174 dB  13.142 dB
+nf_hp                            3.561 dB   3.566 dB
+balance_amp_hp (stretch)         1.126 dB   1.145 dB
+balance_phase_hp (stretch)       13.99 deg  14.11 deg
+================================ ========== ==========
+
+Every path at ff_cold, from the table that current_density.tcl wrote in ``signoff run
+signoff/lna_core.toml``, largest ratio first:
+
+============================ ========= ========= ============ ============ ====== =====
+Path                         Layer     Size      Current (mA) Density      Limit  Ratio
+============================ ========= ========= ============ ============ ====== =====
+``mkn_column``               Metal2    0.200 um  0.543        2.718 mA/um  3.000  0.906
+``mkp_column``               Metal2    0.200 um  0.543        2.718 mA/um  3.000  0.906
+``frame_bottom``             Metal1    1.820 um  1.418        0.779 mA/um  1.000  0.779
+``mkn_source``               Metal3    2.100 um  3.261        1.553 mA/um  2.000  0.776
+``mkn_up_right_of_104.0``    Metal3    2.100 um  3.261        1.553 mA/um  2.000  0.776
+``mkp_source``               Metal3    2.100 um  3.261        1.553 mA/um  2.000  0.776
+``mkp_up_right_of_-104.0``   Metal3    2.100 um  3.261        1.553 mA/um  2.000  0.776
+``vd2_bus_left_of_1.1``      Metal3    2.000 um  2.955        1.477 mA/um  2.000  0.739
+``vdd_rail_right_of_0.0``    Metal5    6.000 um  8.568        1.428 mA/um  2.000  0.714
+``m2c_strap_23.8_bus``       Via3      4 cuts    0.985        0.246 mA/cut 0.400  0.616
+``m2c_strap_31.3_bus``       Via3      4 cuts    0.985        0.246 mA/cut 0.400  0.616
+``m2c_strap_8.7_bus``        Via3      4 cuts    0.985        0.246 mA/cut 0.400  0.616
+``vd2_bus_right_of_38.9``    Metal3    1.200 um  1.477        1.231 mA/um  2.000  0.616
+``r2x_bus_left_of_36.5``     Metal3    2.000 um  2.403        1.201 mA/um  2.000  0.601
+``msw_column``               Metal2    0.200 um  0.331        1.657 mA/um  3.000  0.552
+``msw_strap_36.5_down``      Metal4    1.000 um  1.105        1.105 mA/um  2.000  0.552
+``msw_strap_36.5_up``        Metal4    1.000 um  1.105        1.105 mA/um  2.000  0.552
+``msw_strap_41.0_down``      Metal4    1.000 um  1.105        1.105 mA/um  2.000  0.552
+``msw_strap_41.0_up``        Metal4    1.000 um  1.105        1.105 mA/um  2.000  0.552
+``msw_strap_45.5_down``      Metal4    1.000 um  1.105        1.105 mA/um  2.000  0.552
+``msw_strap_45.5_up``        Metal4    1.000 um  1.105        1.105 mA/um  2.000  0.552
+``mfn_column``               Metal2    0.200 um  0.326        1.631 mA/um  3.000  0.544
+``mfn_strap_100.0``          Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mfn_strap_104.0``          Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mfn_strap_108.0``          Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mfp_column``               Metal2    0.200 um  0.326        1.631 mA/um  3.000  0.544
+``mfp_strap_-100.0``         Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mfp_strap_-104.0``         Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mfp_strap_-108.0``         Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mkn_link_102.0``           Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mkn_link_104.0``           Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mkn_link_106.0``           Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mkp_link_-102.0``          Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mkp_link_-104.0``          Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``mkp_link_-106.0``          Metal4    1.000 um  1.087        1.087 mA/um  2.000  0.544
+``m2_link_0.6``              Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2_link_15.7``             Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2_link_23.3``             Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2_link_30.8``             Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2_link_38.4``             Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2_link_8.2``              Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2c_strap_1.1``            Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2c_strap_16.2``           Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2c_strap_23.8``           Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2c_strap_31.3``           Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2c_strap_38.9``           Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``m2c_strap_8.7``            Metal4    1.000 um  0.985        0.985 mA/um  2.000  0.492
+``frame_bottom``             Metal2    1.820 um  1.772        0.974 mA/um  2.000  0.487
+``frame_bottom``             Metal3    1.820 um  1.772        0.974 mA/um  2.000  0.487
+``frame_bottom``             Metal4    1.820 um  1.772        0.974 mA/um  2.000  0.487
+``frame_bottom``             Metal5    2.500 um  2.435        0.974 mA/um  2.000  0.487
+``vd1_bus_right_of_-56.0``   Metal3    1.200 um  1.158        0.965 mA/um  2.000  0.483
+``vdd_rail_left_of_0.0``     Metal5    6.000 um  5.176        0.863 mA/um  2.000  0.431
+``m2c_strap_1.1_bus``        Via3      6 cuts    0.985        0.164 mA/cut 0.400  0.410
+``m2c_strap_16.2_bus``       Via3      6 cuts    0.985        0.164 mA/cut 0.400  0.410
+``m2c_strap_38.9_bus``       Via3      6 cuts    0.985        0.164 mA/cut 0.400  0.410
+``msw_down_left_of_45.5``    Metal3    2.100 um  1.657        0.789 mA/um  2.000  0.395
+``msw_down_right_of_36.5``   Metal3    2.100 um  1.657        0.789 mA/um  2.000  0.395
+``msw_up_left_of_45.5``      Metal3    2.100 um  1.657        0.789 mA/um  2.000  0.395
+``msw_up_right_of_36.5``     Metal3    2.100 um  1.657        0.789 mA/um  2.000  0.395
+``mfn_down_left_of_102.0``   Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfn_down_right_of_106.0``  Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfn_up_left_of_108.0``     Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfn_up_right_of_100.0``    Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfp_down_left_of_-106.0``  Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfp_down_right_of_-102.0`` Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfp_up_left_of_-100.0``    Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``mfp_up_right_of_-108.0``   Metal3    2.100 um  1.631        0.776 mA/um  2.000  0.388
+``m2_up_left_of_0.6``        Metal3    2.350 um  1.773        0.754 mA/um  2.000  0.377
+``m2_up_right_of_38.4``      Metal3    2.350 um  1.773        0.754 mA/um  2.000  0.377
+``msw_strap_36.5_bus``       Via3      8 cuts    1.105        0.138 mA/cut 0.400  0.345
+``msw_strap_41.0_bus``       Via3      8 cuts    1.105        0.138 mA/cut 0.400  0.345
+``msw_strap_45.5_bus``       Via3      8 cuts    1.105        0.138 mA/cut 0.400  0.345
+``m2c_column``               Metal2    0.200 um  0.197        0.985 mA/um  3.000  0.328
+``vdd_stripe_25.7_bus``      Via3      4 cuts    0.525        0.131 mA/cut 0.400  0.328
+``vdd_stripe_57.7_bus``      Via3      4 cuts    0.525        0.131 mA/cut 0.400  0.328
+``frame_left``               Metal1    1.820 um  0.504        0.277 mA/um  1.000  0.277
+``frame_right``              Metal1    1.820 um  0.504        0.277 mA/um  1.000  0.277
+``msw_strap_36.5_down_1``    Via3      10 cuts   1.105        0.111 mA/cut 0.400  0.276
+``msw_strap_36.5_up_1``      Via3      10 cuts   1.105        0.111 mA/cut 0.400  0.276
+``msw_strap_41.0_down_1``    Via3      10 cuts   1.105        0.111 mA/cut 0.400  0.276
+``msw_strap_41.0_up_1``      Via3      10 cuts   1.105        0.111 mA/cut 0.400  0.276
+``msw_strap_45.5_down_1``    Via3      10 cuts   1.105        0.111 mA/cut 0.400  0.276
+``msw_strap_45.5_up_1``      Via3      10 cuts   1.105        0.111 mA/cut 0.400  0.276
+``mfn_strap_100.0_1``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mfn_strap_104.0_1``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mfn_strap_108.0_1``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mfp_strap_-100.0_1``       Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mfp_strap_-104.0_1``       Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mfp_strap_-108.0_1``       Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkn_column``               Via2      5 cuts    0.543        0.109 mA/cut 0.400  0.272
+``mkn_link_102.0_1``         Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkn_link_102.0_2``         Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkn_link_104.0_1``         Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkn_link_104.0_2``         Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkn_link_106.0_1``         Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkn_link_106.0_2``         Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkp_column``               Via2      5 cuts    0.543        0.109 mA/cut 0.400  0.272
+``mkp_link_-102.0_1``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkp_link_-102.0_2``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkp_link_-104.0_1``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkp_link_-104.0_2``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkp_link_-106.0_1``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``mkp_link_-106.0_2``        Via3      10 cuts   1.087        0.109 mA/cut 0.400  0.272
+``vdd_stripe_25.7``          Metal4    1.000 um  0.525        0.525 mA/um  2.000  0.263
+``vdd_stripe_57.7``          Metal4    1.000 um  0.525        0.525 mA/um  2.000  0.263
+``m2_column``                Metal2    0.200 um  0.148        0.739 mA/um  3.000  0.246
+``m2_link_0.6_1``            Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_0.6_2``            Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_15.7_1``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_15.7_2``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_23.3_1``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_23.3_2``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_30.8_1``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_30.8_2``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_38.4_1``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_38.4_2``           Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_8.2_1``            Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2_link_8.2_2``            Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_strap_1.1_1``          Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_strap_16.2_1``         Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_strap_23.8_1``         Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_strap_31.3_1``         Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_strap_38.9_1``         Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_strap_8.7_1``          Via3      10 cuts   0.985        0.099 mA/cut 0.400  0.246
+``m2c_down_right_of_0.6``    Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_down_right_of_15.7``   Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_down_right_of_23.3``   Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_down_right_of_30.8``   Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_down_right_of_38.4``   Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_down_right_of_8.2``    Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_up_right_of_1.1``      Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_up_right_of_16.2``     Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_up_right_of_23.8``     Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_up_right_of_31.3``     Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_up_right_of_38.9``     Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``m2c_up_right_of_8.7``      Metal3    2.100 um  0.985        0.469 mA/um  2.000  0.234
+``vdd_stripe_-38.3_bus``     Via3      4 cuts    0.355        0.089 mA/cut 0.400  0.222
+``m1c_column``               Metal2    0.200 um  0.131        0.656 mA/um  3.000  0.219
+``mkn_column``               Metal1    0.260 um  0.078        0.299 mA/um  1.385  0.216
+``mkp_column``               Metal1    0.260 um  0.078        0.299 mA/um  1.385  0.216
+``vdd_stripe_65.7_bus``      Via3      4 cuts    0.340        0.085 mA/cut 0.400  0.212
+``vdd_bus_left_of_57.7``     Metal3    1.200 um  0.432        0.360 mA/um  2.000  0.180
+``vdd_bus_right_of_25.7``    Metal3    1.200 um  0.432        0.360 mA/um  2.000  0.180
+``vdd_stripe_-38.3``         Metal4    1.000 um  0.355        0.355 mA/um  2.000  0.178
+``frame_left``               Metal2    1.820 um  0.630        0.346 mA/um  2.000  0.173
+``frame_left``               Metal3    1.820 um  0.630        0.346 mA/um  2.000  0.173
+``frame_left``               Metal4    1.820 um  0.630        0.346 mA/um  2.000  0.173
+``frame_left``               Metal5    2.500 um  0.866        0.346 mA/um  2.000  0.173
+``frame_right``              Metal2    1.820 um  0.630        0.346 mA/um  2.000  0.173
+``frame_right``              Metal3    1.820 um  0.630        0.346 mA/um  2.000  0.173
+``frame_right``              Metal4    1.820 um  0.630        0.346 mA/um  2.000  0.173
+``frame_right``              Metal5    2.500 um  0.866        0.346 mA/um  2.000  0.173
+``vdd_stripe_65.7``          Metal4    1.000 um  0.340        0.340 mA/um  2.000  0.170
+``msw_column``               Via2      5 cuts    0.331        0.066 mA/cut 0.400  0.166
+``r2x_bus_right_of_45.5``    Metal3    2.000 um  0.663        0.331 mA/um  2.000  0.166
+``vdd_stripe_-22.3_bus``     Via3      4 cuts    0.263        0.066 mA/cut 0.400  0.164
+``vdd_stripe_-54.3_bus``     Via3      4 cuts    0.263        0.066 mA/cut 0.400  0.164
+``vdd_stripe_-6.3_bus``      Via3      4 cuts    0.263        0.066 mA/cut 0.400  0.164
+``vdd_stripe_-70.3_bus``     Via3      4 cuts    0.263        0.066 mA/cut 0.400  0.164
+``vdd_stripe_17.7_bus``      Via3      4 cuts    0.263        0.066 mA/cut 0.400  0.164
+``mfn_column``               Via2      5 cuts    0.326        0.065 mA/cut 0.400  0.163
+``mfp_column``               Via2      5 cuts    0.326        0.065 mA/cut 0.400  0.163
+``m1c_down_left_of_-55.5``   Metal3    2.100 um  0.656        0.312 mA/um  2.000  0.156
+``m1c_down_right_of_-64.5``  Metal3    2.100 um  0.656        0.312 mA/um  2.000  0.156
+``m1c_up_left_of_-56.0``     Metal3    2.100 um  0.656        0.312 mA/um  2.000  0.156
+``m1c_up_right_of_-64.0``    Metal3    2.100 um  0.656        0.312 mA/um  2.000  0.156
+``vdd_stripe_1.7_bus``       Via3      4 cuts    0.247        0.062 mA/cut 0.400  0.154
+``m1_column``                Metal2    0.200 um  0.087        0.438 mA/um  3.000  0.146
+``m1c_strap_-64.0_bus``      Via3      8 cuts    0.438        0.055 mA/cut 0.400  0.137
+``msw_column``               Metal1    0.260 um  0.047        0.182 mA/um  1.385  0.132
+``vdd_stripe_-22.3``         Metal4    1.000 um  0.263        0.263 mA/um  2.000  0.131
+``vdd_stripe_-54.3``         Metal4    1.000 um  0.263        0.263 mA/um  2.000  0.131
+``vdd_stripe_-6.3``          Metal4    1.000 um  0.263        0.263 mA/um  2.000  0.131
+``vdd_stripe_-70.3``         Metal4    1.000 um  0.263        0.263 mA/um  2.000  0.131
+``vdd_stripe_17.7``          Metal4    1.000 um  0.263        0.263 mA/um  2.000  0.131
+``mfn_column``               Metal1    0.260 um  0.047        0.179 mA/um  1.385  0.129
+``mfp_column``               Metal1    0.260 um  0.047        0.179 mA/um  1.385  0.129
+``mkn_column``               Cont      14 cuts   0.543        0.039 mA/cut 0.300  0.129
+``mkp_column``               Cont      14 cuts   0.543        0.039 mA/cut 0.300  0.129
+``mkn_column``               Via1      11 cuts   0.543        0.049 mA/cut 0.400  0.124
+``mkp_column``               Via1      11 cuts   0.543        0.049 mA/cut 0.400  0.124
+``vdd_stripe_1.7``           Metal4    1.000 um  0.247        0.247 mA/um  2.000  0.124
+``vss_landing_right``        TopVia1   56 cuts   9.170        0.164 mA/cut 1.400  0.117
+``r2l_unit_high``            Via1      2 cuts    0.093        0.046 mA/cut 0.400  0.116
+``r2l_unit_low``             Via1      2 cuts    0.093        0.046 mA/cut 0.400  0.116
+``r1_stub_low``              Metal2    0.340 um  0.077        0.227 mA/um  2.000  0.114
+``m1_link_-55.5``            Metal4    2.000 um  0.438        0.219 mA/um  2.000  0.109
+``m1_link_-60.0``            Metal4    2.000 um  0.438        0.219 mA/um  2.000  0.109
+``m1_link_-64.5``            Metal4    2.000 um  0.438        0.219 mA/um  2.000  0.109
+``m1c_strap_-56.0_bus``      Via3      10 cuts   0.438        0.044 mA/cut 0.400  0.109
+``m1c_strap_-56.0``          Metal4    2.000 um  0.438        0.219 mA/um  2.000  0.109
+``m1c_strap_-60.0_bus``      Via3      10 cuts   0.438        0.044 mA/cut 0.400  0.109
+``m1c_strap_-60.0``          Metal4    2.000 um  0.438        0.219 mA/um  2.000  0.109
+``m1c_strap_-64.0``          Metal4    2.000 um  0.438        0.219 mA/um  2.000  0.109
+``vdd_bus_right_of_-38.3``   Metal3    1.200 um  0.263        0.219 mA/um  2.000  0.109
+``vdd_bus_right_of_65.7``    Metal3    1.200 um  0.263        0.219 mA/um  2.000  0.109
+``vdd_stripe_-14.3_bus``     Via3      4 cuts    0.170        0.043 mA/cut 0.400  0.106
+``vdd_stripe_-46.3_bus``     Via3      4 cuts    0.170        0.043 mA/cut 0.400  0.106
+``vdd_stripe_-62.3_bus``     Via3      4 cuts    0.170        0.043 mA/cut 0.400  0.106
+``m1_up_left_of_-64.5``      Metal3    2.100 um  0.438        0.208 mA/um  2.000  0.104
+``m1_up_right_of_-55.5``     Metal3    2.100 um  0.438        0.208 mA/um  2.000  0.104
+``m1_up_right_of_-60.0``     Metal3    2.100 um  0.438        0.208 mA/um  2.000  0.104
+``r2h_unit_high``            Via1      2 cuts    0.083        0.041 mA/cut 0.400  0.104
+``r2h_unit_low``             Via1      2 cuts    0.083        0.041 mA/cut 0.400  0.104
+``r2l_unit_high``            Cont      3 cuts    0.093        0.031 mA/cut 0.300  0.103
+``r2l_unit_low``             Cont      3 cuts    0.093        0.031 mA/cut 0.300  0.103
+``vss_landing_left``         TopVia1   88 cuts   12.432       0.141 mA/cut 1.400  0.101
+``msw_strap_36.5_rail``      Via4      28 cuts   1.105        0.040 mA/cut 0.400  0.099
+``msw_strap_41.0_rail``      Via4      28 cuts   1.105        0.040 mA/cut 0.400  0.099
+``msw_strap_45.5_rail``      Via4      28 cuts   1.105        0.040 mA/cut 0.400  0.099
+``m2c_column``               Via2      5 cuts    0.197        0.039 mA/cut 0.400  0.098
+``mfn_strap_100.0_rail``     Via4      28 cuts   1.087        0.039 mA/cut 0.400  0.097
+``mfn_strap_104.0_rail``     Via4      28 cuts   1.087        0.039 mA/cut 0.400  0.097
+``mfn_strap_108.0_rail``     Via4      28 cuts   1.087        0.039 mA/cut 0.400  0.097
+``mfp_strap_-100.0_rail``    Via4      28 cuts   1.087        0.039 mA/cut 0.400  0.097
+``mfp_strap_-104.0_rail``    Via4      28 cuts   1.087        0.039 mA/cut 0.400  0.097
+``mfp_strap_-108.0_rail``    Via4      28 cuts   1.087        0.039 mA/cut 0.400  0.097
+``r1_unit_high``             Via1      2 cuts    0.077        0.039 mA/cut 0.400  0.097
+``r1_unit_low``              Via1      2 cuts    0.077        0.039 mA/cut 0.400  0.097
+``r2l_unit_head``            Metal1    0.960 um  0.093        0.097 mA/um  1.000  0.097
+``r2h_unit_high``            Cont      3 cuts    0.083        0.028 mA/cut 0.300  0.092
+``r2h_unit_low``             Cont      3 cuts    0.083        0.028 mA/cut 0.300  0.092
+``r1_unit_high``             Cont      3 cuts    0.077        0.026 mA/cut 0.300  0.086
+``r1_unit_low``              Cont      3 cuts    0.077        0.026 mA/cut 0.300  0.086
+``r2h_unit_head``            Metal1    0.960 um  0.083        0.086 mA/um  1.000  0.086
+``vdd_stripe_-14.3``         Metal4    1.000 um  0.170        0.170 mA/um  2.000  0.085
+``vdd_stripe_-46.3``         Metal4    1.000 um  0.170        0.170 mA/um  2.000  0.085
+``vdd_stripe_-62.3``         Metal4    1.000 um  0.170        0.170 mA/um  2.000  0.085
+``r1_unit_head``             Metal1    0.960 um  0.077        0.080 mA/um  1.000  0.080
+``msw_column``               Cont      14 cuts   0.331        0.024 mA/cut 0.300  0.079
+``m2c_column``               Metal1    0.260 um  0.028        0.108 mA/um  1.385  0.078
+``mfn_column``               Cont      14 cuts   0.326        0.023 mA/cut 0.300  0.078
+``mfp_column``               Cont      14 cuts   0.326        0.023 mA/cut 0.300  0.078
+``r2l_unit``                 rppd      1.000 um  0.093        0.093 mA/um  1.200  0.077
+``msw_column``               Via1      11 cuts   0.331        0.030 mA/cut 0.400  0.075
+``mfn_column``               Via1      11 cuts   0.326        0.030 mA/cut 0.400  0.074
+``mfp_column``               Via1      11 cuts   0.326        0.030 mA/cut 0.400  0.074
+``vd2_bus_left_of_16.2``     Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vd2_bus_left_of_23.8``     Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vd2_bus_left_of_31.3``     Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vd2_bus_left_of_38.9``     Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vd2_bus_right_of_1.1``     Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vd2_bus_right_of_16.2``    Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vd2_bus_right_of_8.7``     Metal3    1.200 um  0.175        0.146 mA/um  2.000  0.073
+``vdd_bus_left_of_-14.3``    Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``vdd_bus_left_of_-22.3``    Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``vdd_bus_left_of_-70.3``    Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``vdd_bus_left_of_17.7``     Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``vdd_bus_right_of_-54.3``   Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``vdd_bus_right_of_-6.3``    Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``vdd_bus_right_of_1.7``     Metal3    1.200 um  0.170        0.142 mA/um  2.000  0.071
+``r2h_unit``                 rppd      1.000 um  0.083        0.083 mA/um  1.200  0.069
+``m1_link_-55.5_1``          Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1_link_-55.5_2``          Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1_link_-60.0_1``          Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1_link_-60.0_2``          Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1_link_-64.5_1``          Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1_link_-64.5_2``          Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1c_strap_-56.0_1``        Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1c_strap_-60.0_1``        Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1c_strap_-64.0_1``        Via3      16 cuts   0.438        0.027 mA/cut 0.400  0.068
+``m1c_column``               Via2      5 cuts    0.131        0.026 mA/cut 0.400  0.066
+``vss_landing_right``        TopVia2   14 cuts   9.170        0.655 mA/cut 10.000 0.066
+``r1_stub_low``              Via2      3 cuts    0.077        0.026 mA/cut 0.400  0.064
+``r1_unit``                  rppd      1.000 um  0.077        0.077 mA/um  1.200  0.064
+``vd1_bus_left_of_-64.0``    Metal3    1.200 um  0.154        0.129 mA/um  2.000  0.064
+``m2_up_left_of_15.7``       Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_left_of_23.3``       Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_left_of_38.4``       Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_right_of_0.6``       Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_right_of_15.7``      Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_right_of_23.3``      Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_right_of_30.8``      Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_up_right_of_8.2``       Metal3    2.350 um  0.295        0.126 mA/um  2.000  0.063
+``m2_column``                Via2      6 cuts    0.148        0.025 mA/cut 0.400  0.062
+``vdd_stripe_9.7_bus``       Via3      4 cuts    0.093        0.023 mA/cut 0.400  0.058
+``vss_landing_left``         TopVia2   22 cuts   12.432       0.565 mA/cut 10.000 0.057
+``r2l_stub_high``            Metal2    0.860 um  0.093        0.108 mA/um  2.000  0.054
+``r2l_stub_low``             Metal2    0.860 um  0.093        0.108 mA/um  2.000  0.054
+``m1c_column``               Metal1    0.260 um  0.019        0.072 mA/um  1.385  0.052
+``m2_column``                Metal1    0.260 um  0.018        0.071 mA/um  1.385  0.051
+``r2h_stub_high``            Metal2    0.860 um  0.083        0.096 mA/um  2.000  0.048
+``r2h_stub_low``             Metal2    0.860 um  0.083        0.096 mA/um  2.000  0.048
+``m2c_column``               Cont      14 cuts   0.197        0.014 mA/cut 0.300  0.047
+``vdd_stripe_25.7_rail``     Via4      28 cuts   0.525        0.019 mA/cut 0.400  0.047
+``vdd_stripe_57.7_rail``     Via4      28 cuts   0.525        0.019 mA/cut 0.400  0.047
+``vdd_stripe_9.7``           Metal4    1.000 um  0.093        0.093 mA/um  2.000  0.046
+``vss_strap_right``          TopMetal2 8.000 um  5.909        0.739 mA/um  16.000 0.046
+``m2c_column``               Via1      11 cuts   0.197        0.018 mA/cut 0.400  0.045
+``r1_stub_high``             Metal2    0.860 um  0.077        0.090 mA/um  2.000  0.045
+``m1_column``                Via2      5 cuts    0.087        0.018 mA/cut 0.400  0.044
+``r2l_stub_high``            Via2      6 cuts    0.093        0.015 mA/cut 0.400  0.039
+``r2l_stub_low``             Via2      6 cuts    0.093        0.015 mA/cut 0.400  0.039
+``vdd_bus_left_of_-38.3``    Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_left_of_-46.3``    Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_left_of_-54.3``    Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_left_of_-6.3``     Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_left_of_25.7``     Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_left_of_9.7``      Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_right_of_-22.3``   Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_right_of_-62.3``   Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_right_of_-70.3``   Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_right_of_17.7``    Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vdd_bus_right_of_57.7``    Metal3    1.200 um  0.093        0.077 mA/um  2.000  0.039
+``vss_strap_row``            TopMetal2 10.320 um 5.909        0.573 mA/um  16.000 0.036
+``m1_column``                Metal1    0.260 um  0.013        0.048 mA/um  1.385  0.035
+``r2h_stub_low``             Via2      6 cuts    0.083        0.014 mA/cut 0.400  0.035
+``vd2_bus_left_of_8.7``      Metal3    1.200 um  0.083        0.069 mA/um  2.000  0.035
+``vd2_bus_right_of_23.8``    Metal3    1.200 um  0.083        0.069 mA/um  2.000  0.035
+``vd2_bus_right_of_31.3``    Metal3    1.200 um  0.083        0.069 mA/um  2.000  0.035
+``r1_stub_high``             Via2      6 cuts    0.077        0.013 mA/cut 0.400  0.032
+``vdd_bus_left_of_-62.3``    Metal3    1.200 um  0.077        0.064 mA/um  2.000  0.032
+``vdd_bus_left_of_1.7``      Metal3    1.200 um  0.077        0.064 mA/um  2.000  0.032
+``vdd_bus_left_of_65.7``     Metal3    1.200 um  0.077        0.064 mA/um  2.000  0.032
+``vdd_bus_right_of_-46.3``   Metal3    1.200 um  0.077        0.064 mA/um  2.000  0.032
+``vdd_stripe_-38.3_rail``    Via4      28 cuts   0.355        0.013 mA/cut 0.400  0.032
+``m1c_column``               Cont      14 cuts   0.131        0.009 mA/cut 0.300  0.031
+``m2_column``                Cont      16 cuts   0.148        0.009 mA/cut 0.300  0.031
+``vss_strap_left``           TopMetal2 12.000 um 5.909        0.492 mA/um  16.000 0.031
+``m1c_column``               Via1      11 cuts   0.131        0.012 mA/cut 0.400  0.030
+``vdd_stripe_65.7_rail``     Via4      28 cuts   0.340        0.012 mA/cut 0.400  0.030
+``m2_column``                Via1      13 cuts   0.148        0.011 mA/cut 0.400  0.028
+``m1_source``                TopVia1   40 cuts   1.313        0.033 mA/cut 1.400  0.023
+``vdd_stripe_-22.3_rail``    Via4      28 cuts   0.263        0.009 mA/cut 0.400  0.023
+``vdd_stripe_-54.3_rail``    Via4      28 cuts   0.263        0.009 mA/cut 0.400  0.023
+``vdd_stripe_-6.3_rail``     Via4      28 cuts   0.263        0.009 mA/cut 0.400  0.023
+``vdd_stripe_-70.3_rail``    Via4      28 cuts   0.263        0.009 mA/cut 0.400  0.023
+``vdd_stripe_17.7_rail``     Via4      28 cuts   0.263        0.009 mA/cut 0.400  0.023
+``vdd_stripe_1.7_rail``      Via4      28 cuts   0.247        0.009 mA/cut 0.400  0.022
+``m1_column``                Cont      14 cuts   0.087        0.006 mA/cut 0.300  0.021
+``m1_source``                Via3      160 cuts  1.313        0.008 mA/cut 0.400  0.021
+``m1_source``                Via4      160 cuts  1.313        0.008 mA/cut 0.400  0.021
+``m2_source``                TopVia1   200 cuts  5.909        0.029 mA/cut 1.400  0.021
+``r2h_stub_high``            Via2      10 cuts   0.083        0.008 mA/cut 0.400  0.021
+``r2x_bus_left_of_41.0``     Metal3    2.000 um  0.083        0.041 mA/um  2.000  0.021
+``r2x_bus_left_of_45.5``     Metal3    2.000 um  0.083        0.041 mA/um  2.000  0.021
+``r2x_bus_right_of_36.5``    Metal3    2.000 um  0.083        0.041 mA/um  2.000  0.021
+``m1_column``                Via1      11 cuts   0.087        0.008 mA/cut 0.400  0.020
+``rfin_strap``               TopMetal1 5.000 um  1.313        0.263 mA/um  15.000 0.018
+``m2_source``                Via3      900 cuts  5.909        0.007 mA/cut 0.400  0.016
+``m2_source``                Via4      900 cuts  5.909        0.007 mA/cut 0.400  0.016
+``m2_source``                TopVia2   40 cuts   5.909        0.148 mA/cut 10.000 0.015
+``vdd_stripe_-14.3_rail``    Via4      28 cuts   0.170        0.006 mA/cut 0.400  0.015
+``vdd_stripe_-46.3_rail``    Via4      28 cuts   0.170        0.006 mA/cut 0.400  0.015
+``vdd_stripe_-62.3_rail``    Via4      28 cuts   0.170        0.006 mA/cut 0.400  0.015
+``m1_source_neck``           TopMetal1 10.000 um 1.313        0.131 mA/um  15.000 0.009
+``vdd_stripe_9.7_rail``      Via4      28 cuts   0.093        0.003 mA/cut 0.400  0.008
+============================ ========= ========= ============ ============ ====== =====
+
+Antenna ratios of the drawn core
+--------------------------------
+
+The rule_decks bench of signoff/lna.toml now also runs the kit's KLayout antenna deck
+(run_drc.py with ``--antenna_only``, one thread) on lna_core's GDS, beside our LU.b and
+wide-metal decks. scripts/bench/rule_decks.tcl takes the GDS and the cell name. The row
+antenna counts the gates that break any of Ant.a to Ant.i, each gate once, because the
+deck's cumulative rules mark a gate over its ratio on Metal1 again on every metal above.
+On lna_core it is 0 (``signoff sim signoff/lna.toml rule_decks --corner tt``).
+
+The worst ratios come from ``make antenna-ratios`` (doc/runs/antenna_ratios.txt), which
+runs the deck from a copy of its folder with Ant.b and Ant.e set to 0, so that every
+gate is marked and carries its ratios. The kit's limit is 200 without a diode on the net,
+and no gate net of the core has one.
+
+========== ===================== ======================================
+Metal      Worst ratio           Gate net
+========== ===================== ======================================
+Metal1     1.92                  r2hp_b at Mlp (2 fingers)
+Metal2     12.79                 r2hp_b at Mlp
+Metal3     34.96                 vbs (both sinks, the Metal3 line)
+Metal4     47.20                 r2hp_b at Mlp (the Metal4 riser)
+Metal5     131.57                g2 (M2, Cc's Metal5 plates)
+TopMetal1  185.15                vb1 (M1, Cb1's TopMetal1 plate)
+TopMetal2  185.15                vb1
+========== ===================== ======================================
+
+vb1 is the closest. Its 30 gates have 19.5 um2, so the macro's line to vb1 may add no
+more than about 290 um2 of metal before M1's gates reach 200. A diode on vb1, or a jump to
+TopMetal2 near the core, is needed if it does.
+
+Failures met on the way
+-----------------------
+
+- The first path table held each column's Metal1 strip to the whole column current, which
+  put the sinks' inner columns at 1.51 of the 0.36 mA limit (0.54 mA at ff_cold). The
+  contacts and Via1 cuts alternate along the strip, so it carries far less. It is now held
+  to two contacts' share.
+- vd2's bus was first widened along its whole length, with vd1's bus moved down 0.8 um to
+  keep the 3 um gap. vd1 to vd2 rose to 12.30 fF and vd1 to vbc by 1.5 fF, and the core
+  lost 0.073 dB of gain_hp and gained 0.010 dB of nf_hp at ss_hot (13.101 and 3.572 dB).
+  Each widening passes over R1's narrow stubs, which cross vd2's bus. Widening only the
+  part left of M2c's straps, where the Metal3 alone carries the current, and leaving vd1
+  in place halved the cost.
+- r2x's bus could not grow upwards, because the Via2 and Via3 stack that joins Msw's gate
+  to r2hp_b at x = 31.5 um lies above it on Metal3. It grew towards the vdd bus.
+- The kit's runner exits 1 both when it finds violations and when it fails, so
+  rule_decks.tcl reads its log for the line that reports violations and then requires the
+  report to agree.
+- The kit's runner reads its ratios from the values file beside its decks, and the deck
+  merges a values file given with ``--drc_json`` under those defaults (read from the deck),
+  so lowered ratios must go into a copy of the whole folder.
+- The markers helper of the rule-deck tests stopped on the antenna report, whose markers
+  carry each gate's ratios as tagged numbers. It now takes the untagged shapes only.
+- The first antenna test sheet had LU.b markers, because its gates had no substrate tie
+  within 20 um. Each gate case now has a tie.

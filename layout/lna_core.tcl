@@ -53,6 +53,11 @@ set vbs_line {98.7 100.7}                ;# Metal3 across the core
 set r2hp_line {151.5 152.5}              ;# Metal5 from Msw to Mlp
 set r2hp_x -32.5                         ;# Metal4 from Mlp up to that line
 set tap_x 86.25                          ;# Cf's taps on the drain buses, mirrored
+set m1_links {-64.5 -60 -55.5}           ;# M1 to M1c, 2 um
+set m1c_straps {-64 -60 -56}             ;# M1c to vd1, 2 um
+set msw_straps {36.5 41 45.5}
+set follower_straps {108 104 100}        ;# mirrored
+set sink_links {106 104 102}             ;# mirrored
 
 # LAYERS
 set metal {0 metal1 metal2 metal3 metal4 metal5 metal6 metal7}
@@ -147,8 +152,10 @@ proc mos_row {name xc yc} {
     set x0 [expr {$xc - ($count - 1) / 2.0 * $cell_width}]
     set span [expr {$nf / 2.0 * $finger_pitch}]
     set top [expr {$w / 2.0}]
+    set cells {}
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$x0 + $i * $cell_width}]
+        lappend cells $x
         device $type [list w $w l 0.13 nf $nf] ${name}_$i $x $yc
         for {set column 0} {$column <= $nf} {incr column} {
             set xcol [expr {$x + ($column - $nf / 2.0) * $finger_pitch}]
@@ -163,7 +170,7 @@ proc mos_row {name xc yc} {
     set right [expr {$x0 + ($count - 1) * $cell_width + $span + 0.2}]
     rect metal3 $left [expr {$yc + 0.2}] $right [expr {$yc + $top - 0.2}]
     rect metal3 $left [expr {$yc - $top + 0.2}] $right [expr {$yc - 0.2}]
-    set row [dict create left $left right $right yc $yc \
+    set row [dict create name $name left $left right $right yc $yc cells $cells \
         up [list [expr {$yc + 0.2}] [expr {$yc + $top - 0.2}]] \
         down [list [expr {$yc - $top + 0.2}] [expr {$yc - 0.2}]] \
         gate_top [list [expr {$yc + $top + 0.12}] [expr {$yc + $top + 0.92}]] \
@@ -344,7 +351,10 @@ set bus_low [list [expr {$array_y - $head - 1.15}] [expr {$array_y - $head + 0.0
 set bus_high [list [expr {$array_y + $head - 0.05}] [expr {$array_y + $head + 1.15}]]
 # vd1's bus lies 3 um below vd2's, which keeps the antiphase coupling between them low.
 set bus_outer_low [list [expr {[lindex $bus_low 0] - 4.2}] [expr {[lindex $bus_low 1] - 4.2}]]
-set bus_outer_high [list [expr {[lindex $bus_high 0] + 2.7}] [expr {[lindex $bus_high 1] + 2.7}]]
+# r2x carries R2hp's current to Msw from both sides, so it is 2 um wide to stay under
+# 2 mA/um of Metal3 (DR-49).
+set bus_outer_high [list [expr {[lindex $bus_high 1] + 0.7}] [expr {[lindex $bus_high 1] + 2.7}]]
+set vd2_widening 0.8                     ;# below vd2's bus, left of M2c's straps
 set bus_of {r1 {bus_outer_low bus_high} r2l {bus_low bus_high} r2h {bus_low bus_outer_high}}
 set groups {}
 for {set k 0} {$k < $units} {incr k} {
@@ -395,7 +405,7 @@ foreach {xs tie_x} [list [lrange [dict get $groups dummy] 0 [expr {$units_dummy 
 }
 
 # STACKS BETWEEN ROWS
-foreach x {-64.5 -60 -55.5} { link $m1 $m1c $x 2.0 }
+foreach x $m1_links { link $m1 $m1c $x 2.0 }
 lassign [dict get $mos_table m2c] - - m2c_fingers m2c_count
 set m2c_pitch [expr {$m2c_fingers * $finger_pitch + 2.46}]
 set m2c_x0 [expr {$m2_x - ($m2c_count - 1) / 2.0 * $m2c_pitch}]
@@ -405,10 +415,15 @@ label_net s2 metal4 [expr {$m2c_x0 - 1}] 110 $m2c_x0 111
 
 # VD1 AND VD2
 # M1c's drain straps end on the outer bus (vd1), and M2c's cross it to the inner bus (vd2).
-foreach x {-64 -60 -56} { strap_to $m1c up $x {*}$bus_outer_low 3 2.0 }
+foreach x $m1c_straps { strap_to $m1c up $x {*}$bus_outer_low 3 2.0 }
 for {set k 0} {$k < $m2c_count} {incr k} {
     strap_to $m2c up [expr {$m2c_x0 + $k * $m2c_pitch}] {*}$bus_low 3
 }
+# The units left of M2c's straps send half of M2's current along vd2's bus, which is
+# widened there to 2 um (DR-49). The bus is left at 1.2 um where Metal4 and Metal5 run
+# above it, because each widening passes over R1's stubs and adds to vd1.
+set vd2_wide_end [expr {$m2c_x0 - 0.5}]
+rect metal3 $r2_x1 [expr {[lindex $bus_low 0] - $vd2_widening}] $vd2_wide_end [lindex $bus_low 0]
 # The labels sit where the cascodes' drains land, so vd1 and vd2 are read there.
 label_net vd1 metal3 -60.5 [lindex $bus_outer_low 0] -59.5 [lindex $bus_outer_low 1]
 label_net vd2 metal3 [expr {$m2_x - 0.5}] [lindex $bus_low 0] [expr {$m2_x + 0.5}] [lindex $bus_low 1]
@@ -455,7 +470,7 @@ rect metal5 [expr {$r2hp_x - 0.5}] [lindex $r2hp_line 0] 32 [lindex $r2hp_line 1
 gate_straps $msw 31 [dict get $msw right]
 gate_link $msw 31.5 [lindex $r2hp_line 0]
 stack 31.5 $r2hp_mid 2 5 1.0 1.2
-foreach x {36.5 41 45.5} {
+foreach x $msw_straps {
     strap_to $msw down $x {*}$bus_outer_high 3
     strap_to $msw up $x {*}$rail 5
 }
@@ -471,8 +486,10 @@ rect metal5 -121 [lindex $rail 0] 121 [lindex $rail 1]
 # Stripes every 8 um along the bus, clear of the r2hp_b riser and of Msw
 lassign $bus_high top_y1 top_y2
 set x_end [expr {[lindex $vdd_bus 2] - 1}]
+set vdd_stripes {}
 for {set x [expr {[lindex $vdd_bus 0] + 4}]} {$x < $x_end} {set x [expr {$x + 8}]} {
     if {abs($x - $r2hp_x) < 2.5 || ($x > 29.5 && $x < 50.5)} continue
+    lappend vdd_stripes $x
     rect metal4 [expr {$x - 0.5}] [expr {$top_y1 + 0.1}] [expr {$x + 0.5}] [lindex $rail 1]
     via 3 [expr {$x - 0.44}] [expr {$top_y1 + 0.1}] [expr {$x + 0.44}] [expr {$top_y2 - 0.1}]
     via 4 [expr {$x - 0.44}] [expr {[lindex $rail 0] + 0.1}] [expr {$x + 0.44}] [expr {[lindex $rail 1] - 0.1}]
@@ -594,8 +611,8 @@ rect metal6 81.11 33 84.5 37
 # FOLLOWERS
 # Mirrored about x = 0: every coordinate below takes the side's sign.
 foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
-    foreach x {108 104 100} { strap_to $mf up [expr {$sign * $x}] {*}$rail 5 }
-    foreach x {106 104 102} { link $mk $mf [expr {$sign * $x}] }
+    foreach x $follower_straps { strap_to $mf up [expr {$sign * $x}] {*}$rail 5 }
+    foreach x $sink_links { link $mk $mf [expr {$sign * $x}] }
     # sink source to the frame
     set down [dict get $mk down]
     if {$sign < 0} {
@@ -652,6 +669,276 @@ foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
     rect metal5 [expr {min($edge, $inner)}] 30 [expr {max($edge, $inner)}] 40
 }
 
+# CURRENT PATHS
+# Every DC path is listed with its layer, its width or its via area, and its current as
+# shares of the branch currents that the core_currents bench prints: m1 (M1, M1c, R1),
+# m2 (M2, M2c), r2l and r2h (the two legs of R2), fp and fn (followers), kp and kn
+# (sinks). layout/paths.py then counts the cuts of each via area in the GDS. The gates,
+# Rb2, Rf, the stoppers and the Clp switch carry no DC.
+set paths {}
+set column_metal1 0.26                   ;# the generator's strips on each diffusion column
+set column_metal2 0.20
+set column_contacts {5 14 5.5 16}        ;# contacts on a column, by finger width
+
+proc tag {x} {
+    return [format %.1f $x]
+}
+
+proc share_add {a b} {
+    dict for {branch coefficient} $b {
+        dict set a $branch [expr {([dict exists $a $branch] ? [dict get $a $branch] : 0) + $coefficient}]
+    }
+    return $a
+}
+
+proc share_scale {a factor} {
+    dict map {branch coefficient} $a {expr {$coefficient * $factor}}
+}
+
+proc path_width {name layer width current} {
+    set words [lmap {branch coefficient} $current {format "%s:%.6g" $branch $coefficient}]
+    lappend ::paths [format "%s %s width %.3f %s" $name $layer $width [join $words]]
+}
+
+proc path_via {name layer x1 y1 x2 y2 current} {
+    set words [lmap {branch coefficient} $current {format "%s:%.6g" $branch $coefficient}]
+    lappend ::paths [format "%s %s area %.3f %.3f %.3f %.3f %s" $name $layer $x1 $y1 $x2 $y2 [join $words]]
+}
+
+# A line fed at taps, with loads along it. Each load is taken by its nearest tap, and
+# the line beside a tap carries what that tap takes from that side. left_width, if given,
+# is the width beyond the first tap. Returns each tap's total.
+proc line_paths {name layer width loads taps {left_width ""}} {
+    set taps [lsort -real $taps]
+    foreach tap $taps {
+        set side($tap,left) {}
+        set side($tap,right) {}
+    }
+    foreach {x load} $loads {
+        set best [lindex $taps 0]
+        foreach tap $taps {
+            if {abs($x - $tap) < abs($x - $best)} { set best $tap }
+        }
+        set key [expr {$x < $best ? "$best,left" : "$best,right"}]
+        set side($key) [share_add $side($key) $load]
+    }
+    set totals {}
+    foreach tap $taps {
+        foreach direction {left right} {
+            set segment $width
+            if {$left_width ne "" && $tap == [lindex $taps 0] && $direction eq "left"} {
+                set segment $left_width
+            }
+            if {[dict size $side($tap,$direction)] > 0} {
+                path_width [format "%s_%s_of_%.1f" $name $direction $tap] $layer $segment $side($tap,$direction)
+            }
+        }
+        lappend totals $tap [share_add $side($tap,left) $side($tap,right)]
+    }
+    return $totals
+}
+
+# A row's bar, fed by its cells and drained by straps
+proc bar_paths {row bar branch taps} {
+    set cells [dict get $row cells]
+    set loads {}
+    foreach x $cells { lappend loads $x [list $branch [expr {1.0 / [llength $cells]}]] }
+    lassign [dict get $row $bar] y1 y2
+    line_paths [dict get $row name]_$bar Metal3 [expr {$y2 - $y1}] $loads $taps
+}
+
+# The inner drain column of a row's first cell, which carries two fingers: Metal1 and
+# Metal2 strips, contacts and Via1 of the generator, and our Via2 to the bar.
+proc column_paths {row branch} {
+    global mos_table finger_pitch column_metal1 column_metal2 column_contacts
+    set name [dict get $row name]
+    lassign [dict get $mos_table $name] - w nf count
+    set current [list $branch [expr {2.0 / ($nf * $count)}]]
+    set x [expr {[lindex [dict get $row cells] 0] + (2 - $nf / 2.0) * $finger_pitch}]
+    set yc [dict get $row yc]
+    # Contacts and Via1 cuts alternate along the whole strip, so Metal1 carries no more
+    # than about two contacts' current between them (0.08 of the column at most when the
+    # cuts share evenly). Metal2 is taken to carry the whole column to our Via2.
+    set contacts [dict get $column_contacts $w]
+    path_width ${name}_column Metal1 $column_metal1 [share_scale $current [expr {2.0 / $contacts}]]
+    path_via ${name}_column Cont [expr {$x - 0.1}] [expr {$yc - $w / 2.0}] [expr {$x + 0.1}] [expr {$yc + $w / 2.0}] $current
+    path_via ${name}_column Via1 [expr {$x - 0.1}] [expr {$yc - $w / 2.0}] [expr {$x + 0.1}] [expr {$yc + $w / 2.0}] $current
+    path_width ${name}_column Metal2 $column_metal2 $current
+    path_via ${name}_column Via2 [expr {$x - 0.1}] [expr {$yc + 0.25}] [expr {$x + 0.1}] [expr {$yc + $w / 2.0 - 0.25}] $current
+}
+
+# A Metal4 stripe as strap and link draw it, with Via3 on each bar it lands on
+proc stripe_paths {name x width bars current} {
+    set half [expr {$width / 2.0}]
+    path_width $name Metal4 $width $current
+    set k 0
+    foreach {row bar} $bars {
+        lassign [dict get $row $bar] y1 y2
+        path_via ${name}_[incr k] Via3 [expr {$x - $half + 0.06}] [expr {$y1 + 0.1}] [expr {$x + $half - 0.06}] [expr {$y2 - 0.1}] $current
+    }
+}
+
+# Far end of strap_to on a line that spans y1 to y2
+proc landing_path {name level x y1 y2 current {width 1.0}} {
+    set half [expr {$width / 2.0}]
+    path_via $name [expr {$level == 3 ? "Via3" : "Via4"}] [expr {$x - $half + 0.06}] [expr {$y1 + 0.1}] \
+        [expr {$x + $half - 0.06}] [expr {$y2 - 0.1}] $current
+}
+
+# Resistor array: one unit of each group, its body, both heads and both stubs
+set unit_share [dict create \
+    r1 [list m1 [expr {1.0 / $units_r1}]] \
+    r2l [list r2l [expr {1.0 / $units_r2lp}]] \
+    r2h [list r2h [expr {1.0 / $units_r2hp}]]]
+foreach group {r1 r2l r2h} {
+    set x [lindex [dict get $groups $group] 0]
+    set current [dict get $unit_share $group]
+    path_width ${group}_unit rppd [dict get $res_unit w] $current
+    path_width ${group}_unit_head Metal1 0.96 $current
+    foreach sign {-1 1} end {low high} bus [dict get $bus_of $group] {
+        set y_head [expr {$array_y + $sign * ($head - 0.24)}]
+        set y_out [expr {$array_y + $sign * ($head + 0.24)}]
+        path_via ${group}_unit_$end Cont [expr {$x - 0.5}] [expr {min($y_head, $y_out)}] [expr {$x + 0.5}] [expr {max($y_head, $y_out)}] $current
+        path_via ${group}_unit_$end Via1 [expr {$x - 0.5}] [expr {min($y_head, $y_out)}] [expr {$x + 0.5}] [expr {max($y_head, $y_out)}] $current
+        set half [expr {$bus eq "bus_outer_low" ? 0.17 : 0.43}]
+        lassign [set $bus] y1 y2
+        path_width ${group}_stub_$end Metal2 [expr {2 * $half}] $current
+        path_via ${group}_stub_$end Via2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $current
+    }
+}
+
+# Buses of the array
+set loads {vdd {} vd1 {} vd2 {} r2x {}}
+foreach group {r1 r2l r2h} {
+    foreach x [dict get $groups $group] {
+        set current [dict get $unit_share $group]
+        foreach net [dict get {r1 {vdd vd1} r2l {vdd vd2} r2h {r2x vd2}} $group] {
+            dict lappend loads $net $x $current
+        }
+    }
+}
+set m2c_straps {}
+set m2_links {}
+for {set k 0} {$k < $m2c_count} {incr k} {
+    lappend m2c_straps [expr {$m2c_x0 + $k * $m2c_pitch}]
+    lappend m2_links [expr {$m2c_x0 + $k * $m2c_pitch - 0.5}]
+}
+# A bus with via rows above part of its length is taken as its Metal3 alone.
+proc width_of {span} { expr {[lindex $span 1] - [lindex $span 0]} }
+set stripe_totals [line_paths vdd_bus Metal3 [width_of $bus_high] [dict get $loads vdd] $vdd_stripes]
+line_paths vd1_bus Metal3 [width_of $bus_outer_low] [dict get $loads vd1] $m1c_straps
+line_paths vd2_bus Metal3 [width_of $bus_low] [dict get $loads vd2] $m2c_straps \
+    [expr {[width_of $bus_low] + $vd2_widening}]
+line_paths r2x_bus Metal3 [width_of $bus_outer_high] [dict get $loads r2x] $msw_straps
+
+# Supply rail and its stripes
+lassign $rail rail_y1 rail_y2
+set rail_loads {}
+foreach {x current} $stripe_totals {
+    path_width vdd_stripe_[tag $x] Metal4 1.0 $current
+    path_via vdd_stripe_[tag $x]_bus Via3 [expr {$x - 0.44}] [expr {$top_y1 + 0.1}] [expr {$x + 0.44}] [expr {$top_y2 - 0.1}] $current
+    path_via vdd_stripe_[tag $x]_rail Via4 [expr {$x - 0.44}] [expr {$rail_y1 + 0.1}] [expr {$x + 0.44}] [expr {$rail_y2 - 0.1}] $current
+    lappend rail_loads $x $current
+}
+set msw_share [list r2h [expr {1.0 / [llength $msw_straps]}]]
+foreach x $msw_straps { lappend rail_loads $x $msw_share }
+foreach x $follower_straps {
+    lappend rail_loads [expr {-$x}] [list fp [expr {1.0 / [llength $follower_straps]}]]
+    lappend rail_loads $x [list fn [expr {1.0 / [llength $follower_straps]}]]
+}
+line_paths vdd_rail Metal5 [expr {$rail_y2 - $rail_y1}] $rail_loads {0}
+
+# M1, M1c and vd1
+foreach x $m1_links { stripe_paths m1_link_[tag $x] $x 2.0 [list $m1 up $m1c down] [list m1 [expr {1.0 / 3}]] }
+foreach x $m1c_straps {
+    stripe_paths m1c_strap_[tag $x] $x 2.0 [list $m1c up] [list m1 [expr {1.0 / 3}]]
+    landing_path m1c_strap_[tag $x]_bus 3 $x {*}$bus_outer_low [list m1 [expr {1.0 / 3}]] 2.0
+}
+bar_paths $m1 up m1 $m1_links
+bar_paths $m1c down m1 $m1_links
+bar_paths $m1c up m1 $m1c_straps
+column_paths $m1 m1
+column_paths $m1c m1
+
+# M1's source to rfin
+lassign [dict get $m1 down] y1 y2
+set x1 [expr {[dict get $m1 left] + 0.1}]
+set x2 [expr {[dict get $m1 right] - 0.1}]
+path_via m1_source Via3 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}] {m1 1}
+path_via m1_source Via4 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}] {m1 1}
+path_via m1_source TopVia1 -69.65 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}] {m1 1}
+path_width m1_source_neck TopMetal1 10.0 {m1 1}
+path_width rfin_strap TopMetal1 [expr {[lindex $rfin_strap 1] - [lindex $rfin_strap 0]}] {m1 1}
+
+# M2, M2c and vd2
+foreach x $m2_links { stripe_paths m2_link_[tag $x] $x 1.0 [list $m2 up $m2c down] [list m2 [expr {1.0 / $m2c_count}]] }
+foreach x $m2c_straps {
+    stripe_paths m2c_strap_[tag $x] $x 1.0 [list $m2c up] [list m2 [expr {1.0 / $m2c_count}]]
+    landing_path m2c_strap_[tag $x]_bus 3 $x {*}$bus_low [list m2 [expr {1.0 / $m2c_count}]]
+}
+bar_paths $m2 up m2 $m2_links
+bar_paths $m2c down m2 $m2_links
+bar_paths $m2c up m2 $m2c_straps
+column_paths $m2 m2
+column_paths $m2c m2
+
+# M2's source to vss. The TopMetal2 straps and the frame are taken to carry all of it,
+# with both sinks, on either side.
+lassign [dict get $m2 down] y1 y2
+set x1 [expr {[dict get $m2 left] + 0.1}]
+set x2 [expr {[dict get $m2 right] - 0.1}]
+path_via m2_source Via3 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}] {m2 1}
+path_via m2_source Via4 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}] {m2 1}
+path_via m2_source TopVia1 $x1 [expr {$y1 + 0.1}] $x2 [expr {$y2 - 0.1}] {m2 1}
+path_via m2_source TopVia2 $x1 [expr {$y2 - 2.0}] $x2 [expr {$y2 + 0.1}] {m2 1}
+path_width vss_strap_row TopMetal2 10.32 {m2 1}
+path_width vss_strap_left TopMetal2 12.0 {m2 1}
+path_width vss_strap_right TopMetal2 8.0 {m2 1}
+foreach {side x1 x2 current} {left -43.8 1.8 {m2 1 kp 1 kn 1} right 74.8 103.7 {m2 1 kn 1}} {
+    path_via vss_landing_$side TopVia1 $x1 0.35 $x2 2.15 $current
+    path_via vss_landing_$side TopVia2 $x1 0.36 $x2 2.26 $current
+}
+# The frame's layers share its current by their sheet resistance (110 mohm on Metal1,
+# 88 on Metal2 to Metal5).
+set frame_metal [expr {$frame_width - 0.68}]
+set conductance [expr {$frame_metal / 0.110 + 3 * $frame_metal / 0.088 + $frame_width / 0.088}]
+foreach {side current} {bottom {m2 1 kn 1} left {kp 1} right {kn 1}} {
+    foreach level {1 2 3 4 5} {
+        set width [expr {$level == 5 ? $frame_width : $frame_metal}]
+        set fraction [expr {$width / ($level == 1 ? 0.110 : 0.088) / $conductance}]
+        path_width frame_$side Metal$level $width [share_scale $current $fraction]
+    }
+}
+
+# Msw and r2x
+foreach x $msw_straps {
+    stripe_paths msw_strap_[tag $x]_up $x 1.0 [list $msw up] $msw_share
+    landing_path msw_strap_[tag $x]_rail 5 $x {*}$rail $msw_share
+    stripe_paths msw_strap_[tag $x]_down $x 1.0 [list $msw down] $msw_share
+    landing_path msw_strap_[tag $x]_bus 3 $x {*}$bus_outer_high $msw_share
+}
+bar_paths $msw up r2h $msw_straps
+bar_paths $msw down r2h $msw_straps
+column_paths $msw r2h
+
+# Followers and sinks
+foreach {side sign mf mk} [list p -1 $mfp $mkp n 1 $mfn $mkn] {
+    set straps [lmap x $follower_straps {expr {$sign * $x}}]
+    set links [lmap x $sink_links {expr {$sign * $x}}]
+    foreach x $straps {
+        stripe_paths mf${side}_strap_[tag $x] $x 1.0 [list $mf up] [list f$side [expr {1.0 / 3}]]
+        landing_path mf${side}_strap_[tag $x]_rail 5 $x {*}$rail [list f$side [expr {1.0 / 3}]]
+    }
+    foreach x $links { stripe_paths mk${side}_link_[tag $x] $x 1.0 [list $mk up $mf down] [list k$side [expr {1.0 / 3}]] }
+    bar_paths $mf up f$side $straps
+    bar_paths $mf down k$side $links
+    bar_paths $mk up k$side $links
+    lassign [dict get $mk down] y1 y2
+    path_width mk${side}_source Metal3 [expr {$y2 - $y1}] [list k$side 1]
+    column_paths $mf f$side
+    column_paths $mk k$side
+}
+
 # PORTS
 # In the schematic's order; every pin box lies inside its metal.
 pin rfin metal6 -50 [expr {[lindex $rfin_strap 0] + 0.5}] -46 [expr {[lindex $rfin_strap 1] - 0.5}] 1
@@ -672,4 +959,8 @@ file mkdir build/layout
 cd build/layout
 writeall force
 gds write lna_core.gds
+set channel [open lna_core.drawn_paths w]
+puts $channel "cell lna_core"
+puts $channel [join $paths \n]
+close $channel
 quit -noprompt

@@ -1,4 +1,4 @@
-source($input)
+$topcell ? source($input, $topcell) : source($input)
 report("LU.b", $report)
 threads(1)
 

@@ -1,4 +1,4 @@
-source($input)
+$topcell ? source($input, $topcell) : source($input)
 report("Wide-metal spacing", $report)
 threads(1)
 

@@ -63,14 +63,15 @@ proc sheet {name} {
     }
     set path [folder $name]
     exec $::python [file join $::cases layouts.py] $name $path
-    lassign [run_script $path [file join $path $name.gds]] status out err
+    lassign [run_script $path [file join $path $name.gds] lna_core] status out err
     if {$status != 0} {
         return -code error "exit $status: $err"
     }
     set markers {}
-    foreach deck {lu_b wide_space} {
-        set lines [exec $::python [file join $::cases markers.py] \
-            [file join $path $deck.lyrdb] [file join $path $name.cases]]
+    set reports [list [file join $path lu_b.lyrdb] [file join $path wide_space.lyrdb] \
+        [file join $path antenna ${name}_lna_core_antenna.lyrdb]]
+    foreach report $reports {
+        set lines [exec $::python [file join $::cases markers.py] $report [file join $path $name.cases]]
         foreach line [split [string trim $lines] \n] {
             if {$line ne ""} {
                 lappend markers $line
@@ -92,7 +93,8 @@ proc markers {name} {
 # Compares figures with {name expected} pairs, and every figure not named with zero.
 proc compare {got expected} {
     set problems {}
-    set names {lu_b_violations wide_m1_violations wide_mx_violations wide_mx10_violations wide_tm2_violations}
+    set names {lu_b_violations wide_m1_violations wide_mx_violations wide_mx10_violations wide_tm2_violations
+        antenna_violations}
     foreach name $names {
         set value [expr {[dict exists $expected $name] ? [dict get $expected $name] : 0}]
         if {![dict exists $got $name]} {
@@ -138,6 +140,14 @@ proc with_klayout {body script} {
     return -options $options $result
 }
 set fakes 0
+
+# Runs script with a stand-in klayout that runs body in place of the kit's antenna deck,
+# and hands every other call to the real klayout.
+proc with_antenna {body script} {
+    set real [lindex [auto_execok klayout] 0]
+    set body [string cat "case \"\$*\" in *antenna.drc*) ;; *) exec '$real' \"\$@\";; esac\n" $body]
+    uplevel 1 [list with_klayout $body $script]
+}
 
 # Makes the stand-in copy a file of text to the path given as report=.
 proc write_report {text} {
@@ -213,9 +223,59 @@ test rule_decks-5.2 {TM2.bR markers fall on the short gaps only} -body {
     markers tm2
 } -result [lsort {{TM2.bR w55_g49} {TM2.bR right_g49}}]
 
+# ANTENNA
+test rule_decks-7.1 {one gate over Ant.b's ratio of 200 counts once} -body {
+    compare [figures antenna] {antenna_violations 1}
+} -result {}
+
+test rule_decks-7.2 {the gate at 277 is marked on every metal, the one at 190 and the one with a diode not at all} -body {
+    markers antenna
+} -result [lsort {
+    {Ant.b_Metal1 ratio_277} {Ant.b_Metal2 ratio_277} {Ant.b_Metal3 ratio_277} {Ant.b_Metal4 ratio_277}
+    {Ant.b_Metal5 ratio_277} {Ant.b_TopMetal1 ratio_277} {Ant.b_TopMetal2 ratio_277}
+}]
+
+test rule_decks-7.3 {gates under their ratio count 0} -body {
+    compare [figures antenna_clean] {}
+} -result {}
+
+test rule_decks-7.4 {antenna report not written} -body {
+    set layout [some_layout]
+    with_antenna "exit 0" {
+        fails [folder noantenna] "*antenna run failed*" $layout lna_core
+    }
+} -result {}
+
+test rule_decks-7.5 {antenna report that is not a report database} -body {
+    set layout [some_layout]
+    with_antenna [write_report "Segmentation fault"] {
+        fails [folder badantenna] "*antenna run failed*" $layout lna_core
+    }
+} -result {}
+
+test rule_decks-7.6 {antenna report without the antenna rules} -body {
+    set layout [some_layout]
+    set channel [open [file join $scratch tm2 lu_b.lyrdb] r]
+    set text [read $channel]
+    close $channel
+    with_antenna [write_report $text] {
+        fails [folder otherantenna] "*antenna.lyrdb: category Ant.a is missing" $layout lna_core
+    }
+} -result {}
+
+test rule_decks-7.7 {the kit not found} -setup {
+    set layout [some_layout]
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [folder nokit]
+} -body {
+    fails [folder nokitrun] "*run_drc.py: the kit's DRC runner is missing" $layout lna_core
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result {}
+
 # BAD INPUT
 test rule_decks-6.1 {missing layout} -body {
-    fails [folder nofile] "*nothing.gds: no such file" [file join $scratch nothing.gds]
+    fails [folder nofile] "*nothing.gds: no such file" [file join $scratch nothing.gds] lna_core
 } -result {}
 
 test rule_decks-6.2 {text file named .gds} -body {
@@ -223,14 +283,14 @@ test rule_decks-6.2 {text file named .gds} -body {
     set channel [open [file join $path text.gds] w]
     puts $channel "lna_core layout"
     close $channel
-    fails $path "*text.gds: not a GDS file*" [file join $path text.gds]
+    fails $path "*text.gds: not a GDS file*" [file join $path text.gds] lna_core
 } -result {}
 
 test rule_decks-6.3 {klayout fails on a layout with no shapes} -body {
     set path [folder empty]
     exec $python -c "import klayout.db as db; layout = db.Layout(); layout.create_cell('lna_core');\
         layout.write('[file join $path empty.gds]')"
-    fails $path "*klayout failed on lu_b.drc*holds no shapes*" [file join $path empty.gds]
+    fails $path "*klayout failed on lu_b.drc*holds no shapes*" [file join $path empty.gds] lna_core
 } -result {}
 
 test rule_decks-6.4 {klayout not on PATH} -setup {
@@ -238,7 +298,7 @@ test rule_decks-6.4 {klayout not on PATH} -setup {
     set saved $env(PATH)
     set env(PATH) [folder emptybin]
 } -body {
-    fails [folder noklayout] "*klayout not found on PATH" $layout
+    fails [folder noklayout] "*klayout not found on PATH" $layout lna_core
 } -cleanup {
     set env(PATH) $saved
 } -result {}
@@ -246,7 +306,7 @@ test rule_decks-6.4 {klayout not on PATH} -setup {
 test rule_decks-6.5 {klayout exits with an error} -body {
     set layout [some_layout]
     with_klayout "exit 3" {
-        fails [folder crash] "*klayout failed on lu_b.drc: see *lu_b.log*" $layout
+        fails [folder crash] "*klayout failed on lu_b.drc: see *lu_b.log*" $layout lna_core
     }
 } -result {}
 
@@ -257,14 +317,14 @@ test rule_decks-6.6 {report not written, with an older one in the folder} -body 
         file copy [file join $scratch tm2 $deck.lyrdb] $path
     }
     with_klayout "exit 0" {
-        fails $path "*lu_b.lyrdb: report missing" $layout
+        fails $path "*lu_b.lyrdb: report missing" $layout lna_core
     }
 } -result {}
 
 test rule_decks-6.7 {report that is not a report database} -body {
     set layout [some_layout]
     with_klayout [write_report "Segmentation fault"] {
-        fails [folder badreport] "*lu_b.lyrdb: not a complete KLayout report database" $layout
+        fails [folder badreport] "*lu_b.lyrdb: not a complete KLayout report database" $layout lna_core
     }
 } -result {}
 
@@ -274,7 +334,7 @@ test rule_decks-6.8 {report cut short} -body {
     set text [string range [read $channel] 0 end-200]
     close $channel
     with_klayout [write_report $text] {
-        fails [folder shortreport] "*lu_b.lyrdb: not a complete KLayout report database" $layout
+        fails [folder shortreport] "*lu_b.lyrdb: not a complete KLayout report database" $layout lna_core
     }
 } -result {}
 
@@ -284,12 +344,20 @@ test rule_decks-6.9 {report without the rule's category} -body {
     set text [read $channel]
     close $channel
     with_klayout [write_report $text] {
-        fails [folder othercategory] "*lu_b.lyrdb: category LU.b is missing" $layout
+        fails [folder othercategory] "*lu_b.lyrdb: category LU.b is missing" $layout lna_core
     }
 } -result {}
 
-test rule_decks-6.10 {two arguments} -body {
-    fails [folder twoargs] "*usage:*" a.gds b.gds
+test rule_decks-6.10 {a layout without its cell name} -body {
+    fails [folder onearg] "*usage:*" [some_layout]
+} -result {}
+
+test rule_decks-6.12 {three arguments} -body {
+    fails [folder threeargs] "*usage:*" [some_layout] lna_core lna_core
+} -result {}
+
+test rule_decks-6.13 {cell not in the layout} -body {
+    fails [folder nocell] "*klayout failed on lu_b.drc*nocell not found*" [some_layout] nocell
 } -result {}
 
 # The script's default layout lies under its own root, so a copy of the script in an

@@ -20,14 +20,24 @@ set decks {
     }
 }
 
-# INPUT
-if {[llength $argv] > 1} {
-    fail "usage: tclsh scripts/bench/rule_decks.tcl ?layout.gds?"
+# The kit's antenna rules, each marker category that its runner writes
+set antenna_categories {Ant.a Ant.c Ant.g Ant.h Ant.i}
+foreach metal {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1 TopMetal2} {
+    lappend antenna_categories Ant.b_$metal Ant.e_$metal
 }
-if {[llength $argv] == 1} {
+foreach via {Via1 Via2 Via3 Via4 TopVia1 TopVia2} {
+    lappend antenna_categories Ant.d_$via Ant.f_$via
+}
+
+# INPUT
+if {[llength $argv] == 2} {
     set gds [file normalize [lindex $argv 0]]
-} else {
+    set cell [lindex $argv 1]
+} elseif {[llength $argv] == 0} {
     set gds [file join $root build layout lna_core.gds]
+    set cell lna_core
+} else {
+    fail "usage: tclsh scripts/bench/rule_decks.tcl ?layout.gds cell?"
 }
 
 if {![file isfile $gds]} {
@@ -46,6 +56,14 @@ if {$head ne "\x00\x06\x00\x02"} {
 if {[auto_execok klayout] eq ""} {
     fail "klayout not found on PATH"
 }
+set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT not set"
+}
+set runner [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc run_drc.py]
+if {![file isfile $runner]} {
+    fail "$runner: the kit's DRC runner is missing"
+}
 
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set folder [file normalize $env(SIGNOFF_DIR)]
@@ -55,9 +73,13 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file mkdir $folder
 
 # REPORT READER
-# Returns a dict of category name to marker count. Every category in names must be
-# declared, and no item may fall outside them.
-proc read_report {path names} {
+# Returns a dict of category name to marker count, and in shapesVar the distinct marker
+# shapes. Every category in names must be declared, and no item may fall outside them.
+proc read_report {path names {shapesVar ""}} {
+    if {$shapesVar ne ""} {
+        upvar 1 $shapesVar shapes
+    }
+    set shapes {}
     if {![file isfile $path]} {
         fail "$path: report missing"
     }
@@ -98,6 +120,10 @@ proc read_report {path names} {
         if {$name ni $names} {
             fail "$path: item in unexpected category $name"
         }
+        if {![regexp {<value>([^<]+)</value>} $item -> shape]} {
+            fail "$path: item without a marker shape"
+        }
+        dict set shapes $shape 1
         dict incr counts $name [scan $multiplicity %d]
     }
     return $counts
@@ -111,7 +137,7 @@ foreach {deck groups} $decks {
     file delete -force $report $log
 
     set command [list klayout -b -r [file join $root rules $deck.drc] \
-        -rd input=$gds -rd report=$report]
+        -rd input=$gds -rd topcell=$cell -rd report=$report]
     if {[catch {exec {*}$command >& $log}]} {
         set reason "see $log"
         if {![catch {open $log r} channel]} {
@@ -134,6 +160,31 @@ foreach {deck groups} $decks {
         dict set figures $figure $total
     }
 }
+
+# ANTENNA
+# The kit's runner exits 1 both when it finds violations and when it fails, so its log
+# must say which. A gate over its ratio on several metals is marked once for each, and
+# is counted once.
+set run_dir [file join $folder antenna]
+set log [file join $folder antenna.log]
+file delete -force $run_dir $log
+set command [list $python $runner --path=$gds --topcell=$cell --antenna_only --mp=1 \
+    --density_thr=1 --run_dir=$run_dir]
+set flagged [catch {exec {*}$command >& $log}]
+set said_violations 0
+if {![catch {open $log r} channel]} {
+    set said_violations [regexp {Violations were detected} [read $channel]]
+    close $channel
+}
+if {$flagged && !$said_violations} {
+    fail "the kit's antenna run failed (see $log)"
+}
+set report [file join $run_dir [file rootname [file tail $gds]]_${cell}_antenna.lyrdb]
+read_report $report $antenna_categories shapes
+if {$flagged != ([dict size $shapes] > 0)} {
+    fail "$report: [dict size $shapes] markers, but the runner [expr {$flagged ? "reported" : "found no"}] violations"
+}
+dict set figures antenna_violations [dict size $shapes]
 
 dict for {figure value} $figures {
     puts "$figure = $value"

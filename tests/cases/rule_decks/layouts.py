@@ -4,6 +4,8 @@ import klayout.db as db
 
 LAYERS = {
     "activ": (1, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
     "psd": (14, 0),
     "nwell": (31, 0),
     "metal1": (8, 0),
@@ -129,6 +131,26 @@ def ntap_alone(sheet):
     sheet.box("activ", 0.0, 0.0, 10.0, 1.0)
 
 
+# GATES AND THEIR METAL
+# A gate 0.13 um long across a 1 um Activ strip (0.13 um2), its poly led out to a
+# contact under a Metal1 plate of side by height um. With diode, a second contact joins
+# the plate to an N+ area of 1 um2 (has_diode, so Ant.e's ratio holds).
+def gate(side, height=None, diode=False):
+    height = side if height is None else height
+
+    def draw(sheet):
+        tie(sheet, -3.0, 0.0, -2.0, 1.0)
+        sheet.box("activ", 0.0, 0.0, 1.0, 1.0)
+        sheet.box("gatpoly", 0.435, -0.5, 0.565, 1.8)
+        sheet.box("gatpoly", 0.31, 1.6, 0.69, 2.0)
+        sheet.box("cont", 0.42, 1.72, 0.58, 1.88)
+        sheet.box("metal1", 0.0, 1.6, side, 1.6 + height)
+        if diode:
+            sheet.box("activ", 3.0, 2.0, 4.0, 3.0)
+            sheet.box("cont", 3.42, 2.42, 3.58, 2.58)
+    return draw
+
+
 # SHEETS
 # Each sheet lists its cases in order, at one pitch wide enough that no case reaches the next.
 M1 = dict(layer="metal1", narrow=0.16)
@@ -202,6 +224,16 @@ SHEETS = {
         "w50_g49": pair(wide=5.0, gap=4.9, **TM2),
         "run_50": pair(wide=5.5, gap=4.9, **dict(TM2, run=50.0)),
         "inductor_g49": pair(wide=5.5, gap=4.9, marker="inductor", **TM2),
+    }),
+    # 26 um2 of Metal1 is a ratio of 200 on 0.13 um2 of gate.
+    "antenna": (20.0, {
+        "ratio_190": gate(4.5, 5.49),
+        "ratio_277": gate(6.0),
+        "ratio_277_diode": gate(6.0, diode=True),
+    }),
+    "antenna_clean": (20.0, {
+        "ratio_190": gate(4.5, 5.49),
+        "ratio_277_diode": gate(6.0, diode=True),
     }),
 }
 

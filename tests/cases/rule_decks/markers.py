@@ -19,7 +19,11 @@ database.load(sys.argv[1])
 # Each marker is named after the case that holds the centre of its box.
 for category in database.each_category():
     for item in database.each_item_per_category(category.rdb_id()):
-        for value in item.each_value():
+        # The antenna deck adds each gate's ratios to its marker as tagged numbers.
+        shapes = [value for value in item.each_value() if value.tag_id == 0]
+        if not shapes:
+            sys.exit("markers.py: item without a marker shape")
+        for value in shapes:
             if value.is_polygon():
                 box = value.polygon().bbox()
             elif value.is_edge_pair():
