@@ -29,12 +29,15 @@ let n_sink = 12
 
 * BRANCHES
 * M1's current is read from Ls, which carries all of it. R1's unit probe gives the same
-* branch a second time, as a check of the probes against the pin.
+* branch a second time, as a check of the probes against the pin. M2's is the sum of its
+* cascode fingers' currents, as ac_hp reads it.
+shell tclsh $ROOT/scripts/bench/finger_current.tcl cells.spice m2c_current.ctl m2c_ids vbc vd2 s2
+source m2c_current.ctl
 let i_m1 = 1e3*v(rfin)/@r.xdut.xls.rloss[resistance]
 let i_r1 = 1e3*n_r1*i(v.xpr1.vsense)
 let i_r2l = 1e3*n_r2lp*i(v.xpr2l.vsense)
 let i_r2h = 1e3*n_r2hp*i(v.xpr2h.vsense)
-let i_m2 = i_r2l + i_r2h
+let i_m2 = 1e3*m2c_ids
 let i_fp = 1e3*n_follower*@n.xpfp.xm.nsg13_lv_nmos[ids]
 let i_fn = 1e3*n_follower*@n.xpfn.xm.nsg13_lv_nmos[ids]
 let i_kp = 1e3*n_sink*@n.xpkp.xm.nsg13_lv_nmos[ids]
