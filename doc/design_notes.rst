@@ -856,9 +856,9 @@ layout/lna_core.tcl lists each path as it is drawn: its layer, its width or its 
 and its current as shares of eight branch currents. ``make layout`` then counts the cuts
 of each via area in the GDS (layout/paths.py) and writes build/layout/lna_core.paths. The
 core_currents bench of signoff/lna_core.toml runs one operating point on the extracted core
-with the schematic bias and prints the branch currents, M1's from Ls and the others from
-one-unit probes at the real devices' terminal voltages (R1's probe agrees with Ls
-within 1e-5 %). scripts/bench/current_density.tcl, its post script, takes the GDS and the cell
+with the schematic bias and prints the branch currents, M1's from Ls, M2's as the sum of
+its cascode fingers' currents and the others from one-unit probes at the real devices'
+terminal voltages (R1's probe agrees with Ls within 1e-5 %). scripts/bench/current_density.tcl, its post script, takes the GDS and the cell
 name, so any drawn cell with its own path table can run it. It prints the number of paths
 over their limit and the worst ratio, and writes its table beside the run's log. The row
 current_density (at most 0 paths over) runs at ff_cold, where M2 and the followers draw
