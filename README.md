@@ -104,6 +104,7 @@ make plots      # gain, S11 and noise-figure curves at tt (plots/lna_plots.toml)
 make datasheet  # doc/datasheet_tables.rst from the values that make test leaves in build/signoff
 make rc         # wire and via resistance: benches on Magic's RC extraction beside the capacitance-only view, in doc/runs/rc.txt
 make m1-share   # M1's share of the output noise by both of noise_hp's methods, in doc/runs/m1_share.txt
+make antenna-ratios  # every gate net's cumulative antenna ratio per metal in the drawn core, in doc/runs/antenna_ratios.txt
 ```
 
 The drawn core is signed off on its own with `signoff run signoff/lna_core.toml` (DRC, LVS, extraction and the drain balance at tt, ss_cold and ff_cold). signoff/lna.toml simulates the core as Magic extracts it, and signoff/lna_schematic.toml holds the noise and headroom rows on the schematic view at the four corners of the specification and at nine crossings of its ranges.
@@ -118,10 +119,10 @@ The drawn core is signed off on its own with `signoff run signoff/lna_core.toml`
 |---|---|
 | circuits/ | lna (top), lna_core, lna_bias and lna_ls in SPICE, written by hand except the repeated lines of lna_core (one per rppd unit of R1 and R2 and per gate-ring cell of M1 and M2), which were typed out by a one-off edit that is not kept |
 | benches/ | one ngspice deck per bench, and the port, reference and mixer load in benches/lib |
-| scripts/ | Tcl, by kind. bench/ holds what runs with the benches: kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3), bias.tcl (bias supply change and mirror headroom), balance.tcl (output balance) and m1_share.tcl (M1's share from its own devices) after their decks, and rule_decks.tcl (counts of the own rule decks) as a command bench. model/ holds the model bench (model.tcl) and its extraction (model_fit.tcl). runs/ holds the recorded runs outside CI: rc.tcl with rc_gates.tcl, rc_paths.tcl, rc_netlist.tcl and rc_report.tcl (`make rc`), and model_iip3.tcl (`make model-iip3`). doc/ holds plots.tcl and datasheet.tcl (the datasheet's plots and tables). lib/ holds the helpers that the others share (post_common.tcl, fourier.tcl) |
+| scripts/ | Tcl, by kind. bench/ holds what runs with the benches: kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3), compress.tcl (single-tone compression), bias.tcl (bias supply change and mirror headroom), balance.tcl (output balance), m1_share.tcl (M1's share from its own devices) and current_density.tcl (current density of the drawn core's DC paths) after their decks, finger_current.tcl (the sum of a finger group's currents, which a deck calls after its operating point), and rule_decks.tcl (counts of the own rule decks and the kit's antenna deck) as a command bench. model/ holds the model bench (model.tcl) and its extraction (model_fit.tcl). runs/ holds the recorded runs outside CI: rc.tcl with rc_gates.tcl, rc_paths.tcl, rc_netlist.tcl and rc_report.tcl (`make rc`), model_iip3.tcl (`make model-iip3`) and antenna_ratios.py (`make antenna-ratios`). doc/ holds plots.tcl and datasheet.tcl (the datasheet's plots and tables). lib/ holds the helpers that the others share (post_common.tcl, fourier.tcl, compression.tcl, core_devices.tcl) |
 | model/ | the real-number model (lna.sv), its input network (lna_input.sv), the parameter reader (lna_params.sv) and its measurement testbench (lna_tb.sv) |
 | tests/ | tcltest cases for the scripts, the model and the rule decks, their inputs in tests/cases, and the planted faults in tests/faults |
-| layout/ | lna_core.tcl (Magic script of the core), extblock.py (adds EXTBlock over rppd) and render.py (draws doc/lna_core.png) |
+| layout/ | lna_core.tcl (Magic script of the core, which also lists its DC paths), extblock.py (adds EXTBlock over rppd), paths.py (counts each listed via array's cuts in the GDS) and render.py (draws doc/lna_core.png) |
 | signoff/ | the specification's limits, the configurations (lna, lna_schematic and the drawn lna_core) and the pending list |
 | crossings/ | the configuration that `make crossings` runs, outside CI |
 | rc/ | the configurations and path list of `make rc` (scripts/runs/rc.tcl), outside CI |
