@@ -185,14 +185,20 @@ Real-number model
 model/lna.sv is a real-number SystemVerilog model of the amplifier for the radio's chip
 simulations. It takes the pin voltage x = v(rfin) and gives y = v(outp) - v(outn):
 
-    y = G H c(x(t - T)) + n + Gs v_ripple,   G H = g1 / (1 + s/w1) + g2 / (1 + s/w2)
+    y = G H f(x(t - T)) + n + Gs v_ripple,   G H = g1 / (1 + s/w1) + g2 / (1 + s/w2)
+
+    f(x) = c / (1 + abs(c / vsat)^(2 p))^(1 / (2 p)),   c = x + a3 x^3
 
 Each drain path (M1's through outp, M2's through outn) has its own gain and pole, and
 every parameter switches with the mode pin. T is a delay per mode, which carries the
-phase that the two poles miss (the followers and the wiring). c(x) = x + a3 x^3 for an
-input up to sqrt(1/(3 abs(a3))) in size, and c holds its value beyond, so the output
-stays bounded for either sign of a3: a compressive a3 holds its extremum (2/3 of that
-input) and an expansive one holds 4/3 of it. n is white Gaussian noise with the added
+phase that the two poles miss (the followers and the wiring). The cubic c sets
+small-signal IM3. It holds its value for an input beyond sqrt(1/(3 abs(a3))), so a
+compressive a3 holds its extremum (2/3 of that input) and an expansive one holds 4/3 of
+it. The saturation after it follows the transistors' compression: its bound vsat and its
+order p are fitted per mode to a single-tone compression run, and the output never
+exceeds (abs(g1) + abs(g2)) vsat for either sign of a3. Its first term beyond c is of
+order 2p + 1, and the fit keeps p at 1.5 or more, so it leaves small-signal IM3 to the
+cubic. n is white Gaussian noise with the added
 share (F - 1)/F of the output density at 2 GHz, and Gs is the gain from the supply's AC
 part. model/lna_input.sv is the input network on its own (the source resistance, Ls with
 its loss, and the core's Rin and Cin at the pin) for a radio that needs the gain from the
@@ -218,7 +224,10 @@ The parameters are read at time 0 from the file that the PARAMS parameter or the
 ``+lna_params=PATH`` names. A missing file, a missing, unknown or repeated key, or a
 value that is not a finite number stops the simulation with a message and a non-zero
 exit, and so do a negative delay and a delay longer than the 1022 steps that the model
-keeps. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna and
+keeps. An input sample that is not finite (NaN or either infinity on x, v_ripple or the
+EMF of lna_input) is taken as 0, so it never reaches a delay line or a state, and the
+first one is reported once per instance with ``$warning``. The output is finite again at
+the next step. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna and
 lna_input default to different seeds (1 and 2), so that the two placed with their
 defaults draw independent noise. The model is built with Verilator
 (``verilator --binary --timing``, make model). Icarus 13 refuses the unpacked structures
@@ -237,7 +246,13 @@ at each corner from block runs of the extracted core in each mode:
 - two tones of 30 mV EMF at 2.0 and 2.2 GHz, whose IM3 at both products against the
   pin's tones gives a3,
 - a transient of lna_bias with lna_core from the operating point of each mode, in which
-  the pin changes and Msw's gate (r2hp_b) crosses half of vdd, for the entry delays.
+  the pin changes and Msw's gate (r2hp_b) crosses half of vdd, for the entry delays,
+- the whole circuit's single-tone compression at 2 GHz from the 50-ohm source, with the
+  stimulus and measurement of compress_hp and compress_lp (benches/lib/compress.sp), to
+  which vsat and p are fitted by least squares over the gain loss at every level. The
+  loss is taken from the source, and the model is fitted at the pin amplitudes that its
+  linear input network gives, so the pin's own compression is folded into the
+  saturation.
 
 The whole circuit's transfer over 0.7 to 2.7 GHz is run only to compare: the gain at
 0.7, 2 and 2.7 GHz and the phase at every point of the sweep. The model's noise figure

@@ -26,6 +26,8 @@ module lna #(
   real alpha_d2[2];
   real a3[2];
   real x_limit[2];  // input beyond which the cubic holds its value, 0 for none
+  real sat_v[2];
+  real sat_power[2];  // twice the order of the saturation
   real sigma[2];
   real ripple_gain[2];
   real delay_steps[2];
@@ -38,6 +40,8 @@ module lna #(
   int active = -1;      // mode in effect, -1 before the first step
   longint waited = 0;   // steps for which the pin has asked for the other mode
   bit warned = 1'b0;
+  bit warned_x = 1'b0;
+  bit warned_ripple = 1'b0;
 
   function automatic void load(int index, lna_mode_t set, string suffix);
     gain_d1[index] = set.gain_d1;
@@ -46,6 +50,8 @@ module lna #(
     alpha_d2[index] = 1.0 - $exp(-2.0 * PI * set.pole_d2_hz * STEP_S);
     a3[index] = set.a3;
     x_limit[index] = set.a3 != 0.0 ? $sqrt(1.0 / (3.0 * (set.a3 < 0.0 ? -set.a3 : set.a3))) : 0.0;
+    sat_v[index] = set.sat_v;
+    sat_power[index] = 2.0 * set.sat_order;
     sigma[index] = set.noise / $sqrt(2.0 * STEP_S);
     ripple_gain[index] = set.ripple_gain;
 
@@ -66,6 +72,17 @@ module lna #(
       held = value > 0.0 ? x_limit[index] : -x_limit[index];
     end
     return held + a3[index] * held * held * held;
+  endfunction
+
+  // Saturation after the cubic, c / (1 + |c / sat_v|^(2 p))^(1 / (2 p)), bounded at sat_v.
+  // Its first term past c is of order 2 p + 1, so for an order above 1 the cubic alone
+  // sets small-signal IM3.
+  function automatic real saturate(real value, int index);
+    real ratio;
+    ratio = value / sat_v[index];
+    if (ratio < 0.0) ratio = -ratio;
+    if (ratio < 1.0e-6) return value;
+    return value / (1.0 + ratio ** sat_power[index]) ** (1.0 / sat_power[index]);
   endfunction
 
   // x delay_steps back, interpolated between the two nearest steps.
@@ -95,6 +112,8 @@ module lna #(
   // that changes x on the same instants must use nonblocking assignments too, to avoid a race.
   always #(STEP_PS) begin
     int requested;
+    real sample;
+    real ripple;
     real u;
     real noise;
 
@@ -118,17 +137,35 @@ module lna #(
       end
     end
 
+    // INPUT SAMPLES
+    // A sample that is not finite is taken as 0, so it never reaches the delay history or
+    // the pole states, and the output recovers once the input does.
+    sample = x;
+    if (!lna_is_finite(sample)) begin
+      if (!warned_x) $warning("x = %g at %t is not finite, taken as 0 (reported once)", sample, $realtime);
+      warned_x = 1'b1;
+      sample = 0.0;
+    end
+    ripple = v_ripple;
+    if (!lna_is_finite(ripple)) begin
+      if (!warned_ripple) begin
+        $warning("v_ripple = %g at %t is not finite, taken as 0 (reported once)", ripple, $realtime);
+      end
+      warned_ripple = 1'b1;
+      ripple = 0.0;
+    end
+
     // PATHS
     newest = (newest + 1) % HISTORY;
-    history[newest] = x;
-    u = cubic(delayed(active), active);
+    history[newest] = sample;
+    u = saturate(cubic(delayed(active), active), active);
     y_d1 = y_d1 + alpha_d1[active] * (gain_d1[active] * u - y_d1);
     y_d2 = y_d2 + alpha_d2[active] * (gain_d2[active] * u - y_d2);
 
     noise = 0.0;
     if (NOISE_ON) noise = sigma[active] * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
-    y <= y_d1 + y_d2 + noise + ripple_gain[active] * v_ripple;
+    y <= y_d1 + y_d2 + noise + ripple_gain[active] * ripple;
   end
 
 endmodule

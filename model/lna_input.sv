@@ -31,6 +31,7 @@ module lna_input #(
   real i_ls = 0.0;
   real emf_before = 0.0;
   bit warned = 1'b0;
+  bit warned_emf = 1'b0;
 
   function automatic void load(int index, lna_mode_t set, real rs_ohm, real ls_h, real ls_ohm);
     real a11, a12, a21, a22, b1;
@@ -85,7 +86,13 @@ module lna_input #(
     end
     index = mode === 1'b1 ? 1 : 0;
 
+    // A sample that is not finite is taken as 0, so it never reaches the states.
     emf_now = emf;
+    if (!lna_is_finite(emf_now)) begin
+      if (!warned_emf) $warning("emf = %g at %t is not finite, taken as 0 (reported once)", emf_now, $realtime);
+      warned_emf = 1'b1;
+      emf_now = 0.0;
+    end
     if (NOISE_ON) emf_now = emf_now + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
     drive = emf_before + emf_now;

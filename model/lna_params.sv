@@ -8,6 +8,8 @@ package lna_params_pkg;
     real gain_d2;      // V/V, through M2's drain
     real pole_d2_hz;
     real a3;           // 1/V^2
+    real sat_v;        // V at the pin, the bound of the saturation after the cubic
+    real sat_order;    // sharpness of the saturation
     real noise;        // V/sqrt(Hz) at the output, one-sided
     real ripple_gain;  // V/V
     real rin_ohm;
@@ -106,7 +108,8 @@ package lna_params_pkg;
     keys = '{
       "gain_d1_hp", "gain_d1_lp", "pole_d1_hz_hp", "pole_d1_hz_lp",
       "gain_d2_hp", "gain_d2_lp", "pole_d2_hz_hp", "pole_d2_hz_lp",
-      "a3_hp", "a3_lp", "noise_hp", "noise_lp",
+      "a3_hp", "a3_lp", "sat_v_hp", "sat_v_lp", "sat_order_hp", "sat_order_lp",
+      "noise_hp", "noise_lp",
       "ripple_gain_hp", "ripple_gain_lp",
       "rin_ohm_hp", "rin_ohm_lp", "cin_f_hp", "cin_f_lp",
       "delay_s_hp", "delay_s_lp", "entry_delay_s_hp", "entry_delay_s_lp",
@@ -124,7 +127,7 @@ package lna_params_pkg;
   // Keys that must be above zero, and those that may also be zero.
   function automatic bit must_be_positive(string key);
     return key.substr(0, 3) == "pole" || key.substr(0, 2) == "rin" || key.substr(0, 2) == "cin"
-        || key == "rs_ohm" || key == "ls_h";
+        || key.substr(0, 2) == "sat" || key == "rs_ohm" || key == "ls_h";
   endfunction
 
   function automatic bit must_not_be_negative(string key);
@@ -189,6 +192,8 @@ package lna_params_pkg;
     params.high.gain_d2 = values["gain_d2_hp"];
     params.high.pole_d2_hz = values["pole_d2_hz_hp"];
     params.high.a3 = values["a3_hp"];
+    params.high.sat_v = values["sat_v_hp"];
+    params.high.sat_order = values["sat_order_hp"];
     params.high.noise = values["noise_hp"];
     params.high.ripple_gain = values["ripple_gain_hp"];
     params.high.rin_ohm = values["rin_ohm_hp"];
@@ -202,6 +207,8 @@ package lna_params_pkg;
     params.low.gain_d2 = values["gain_d2_lp"];
     params.low.pole_d2_hz = values["pole_d2_hz_lp"];
     params.low.a3 = values["a3_lp"];
+    params.low.sat_v = values["sat_v_lp"];
+    params.low.sat_order = values["sat_order_lp"];
     params.low.noise = values["noise_lp"];
     params.low.ripple_gain = values["ripple_gain_lp"];
     params.low.rin_ohm = values["rin_ohm_lp"];

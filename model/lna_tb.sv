@@ -28,12 +28,16 @@ module lna_tb;
   real v_ripple = 0.0;
   logic mode = 1'b1;
   real tone_hz[2];
+  real tone_scale[2] = '{1.0, 1.0};  // of each tone's amplitude
   int tone_count = 0;
   real pin_amp = 0.0;
   real emf_amp = 0.0;
   real ripple_amp = 0.0;
   bit quiet_from_source = 1'b0;  // noiseless model driven by the noiseless input network
   bit noisy_source = 1'b0;       // both models driven by the noisy input network
+  bit inject_pin = 1'b0;         // bad_value in place of x_pin
+  bit inject_emf = 1'b0;         // bad_value in place of emf
+  real bad_value = 0.0;
   longint sample = 0;
 
   // MODELS
@@ -109,9 +113,11 @@ module lna_tb;
 
     time_s = (sample + 0.5) * STEP_S;
     wave = 0.0;
-    for (int index = 0; index < tone_count; index++) wave += $cos(2.0 * PI * tone_hz[index] * time_s);
-    x_pin = pin_amp * wave;
-    emf = emf_amp * wave;
+    for (int index = 0; index < tone_count; index++) begin
+      wave += tone_scale[index] * $cos(2.0 * PI * tone_hz[index] * time_s);
+    end
+    x_pin = inject_pin ? bad_value : pin_amp * wave;
+    emf = inject_emf ? bad_value : emf_amp * wave;
     v_ripple = ripple_amp * $cos(2.0 * PI * tone_hz[0] * time_s);
 
     #(STEP_PS);
@@ -127,6 +133,7 @@ module lna_tb;
   real amplitude_y[4];
   real amplitude_x[4];
   real phase_y_deg[4];
+  real window_peak;  // largest |y_quiet| over the window
 
   task automatic measure(real hz[4], int count, int samples);
     real sum_y_re[4];
@@ -142,7 +149,10 @@ module lna_tb;
       sum_x_re[index] = 0.0;
       sum_x_im[index] = 0.0;
     end
+    window_peak = 0.0;
     repeat (samples) begin
+      if (y_quiet > window_peak) window_peak = y_quiet;
+      if (-y_quiet > window_peak) window_peak = -y_quiet;
       time_s = sample * STEP_S;
       for (int index = 0; index < count; index++) begin
         angle = 2.0 * PI * hz[index] * time_s;
@@ -287,6 +297,7 @@ module lna_tb;
     measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
     report("gain_src_db", decibel(amplitude_y[0] / amp_v, "output at freq_hz"));
     report("pin_gain_db", decibel(amplitude_x[0] / amp_v, "pin voltage at freq_hz"));
+    report("peak_v", window_peak);
   endtask
 
   // Tone levels of the last window in dBV: the weaker tone, then the larger IM3 product.
@@ -550,6 +561,108 @@ module lna_tb;
     report("peak_v", peak);
   endtask
 
+  // A tone from the source at amp_v, then a blocker of blocker_v at blocker_hz beside it.
+  // The window holds whole periods of the tones' spacing, so each tone is a whole bin.
+  task automatic run_blocker();
+    real hz[4];
+    real blocker_hz;
+    real blocker_v;
+    real alone;
+    real blocked;
+    int samples;
+
+    blocker_hz = real_arg("blocker_hz", 2.4e9);
+    blocker_v = real_arg("blocker_v", 0.0);
+    check_frequency("blocker_hz", blocker_hz);
+    if (!(blocker_v > 0.0)) $fatal(1, "+blocker_v=%g must be above 0", blocker_v);
+    if (blocker_hz == freq_hz) $fatal(1, "+blocker_hz must differ from freq_hz");
+    hz[0] = freq_hz;
+    hz[1] = blocker_hz;
+    tone_hz[0] = freq_hz;
+    tone_hz[1] = blocker_hz;
+    tone_count = 2;
+    tone_scale[1] = 0.0;
+    emf_amp = amp_v;
+    quiet_from_source = 1'b1;
+    samples = whole_periods(blocker_hz > freq_hz ? blocker_hz - freq_hz : freq_hz - blocker_hz, WINDOW_S);
+
+    settle(SETTLE_S);
+    measure(hz, 2, samples);
+    alone = decibel(amplitude_y[0] / amp_v, "output at freq_hz");
+
+    tone_scale[1] = blocker_v / amp_v;
+    settle(SETTLE_S);
+    measure(hz, 2, samples);
+    blocked = decibel(amplitude_y[0] / amp_v, "output at freq_hz with the blocker");
+
+    report("gain_db", alone);
+    report("gain_blocked_db", blocked);
+    report("change_db", blocked - alone);
+    report("blocker_out_v", amplitude_y[1]);
+  endtask
+
+  // A tone, then bad_s of samples that are not finite on the pin (+target=lna) or on the
+  // source EMF (+target=input), then a watch of WINDOW_S. recovery_s runs from the last bad
+  // sample to the last output that is not finite, and is 0 when every output stayed finite.
+  task automatic run_bad();
+    real hz[4];
+    string target;
+    string kind;
+    int bad_steps;
+    longint last_bad;
+    longint last_nonfinite;
+    longint nonfinite;
+
+    target = "lna";
+    void'($value$plusargs("target=%s", target));
+    kind = "nan";
+    void'($value$plusargs("bad=%s", kind));
+    case (kind)
+      "nan": bad_value = $bitstoreal(64'h7ff8_0000_0000_0000);
+      "inf": bad_value = $bitstoreal(64'h7ff0_0000_0000_0000);
+      "-inf": bad_value = $bitstoreal(64'hfff0_0000_0000_0000);
+      default: $fatal(1, "+bad=%s is not one of nan inf -inf", kind);
+    endcase
+    bad_steps = int'($floor(real_arg("bad_s", 10.0e-12) / STEP_S + 0.5));
+    if (bad_steps < 1) $fatal(1, "+bad_s must give at least one step");
+
+    hz[0] = freq_hz;
+    tone_hz[0] = freq_hz;
+    tone_count = 1;
+    if (target == "lna") pin_amp = amp_v;
+    else if (target == "input") begin
+      emf_amp = amp_v;
+      quiet_from_source = 1'b1;
+    end else $fatal(1, "+target=%s is not one of lna input", target);
+    settle(SETTLE_S);
+
+    if (target == "lna") inject_pin = 1'b1;
+    else inject_emf = 1'b1;
+    repeat (bad_steps) advance();
+    inject_pin = 1'b0;
+    inject_emf = 1'b0;
+    last_bad = sample - 1;
+
+    // The output stands for the step before the testbench acts, so the watch starts one
+    // step after the last bad sample.
+    last_nonfinite = last_bad;
+    nonfinite = 0;
+    repeat (whole_periods(freq_hz, WINDOW_S)) begin
+      advance();
+      if (!lna_is_finite(y_quiet)) begin
+        nonfinite++;
+        last_nonfinite = sample - 1;
+      end
+    end
+    measure(hz, 1, whole_periods(freq_hz, WINDOW_S));
+
+    report("bad_steps", bad_steps);
+    report("nonfinite_steps", nonfinite);
+    report("recovery_s", (last_nonfinite - last_bad) * STEP_S);
+    report("finite_end", lna_is_finite(y_quiet));
+    report("gain_db", decibel(amplitude_y[0] / amp_v, "output at freq_hz after the bad samples"));
+  endtask
+
   // MAIN
   initial begin
     string path;
@@ -561,10 +674,11 @@ module lna_tb;
     params = lna_read_params(path);
     if (!$value$plusargs("test=%s", test)) $fatal(1, "+test=NAME is required");
     case (test)
-      "tone", "source", "twotone", "density", "nf", "ripple", "mode", "entry", "pulse", "peak": ;
+      "tone", "source", "twotone", "density", "nf", "ripple", "mode", "entry", "pulse", "peak", "blocker",
+          "bad": ;
       default: begin
-        $fatal(1, "+test=%s is not one of tone source twotone density nf ripple mode entry pulse peak",
-               test);
+        $fatal(1, "+test=%s is not one of tone source twotone density nf ripple mode entry pulse peak %s",
+               test, "blocker bad");
       end
     endcase
 
@@ -597,6 +711,8 @@ module lna_tb;
       "mode": run_mode(mode);
       "entry": run_entry(mode);
       "pulse": run_pulse(mode);
+      "blocker": run_blocker();
+      "bad": run_bad();
       default: run_peak();
     endcase
     $finish;

@@ -513,6 +513,164 @@ test model-8.17 {delay longer than the model keeps} -body {
     fails [variant flat {^delay_s_hp .*} {delay_s_hp 2e-9}] "*delay_s_hp = 2e-09 s is longer than the 1022 steps*" +test=tone
 } -result {}
 
+# LARGE-SIGNAL CHARACTERISTIC
+# The fundamental of 1.5 s(c(A cos t)) over one period, with c the held cubic and s the
+# saturation c / (1 + |c / v|^(2 p))^(1 / (2 p)).
+proc saturated_gain_db {amplitude a3 satV order} {
+    set limit [expr {$a3 != 0 ? sqrt(1.0 / (3.0 * abs($a3))) : 1e9}]
+    set sum 0.0
+    set points 20000
+    for {set index 0} {$index < $points} {incr index} {
+        set angle [expr {2 * acos(-1) * ($index + 0.5) / $points}]
+        set x [expr {max(-$limit, min($limit, $amplitude * cos($angle)))}]
+        set c [expr {$x + $a3 * $x ** 3}]
+        set s [expr {$c / (1.0 + abs($c / $satV) ** (2.0 * $order)) ** (1.0 / (2.0 * $order))}]
+        set sum [expr {$sum + 1.5 * $s * cos($angle)}]
+    }
+    db [expr {2.0 * $sum / $points / $amplitude}]
+}
+
+foreach {number amplitude} {1 0.02 2 0.1 3 0.3} {
+    test model-10.$number "saturation alone at $amplitude V, high mode" -body {
+        compare [figures [case saturated] +test=tone +amp_v=$amplitude] \
+            [list gain_db [saturated_gain_db $amplitude 0.0 0.1 2.0] 0.01]
+    } -result {}
+}
+
+foreach {number amplitude} {4 0.02 5 0.04 6 0.1} {
+    test model-10.$number "expansive cubic and saturation at $amplitude V, low-power mode" -body {
+        compare [figures [case saturated] +test=tone +amp_v=$amplitude +mode=0] \
+            [list gain_db [saturated_gain_db $amplitude 133.333333333 0.05 3.0] 0.01]
+    } -result {}
+}
+
+test model-10.7 {saturation of order 2 leaves the cubic's intercept} -body {
+    set path [variant cubic {^sat_v_hp .*} {sat_v_hp 0.5} {^sat_v_lp .*} {sat_v_lp 0.5}]
+    concat [compare [figures $path +test=twotone +amp_v=2e-3] [list iip3_pin_dbv -20.0 0.15]] \
+        [compare [figures $path +test=twotone +amp_v=2e-3 +mode=0] [list iip3_pin_dbv -20.0 0.15]]
+} -result {}
+
+# The output stays within 1.5 sat_v at 30 times the bound, for both signs of a3 in both modes.
+set overdriven [list saturated {^a3_hp .*} {a3_hp -133.333333333}]
+
+test model-10.8 {overdrive bounded, no cubic} -body {
+    set peak [dict get [figures [case saturated] +test=peak +amp_v=3.0] peak_v]
+    list [expr {$peak <= 1.5 * 0.1}] [expr {$peak > 0.99 * 1.5 * 0.1 / 2 ** 0.25}]
+} -result {1 1}
+
+test model-10.9 {overdrive bounded, expansive cubic} -body {
+    set peak [dict get [figures [case saturated] +test=peak +amp_v=3.0 +mode=0] peak_v]
+    list [expr {$peak <= 1.5 * 0.05}] [expr {$peak > 0.95 * 1.5 * 0.05}]
+} -result {1 1}
+
+# The compressive cubic holds at 2/3 of 0.05 V, which the saturation then takes down.
+test model-10.10 {overdrive bounded, compressive cubic} -body {
+    set held [expr {0.1 / 3.0}]
+    compare [figures [variant {*}$overdriven] +test=peak +amp_v=3.0] \
+        [list peak_v [expr {1.5 * $held / (1.0 + ($held / 0.1) ** 4) ** 0.25}] 1e-9]
+} -result {}
+
+test model-10.11 {compressive cubic and saturation from the source} -body {
+    set small [dict get [figures [variant {*}$overdriven] +test=source +amp_v=2e-3] gain_src_db]
+    set large [dict get [figures [variant {*}$overdriven] +test=source +amp_v=0.2] gain_src_db]
+    compare [dict create loss [expr {$small - $large}]] \
+        [list loss [expr {[saturated_gain_db 1e-3 -133.333333333 0.1 2.0] - [saturated_gain_db 0.1 -133.333333333 0.1 2.0]}] 0.03]
+} -result {}
+
+test model-10.12 {missing saturation bound} -body {
+    fails [variant saturated {^sat_v_hp .*\n} {}] "*.txt: key sat_v_hp is missing*" +test=tone
+} -result {}
+
+test model-10.13 {missing saturation order} -body {
+    fails [variant saturated {^sat_order_lp .*\n} {}] "*.txt: key sat_order_lp is missing*" +test=tone
+} -result {}
+
+test model-10.14 {file of the previous revision, without the saturation} -body {
+    set path [variant saturated {^sat_v_hp .*\n} {} {^sat_v_lp .*\n} {} {^sat_order_hp .*\n} {} {^sat_order_lp .*\n} {}]
+    fails $path "*.txt: key sat_v_hp is missing*" +test=tone
+} -result {}
+
+test model-10.15 {saturation bound at zero} -body {
+    fails [variant saturated {^sat_v_lp .*} {sat_v_lp 0}] "*line 15: key sat_v_lp must be above 0*" +test=tone
+} -result {}
+
+test model-10.16 {garbled saturation order} -body {
+    fails [variant saturated {^sat_order_hp .*} {sat_order_hp 2,5}] \
+        {*line 16: key sat_order_hp value "2,5" is not a finite number*} +test=tone
+} -result {}
+
+# BLOCKER
+# A 1 mV tone beside a blocker of B at the pin gains 1 + 3/2 a3 B^2. The pin sees emf/2.
+proc desensitized {a3 blocker} {
+    db [expr {1 + 1.5 * $a3 * (0.5 * $blocker) ** 2}]
+}
+
+test model-11.1 {blocker on a compressive cubic} -body {
+    compare [figures [case cubic] +test=blocker +amp_v=1e-3 +blocker_v=0.05] \
+        [list change_db [desensitized -133.333333333 0.05] 0.01 gain_db [db 0.75] 0.03]
+} -result {}
+
+test model-11.2 {blocker on an expansive cubic} -body {
+    compare [figures [case cubic] +test=blocker +amp_v=1e-3 +blocker_v=0.05 +mode=0] \
+        [list change_db [desensitized 133.333333333 0.05] 0.01]
+} -result {}
+
+test model-11.3 {blocker at another frequency} -body {
+    compare [figures [case cubic] +test=blocker +amp_v=1e-3 +blocker_v=0.05 +blocker_hz=2.2e9] \
+        [list change_db [desensitized -133.333333333 0.05] 0.01]
+} -result {}
+
+test model-11.4 {blocker on the expansive cubic past the saturation} -body {
+    set got [figures [case saturated] +test=blocker +amp_v=1e-3 +blocker_v=0.3 +mode=0]
+    expr {[dict get $got change_db] < -1.0}
+} -result {1}
+
+test model-11.5 {blocker without its level} -body {
+    fails [case cubic] "*+blocker_v=0 must be above 0*" +test=blocker
+} -result {}
+
+# BAD INPUT SAMPLES
+# Runs a bad-sample test and returns its figures with the count of warnings that name the
+# instance and the bad value.
+proc bad_samples {params instance value args} {
+    lassign [run_testbench $params +test=bad +bad=$value {*}$args] status output
+    if {$status != 0} {
+        return -code error "exit $status: $output"
+    }
+    set result [dict create warnings 0]
+    foreach line [split $output \n] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name number]} {
+            dict set result $name $number
+        } elseif {[string match "*%Warning*lna_tb.$instance.*= $value at *not finite*" $line]} {
+            dict incr result warnings
+        }
+    }
+    return $result
+}
+
+set clean [list lna [dict get [figures [case bench_tt] +test=tone] gain_db] \
+    input [dict get [figures [case bench_tt] +test=source] gain_src_db]]
+set serial 0
+foreach target {lna input} instance {quiet clean_input} {
+    foreach value {nan inf -inf} {
+        foreach bad_s {1e-12 1e-9} {
+            test model-12.[incr serial] "$value on $target for $bad_s s, bench parameters" -body {
+                set got [bad_samples [case bench_tt] $instance $value +target=$target +bad_s=$bad_s]
+                concat [compare $got [list warnings 1 0 finite_end 1 0 gain_db [dict get $clean $target] 0.001]] \
+                    [expr {[dict get $got recovery_s] <= 2e-9 ? "" : "recovery_s = [dict get $got recovery_s]"}]
+            } -result {}
+        }
+    }
+}
+
+test model-12.13 {bad samples through the noisy input as well} -body {
+    dict get [bad_samples [case flat] noisy_input nan +target=input +bad_s=1e-9] warnings
+} -result {1}
+
+test model-12.14 {unknown kind of bad sample} -body {
+    fails [case flat] "*+bad=zero is not one of nan inf -inf*" +test=bad +bad=zero
+} -result {}
+
 # IIP3 SWEEP
 proc sweep {params output} {
     if {![file executable $::testbench]} {

@@ -285,5 +285,77 @@ test model_fit-6.7 {frequency missing from the sweep} -body {
     fails {index_of {1e9 2e9} 1.8e9} {*no point at 1.8 GHz*}
 } -result {}
 
+# LARGE-SIGNAL FIT
+test model_fit-7.1 {held cubic below and beyond its hold} -body {
+    near [result {
+        puts [list [held_cubic 0.01 -133.333333333] [held_cubic 0.2 -133.333333333] \
+            [held_cubic -0.2 133.333333333] [held_cubic 5.0 0.0]]
+    }] [list [expr {0.01 - 133.333333333e-6}] [expr {0.1 / 3}] [expr {-0.2 / 3}] 5.0] 1e-9
+} -result {}
+
+test model_fit-7.2 {saturation at its bound and far beyond} -body {
+    near [result {puts [list [saturated 0.1 0.1 2.0] [saturated -100.0 0.1 2.0] [saturated 1e-9 0.1 2.0]]}] \
+        [list [expr {0.1 / 2 ** 0.25}] -0.1 1e-9] 1e-6
+} -result {}
+
+# A hard limit at L driven by A has the gain 2/pi (asin(r) + r sqrt(1 - r^2)), r = L/A. A
+# high order comes close to it.
+test model_fit-7.3 {describing gain of a near hard limit} -body {
+    set ratio 0.5
+    set exact [expr {2 / acos(-1) * (asin($ratio) + $ratio * sqrt(1 - $ratio ** 2))}]
+    near [result {puts [describing_gain 0.2 0.0 0.1 60.0]}] [list $exact] 0.01
+} -result {}
+
+test model_fit-7.4 {describing gain of a small cubic} -body {
+    near [result {puts [describing_gain 0.01 -100.0 1000.0 2.0]}] [list [expr {1 - 0.75 * 100 * 1e-4}]] 1e-6
+} -result {}
+
+# Rs 50 ohm into Rin 50 ohm gives 1/2, with Cin and Ls resonant at 2 GHz.
+test model_fit-7.5 {pin transfer at resonance and off it} -body {
+    set ls 1e-9
+    set cin [expr {1.0 / ((2 * acos(-1) * 2e9) ** 2 * $ls)}]
+    near [result "puts \[list \[pin_transfer 2e9 50 50 $cin $ls 0\] \[pin_transfer 1e9 50 1e12 $cin 1e3 0\]\]"] \
+        [list 0.5 [expr {1.0 / hypot(1, 50 * 2 * acos(-1) * 1e9 * $cin)}]] 1e-6
+} -result {}
+
+test model_fit-7.6 {golden search of a parabola} -body {
+    near [result {puts [lindex [golden {apply {{x} {expr {($x - 0.3) ** 2}}}} -1.0 2.0 40] 0]}] {0.3} 1e-6
+} -result {}
+
+# Losses made by the model's own characteristic at the bench's levels give back its bound
+# and order, with a compressive and with an expansive cubic.
+set synthetic {
+    set levels {-30 -15 -11 -9 -7 -5 -3 -1 1}
+    set pins [lmap level $levels {expr {0.5 * sqrt(0.4 * 10 ** ($level / 10.0))}}]
+}
+
+test model_fit-7.7 {fit recovers the bound and order, compressive cubic} -body {
+    near [result "$synthetic
+        set targets \[model_losses \$pins -6.5 0.12 2.5\]
+        puts \[fit_saturation \$pins \$targets -6.5 test\]"] {0.12 2.5 0.0} 2e-3
+} -result {}
+
+test model_fit-7.8 {fit recovers the bound and order, expansive cubic} -body {
+    near [result "$synthetic
+        set targets \[model_losses \$pins 1.6 0.1 4.0\]
+        puts \[fit_saturation \$pins \$targets 1.6 test\]"] {0.1 4.0 0.0} 5e-3
+} -result {}
+
+test model_fit-7.9 {fitted losses of a compressive cubic} -body {
+    set got [result "$synthetic
+        set targets \[model_losses \$pins -6.5 0.12 2.5\]
+        lassign \[fit_saturation \$pins \$targets -6.5 test\] bound order
+        puts \[lmap a \[model_losses \$pins -6.5 \$bound \$order\] b \$targets {expr {\$a - \$b}}\]"]
+    near $got {0 0 0 0 0 0 0 0 0} 1e-3
+} -result {}
+
+test model_fit-7.10 {too few levels} -body {
+    fails {fit_saturation {0.01 0.1} {0 1} -1.0 test} {*three or more levels*}
+} -result {}
+
+test model_fit-7.11 {pin amplitude of zero} -body {
+    fails {fit_saturation {0.0 0.1 0.2} {0 1 2} -1.0 test} {*pin amplitude 0.0 V is not above 0*}
+} -result {}
+
 file delete -force $scratch
 cleanupTests

@@ -4,6 +4,7 @@ set script_name {model.tcl}
 set scripts [file dirname [file dirname [file normalize [info script]]]]
 source [file join $scripts lib post_common.tcl]
 source [file join $scripts lib fourier.tcl]
+source [file join $scripts lib compression.tcl]
 source [file join $scripts model model_fit.tcl]
 
 # ENVIRONMENT
@@ -184,26 +185,63 @@ proc start_logged {log args} {
     open |[list sh -c {exec "$@" > "$0" 2>&1} $log {*}$args] r
 }
 
-# Starts one deck in the run folder.
-proc start_deck {name title mode body} {
+# The same, with sh kept as the pipe's writer until the command ends, so the channel
+# reaches its end only then.
+proc start_watched {log args} {
+    open |[list sh -c {"$@" > "$0" 2>&1; exit $?} $log {*}$args] r
+}
+
+# DECK POOL
+# At most three decks run at once. A deck's channel turns readable at its end, which the
+# event loop notes, so a new deck waits for whichever ends first.
+set deckLimit 3
+set decksRunning {}
+
+proc deck_ended {channel} {
+    read $channel
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        set ::decksRunning [lsearch -all -inline -not -exact $::decksRunning $channel]
+        set ::deckEnded $channel
+    }
+}
+
+proc wait_for_slot {} {
+    while {[llength $::decksRunning] >= $::deckLimit} {
+        vwait ::deckEnded
+    }
+}
+
+# Starts one deck in the run folder, or in a folder of its own below it when the deck's
+# text names its files without a prefix.
+proc start_deck {name title mode body {subfolder ""}} {
     global folder
     set body [string map [list @PREFIX@ $name] $body]
-    set path [file join $folder $name.sp]
+    set where [file join $folder $subfolder]
+    file mkdir $where
+    set path [file join $where $name.sp]
     set channel [open $path w]
     puts -nonewline $channel [deck_text $title $mode $body]
     close $channel
 
-    set log [file join $folder $name.log]
+    wait_for_slot
+    set log [file join $where $name.log]
     set here [pwd]
-    cd $folder
-    set channel [start_logged $log ngspice -b $path]
+    cd $where
+    set channel [start_watched $log ngspice -b $path]
     cd $here
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list deck_ended $channel]
+    lappend ::decksRunning $channel
     list $channel $path $log
 }
 
 # Waits for a deck and returns its "name = number" lines as a dict.
 proc finish_deck {run} {
     lassign $run channel path log
+    fileevent $channel readable {}
+    set ::decksRunning [lsearch -all -inline -not -exact $::decksRunning $channel]
+    fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         fail "ngspice failed on $path ($message), see $log"
     }
@@ -235,6 +273,19 @@ foreach mode {lp hp} pin {"pwl(0 {vdd} 0.1u {vdd} 0.101u 0)" "pwl(0 0 0.1u 0 0.1
         edge {rise fall} last {7.1u 4.1u} stop {7.6u 4.6u} label {"low at 0.1 us" "high at 0.1 us"} {
     set body [string map [list @EDGE@ $edge @LAST@ $last @STOP@ $stop] [string cat $blocks $entry]]
     lappend entryRuns [start_deck entry_$mode "model blocks: mode pin $label" $pin $body]
+}
+
+# COMPRESSION
+# The whole circuit runs the compression bench's own stimulus and measurement
+# (benches/lib/compress.sp), each mode in its own folder because the text names its files.
+set compressBody "
+xdut rfin outp outn mode iref vdd 0 lna
+.include [file join $root benches lib compress.sp]
+"
+set compressRuns {}
+foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
+    lappend compressRuns [start_deck compress_$mode "model comparison: single-tone compression, $label" \
+            "{$level*vdd}" $compressBody compress_$mode]
 }
 
 # BLOCK RUNS AND PARAMETERS
@@ -342,13 +393,81 @@ foreach mode {lp hp} run $entryRuns {
     dict set parameters entry_delay_s_$mode [dict get $figures msw_s]
 }
 
+# LARGE-SIGNAL FIT
+# The transistors' gain loss against level is fitted with the saturation after the model's
+# cubic, at the pin amplitudes that the model's linear input network gives at 2 GHz, so
+# the pin's own compression is folded into the saturation.
+foreach mode {hp lp} run $compressRuns label {"high mode" "low-power mode"} {
+    finish_deck $run
+    set where [file join $folder compress_$mode]
+    set settings [read_compression_settings [file join $where compress.txt]]
+    set steps [compression_steps [file join $where compress_wave.txt] $settings]
+    set losses [gain_losses $steps]
+    set p1db [input_p1db $losses]
+    dict set spice compress_levels_$mode [lmap pair $losses {lindex $pair 0}]
+    dict set spice compress_losses_$mode $losses
+    dict set spice p1db_spice_${mode}_dbm $p1db
+    dict set spice loss3_spice_${mode}_db [loss_at $losses [expr {$p1db + 3.0}]]
+    dict set spice peak_spice_${mode}_v [lindex $steps end 3]
+
+    lassign [dict get $settings check] start stop
+    set wave [file join $where compress_wave.txt]
+    set frequency [dict get $settings freq_hz]
+    set checkGain [expr {20 * log10([lindex [amplitudes_of $wave $start $stop $frequency vout] 0] \
+            / [lindex [amplitudes_of $wave $start $stop $frequency vsrc] 0])}]
+    dict set spice compress_settle_${mode}_db [expr {[lindex $steps end 1] - $checkGain}]
+
+    set transfer [pin_transfer $frequency [dict get $parameters rs_ohm] [dict get $parameters rin_ohm_$mode] \
+            [dict get $parameters cin_f_$mode] [dict get $parameters ls_h] [dict get $parameters ls_ohm]]
+    set pins [lmap pair $losses {expr {$transfer * [emf_of_dbm [lindex $pair 0] [dict get $settings rs_ohm]]}}]
+    set targets [lmap pair $losses {lindex $pair 1}]
+    lassign [fit_saturation $pins $targets [dict get $parameters a3_$mode] $label] satV order rms
+    dict set parameters sat_v_$mode $satV
+    dict set parameters sat_order_$mode $order
+    dict set spice sat_fit_rms_${mode}_db $rms
+}
+
+# BLOCKER DECKS
+# A -40 dBm tone at 2 GHz, and from 5 ns on a 2.4 GHz blocker at the transistors' input
+# P1dB of the mode. Both start at a zero, and each window holds whole periods of both tones.
+# The second window with the blocker is the settling check. Typical corner only.
+set blockerRuns {}
+set wantedDbm -40.0
+if {$corner eq "tt"} {
+    foreach mode {hp lp} level {1 0} label {"high mode" "low-power mode"} {
+        set blockerEmf [emf_of_dbm [dict get $spice p1db_spice_${mode}_dbm] 50.0]
+        set body [string map [list @WANTED@ [format %.6g [emf_of_dbm $wantedDbm 50.0]] \
+                @BLOCKER@ [format %.6g $blockerEmf]] {
+xdut rfin outp outn mode iref vdd 0 lna
+vwanted src mid dc 0 sin(0 @WANTED@ 2e9)
+venv env 0 pwl(0 0 5n 0 5.05n @BLOCKER@)
+bblocker mid 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(src)
+tran 10p 12.5n 0 10p
+linearize v(outp) v(outn) v(src)
+let vout = v(outp) - v(outn)
+let vsrc = v(src)
+wrdata @PREFIX@_wave.txt vout vsrc
+.endc
+}]
+        lappend blockerRuns [start_deck blocker_$mode "model comparison: -40 dBm tone with a blocker at P1dB, $label" \
+                "{$level*vdd}" $body]
+    }
+}
+
 # PARAMETER FILE
 set paramsPath [file join $folder model_params.txt]
 set channel [open $paramsPath w]
 puts $channel "# Written by scripts/model/model.tcl from the block runs at corner $corner."
 foreach mode {hp lp} {
-    foreach name {gain_d1 pole_d1_hz gain_d2 pole_d2_hz a3 noise ripple_gain rin_ohm cin_f delay_s \
-            entry_delay_s} {
+    foreach name {gain_d1 pole_d1_hz gain_d2 pole_d2_hz a3 sat_v sat_order noise ripple_gain rin_ohm \
+            cin_f delay_s entry_delay_s} {
         puts $channel [format "%s_%s %.9g" $name $mode [dict get $parameters ${name}_$mode]]
     }
 }
@@ -455,6 +574,52 @@ dict set spice model_entry_hp_s [model_figure $figures entry_hp_s]
 set figures [run_model +test=twotone +mode=1 +amp_v=0.01]
 dict set spice model_iip3_hp_dbm [model_figure $figures iip3_dbm]
 
+# COMPRESSION OF THE MODEL
+# The model is driven from the source through its input network at each level of the
+# transistors' run, and its P1dB and loss are read the same way.
+foreach mode {hp lp} level {1 0} {
+    set gains {}
+    foreach dbm [dict get $spice compress_levels_$mode] {
+        set figures [run_model +test=source +mode=$level +freq_hz=2e9 +amp_v=[format %.9g [emf_of_dbm $dbm 50.0]]]
+        lappend gains [list $dbm [model_figure $figures gain_src_db]]
+    }
+    dict set spice peak_${mode}_v [model_figure $figures peak_v]
+    set losses [gain_losses $gains]
+    set p1db [input_p1db $losses]
+    set spiceP1db [dict get $spice p1db_spice_${mode}_dbm]
+    dict set spice p1db_${mode}_dbm $p1db
+    dict set spice p1db_err_${mode}_db [expr {abs($p1db - $spiceP1db)}]
+    set loss3 [loss_at $losses [expr {$spiceP1db + 3.0}]]
+    dict set spice loss3_${mode}_db $loss3
+    dict set spice loss3_err_${mode}_db [expr {abs($loss3 - [dict get $spice loss3_spice_${mode}_db])}]
+}
+
+# BLOCKER
+# The wanted tone's gain over 2.5 to 5 ns alone, and over 7.5 to 10 ns with the blocker.
+foreach mode {hp lp} level {1 0} run $blockerRuns {
+    finish_deck $run
+    set wave [file join $folder blocker_${mode}_wave.txt]
+    set gain {}
+    foreach {start stop} {2.5e-9 5e-9 7.5e-9 10e-9 10e-9 12.5e-9} {
+        lassign [amplitudes_of $wave $start $stop 2e9 vout] output
+        lassign [amplitudes_of $wave $start $stop 2e9 vsrc] source
+        lappend gain [expr {[amplitude_db $output "$wave: output at 2 GHz"] - [amplitude_db $source "$wave: source at 2 GHz"]}]
+    }
+    set change [expr {[lindex $gain 1] - [lindex $gain 0]}]
+    dict set spice blocker_spice_${mode}_db $change
+    dict set spice blocker_settle_${mode}_db [expr {[lindex $gain 2] - [lindex $gain 1]}]
+
+    set figures [run_model +test=blocker +mode=$level +freq_hz=2e9 +amp_v=[format %.9g [emf_of_dbm $wantedDbm 50.0]] \
+            +blocker_hz=2.4e9 +blocker_v=[format %.9g [emf_of_dbm [dict get $spice p1db_spice_${mode}_dbm] 50.0]]]
+    set model [model_figure $figures change_db]
+    dict set spice blocker_${mode}_db $model
+    dict set spice blocker_err_${mode}_db [expr {abs($model - $change)}]
+    if {$change == 0} {
+        fail "$wave: the blocker leaves the transistors' gain exactly unchanged, so no sign can be compared"
+    }
+    dict set spice blocker_ratio_$mode [expr {$model / $change}]
+}
+
 # REPORT
 puts [format "gain_err_db = %.6f" [dict get $spice gain_err_hp_db]]
 puts [format "gain_err_lp_db = %.6f" [dict get $spice gain_err_lp_db]]
@@ -479,3 +644,24 @@ puts [format "vb2_rise_us = %.4f" [expr {1e6 * [dict get $spice vb2_s_hp]}]]
 puts [format "model_entry_lp_us = %.4f" [expr {1e6 * [dict get $spice model_entry_lp_s]}]]
 puts [format "model_entry_hp_ns = %.3f" [expr {1e9 * [dict get $spice model_entry_hp_s]}]]
 puts [format "iip3_hp_dbm = %.6f" [dict get $spice model_iip3_hp_dbm]]
+foreach mode {hp lp} {
+    puts [format "p1db_%s_dbm = %.4f" $mode [dict get $spice p1db_${mode}_dbm]]
+    puts [format "p1db_spice_%s_dbm = %.4f" $mode [dict get $spice p1db_spice_${mode}_dbm]]
+    puts [format "p1db_err_%s_db = %.4f" $mode [dict get $spice p1db_err_${mode}_db]]
+    puts [format "loss3_%s_db = %.4f" $mode [dict get $spice loss3_${mode}_db]]
+    puts [format "loss3_spice_%s_db = %.4f" $mode [dict get $spice loss3_spice_${mode}_db]]
+    puts [format "loss3_err_%s_db = %.4f" $mode [dict get $spice loss3_err_${mode}_db]]
+    puts [format "peak_%s_v = %.4f" $mode [dict get $spice peak_${mode}_v]]
+    puts [format "peak_spice_%s_v = %.4f" $mode [dict get $spice peak_spice_${mode}_v]]
+    puts [format "sat_v_%s = %.6g" $mode [dict get $parameters sat_v_$mode]]
+    puts [format "sat_order_%s = %.4f" $mode [dict get $parameters sat_order_$mode]]
+    puts [format "sat_fit_rms_%s_db = %.4f" $mode [dict get $spice sat_fit_rms_${mode}_db]]
+    puts [format "compress_settle_%s_db = %.4f" $mode [dict get $spice compress_settle_${mode}_db]]
+    if {$corner eq "tt"} {
+        puts [format "blocker_%s_db = %.4f" $mode [dict get $spice blocker_${mode}_db]]
+        puts [format "blocker_spice_%s_db = %.4f" $mode [dict get $spice blocker_spice_${mode}_db]]
+        puts [format "blocker_err_%s_db = %.4f" $mode [dict get $spice blocker_err_${mode}_db]]
+        puts [format "blocker_ratio_%s = %.4f" $mode [dict get $spice blocker_ratio_$mode]]
+        puts [format "blocker_settle_%s_db = %.4f" $mode [dict get $spice blocker_settle_${mode}_db]]
+    }
+}

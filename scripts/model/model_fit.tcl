@@ -235,3 +235,135 @@ proc third_order {x1 x2 tone lower upper linearLower linearUpper} {
     set a3 [expr {[lindex $mean 0] < 0 ? -[cabs $mean] : [cabs $mean]}]
     list $a3 [expr {atan2([lindex $mean 1], [lindex $mean 0]) * 180 / acos(-1)}]
 }
+
+# LARGE-SIGNAL CHARACTERISTIC
+# The model holds x + a3 x^3 beyond sqrt(1/(3 |a3|)) and then saturates it as
+# c / (1 + |c / v|^(2 p))^(1 / (2 p)), as model/lna.sv does.
+proc held_cubic {x a3} {
+    if {$a3 != 0} {
+        set limit [expr {sqrt(1.0 / (3.0 * abs($a3)))}]
+        set x [expr {max(-$limit, min($limit, $x))}]
+    }
+    expr {$x + $a3 * $x * $x * $x}
+}
+
+proc saturated {value satV order} {
+    set ratio [expr {abs($value / $satV)}]
+    if {$ratio < 1e-6} {
+        return $value
+    }
+    set power [expr {2.0 * $order}]
+    expr {$value / (1.0 + $ratio ** $power) ** (1.0 / $power)}
+}
+
+# Fundamental over amplitude of the characteristic driven by A cos(theta). It is odd and
+# symmetric about a quarter period, so the midpoint rule runs over that quarter alone.
+set describingPoints 48
+proc describing_gain {amplitude a3 satV order} {
+    global describingPoints
+    set step [expr {acos(-1) / 2.0 / $describingPoints}]
+    set sum 0.0
+    for {set index 0} {$index < $describingPoints} {incr index} {
+        set cosine [expr {cos(($index + 0.5) * $step)}]
+        set sum [expr {$sum + [saturated [held_cubic [expr {$amplitude * $cosine}] $a3] $satV $order] * $cosine}]
+    }
+    expr {4.0 / acos(-1) * $sum * $step / $amplitude}
+}
+
+# |v(rfin) / emf| of the model's input network at one frequency: rs in series, then Rin,
+# Cin and Ls with its loss in parallel to ground.
+proc pin_transfer {frequency rs rin cin ls lsOhm} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set admittance [cadd [list [expr {1.0 / $rin}] [expr {$omega * $cin}]] \
+            [cdiv {1.0 0.0} [list $lsOhm [expr {$omega * $ls}]]]]
+    set shunt [cdiv {1.0 0.0} $admittance]
+    cabs [cdiv $shunt [cadd $shunt [list $rs 0.0]]]
+}
+
+# Model loss against the first level, for {level loss} pairs of the transistors, with pins
+# the pin amplitudes of those levels.
+proc model_losses {pins a3 satV order} {
+    set reference [describing_gain [lindex $pins 0] $a3 $satV $order]
+    lmap pin $pins {expr {20 * log10($reference / [describing_gain $pin $a3 $satV $order])}}
+}
+
+proc loss_misfit {pins targets a3 satV order} {
+    set sum 0.0
+    foreach loss [model_losses $pins $a3 $satV $order] target $targets {
+        set sum [expr {$sum + ($loss - $target) ** 2}]
+    }
+    return $sum
+}
+
+# Golden-section search of a function of one variable over a bracket, with a fixed count.
+proc golden {command low high count} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set leftValue [{*}$command $left]
+    set rightValue [{*}$command $right]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$leftValue <= $rightValue} {
+            set high $right
+            set right $left
+            set rightValue $leftValue
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set leftValue [{*}$command $left]
+        } else {
+            set low $left
+            set left $right
+            set leftValue $rightValue
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set rightValue [{*}$command $right]
+        }
+    }
+    if {$leftValue <= $rightValue} {
+        return [list $left $leftValue]
+    }
+    list $right $rightValue
+}
+
+# The bound as ln(v) in 1 mV to 10 V, best for one order.
+proc best_bound {pins targets a3 order} {
+    golden [list apply {{pins targets a3 order logV} {
+        loss_misfit $pins $targets $a3 [expr {exp($logV)}] $order
+    }} $pins $targets $a3 $order] [expr {log(1e-3)}] [expr {log(10.0)}] 36
+}
+
+# Saturation bound and order fitted to the transistors' gain loss against level by least
+# squares: orders from 1.5 to 10 on a grid, then a golden search around the best. An order
+# below 1.5 would add a third-order term of its own and move small-signal IM3. Returns
+# {sat_v order rms_db}.
+proc fit_saturation {pins targets a3 what} {
+    if {[llength $pins] < 3 || [llength $pins] != [llength $targets]} {
+        fail "$what: the saturation fit needs three or more levels"
+    }
+    foreach pin $pins {
+        if {!($pin > 0)} {
+            fail "$what: pin amplitude $pin V is not above 0"
+        }
+    }
+    set orders {}
+    for {set index 0} {$index <= 16} {incr index} {
+        lappend orders [expr {1.5 * (10.0 / 1.5) ** ($index / 16.0)}]
+    }
+    set best {}
+    foreach order $orders {
+        lassign [best_bound $pins $targets $a3 $order] logV misfit
+        if {$best eq "" || $misfit < [lindex $best 2]} {
+            set best [list $order $logV $misfit]
+        }
+    }
+    set position [lsearch -exact $orders [lindex $best 0]]
+    set low [lindex $orders [expr {max(0, $position - 1)}]]
+    set high [lindex $orders [expr {min(16, $position + 1)}]]
+    lassign [golden [list apply {{pins targets a3 order} {
+        lindex [best_bound $pins $targets $a3 $order] 1
+    }} $pins $targets $a3] $low $high 24] order misfit
+    if {$misfit > [lindex $best 2]} {
+        lassign $best order logV misfit
+    } else {
+        set logV [lindex [best_bound $pins $targets $a3 $order] 0]
+    }
+    list [expr {exp($logV)}] $order [expr {sqrt($misfit / [llength $pins])}]
+}
