@@ -287,8 +287,17 @@ model has these limits:
   band with the drain poles.
 - a3 is memoryless. In the low-power mode the IM3 lies far from the phase of the linear
   response (a3_phase_lp_deg in the bench's log), so a3_lp is a rough figure.
-- The bound of the cubic keeps the output finite, but it is not fitted to the circuit's
-  compression, so beyond about the intercept the model's output is not the transistors'.
+- The saturation is fitted to the gain over the first 2 ns at each level, the onset of
+  a blocker. Under a large tone the circuit's AC-coupled nodes (the follower gates, M2's
+  gate and the port's DC block) shift for more than 50 ns and its gain rises meanwhile.
+  Held 50 ns at each level, the transistors' P1dB at tt is -8.42 dBm in the high mode
+  and -5.93 dBm in the low-power mode (design notes, Short and long compression runs),
+  so for a continuous tone the model states at least 0.6 and 1.2 dB more compression.
+- The saturation is memoryless and real, so the model has no AM-PM conversion, and its
+  compression does not change with frequency. It is fitted at 2 GHz from -30 to +1 dBm.
+  Beyond that its output is bounded at (abs(g1) + abs(g2)) vsat, 0.95 V (high mode) and
+  0.98 V (low-power mode) at tt, where the transistors reach peaks of 0.84 and 0.62 V at
+  +1 dBm.
 - The model changes every parameter at once when Msw switches. In the circuit M2's
   current follows vb2 instead: entering low-power mode vb2 settles within 5 % in 2.42 us,
   before Msw opens, and entering high mode it takes 2.35 us after Msw has closed (tt,

@@ -840,3 +840,131 @@ First command on a fresh clone
 
 ``make main`` ran func, which needs build/layout/lna_core.gds, without building it, so it
 failed on a fresh clone. main and bench now depend on layout.
+
+Compression benches and the model at large signals
+--------------------------------------------------
+
+compress_hp and compress_lp drive one 2 GHz tone from the 50-ohm port in nine steps of
+available power (-30, -15, -11, -9, -7, -5, -3, -1 and +1 dBm) in one 20 ns transient. The
+stimulus and the measurement are in benches/lib/compress.sp, which the model bench
+includes unchanged in its own decks of the whole circuit. Every step starts at a zero of
+the tone and is measured over its last nanosecond after 1 ns of settling (2 ns at -30 and
++1 dBm), against the source's own amplitude in the same window. scripts/bench/compress.tcl
+reads the input P1dB as the level where the loss against -30 dBm first reaches 1 dB,
+linearly between steps, and refuses a run whose top step lies less than 6 dB above it.
+At tt each bench takes 68 s (high mode) and 66 s (low-power mode) of CPU time, against
+82 s for iip3_hp. A large-signal nanosecond costs about 3.4 s, twice what the small tones
+of iip3_hp cost.
+
+The first trial held each level for 8 ns (88 ns, 284 s). Its gain per nanosecond still
+rose by 0.02 to 0.04 dB a nanosecond at the upper levels, so the short run was laid out
+around a fixed settling time of 1 ns instead, and a longer run was made to see how far
+the short one lies from a settled circuit.
+
+Short and long compression runs
+-------------------------------
+
+The long run holds each of the same levels for 50 ns (450 ns, 1248 s and 1286 s of CPU
+time), with the window over the last nanosecond of each. It was run once at tt from the
+decks of ``signoff sim signoff/lna.toml compress_hp --corner tt`` (and compress_lp) with
+the envelope and windows stretched, and read by the same script.
+
+================================ ========= ========= ========= =========
+Figure at tt                     high      high      low-power low-power
+                                 20 ns run 450 ns    20 ns run 450 ns
+================================ ========= ========= ========= =========
+Input P1dB (dBm)                 -9.05     -8.42     -7.16     -5.93
+Loss at -7 dBm (dB)              1.85      1.50      1.06      0.49
+Loss at -3 dBm (dB)              4.45      3.78      3.86      2.77
+Loss at +1 dBm (dB)              7.88      6.84      7.55      6.00
+Loss 3 dB above P1dB (dB)        2.40      2.30      2.94      2.83
+Top step over its last two ns    0.052     0.001     0.088     0.001
+================================ ========= ========= ========= =========
+
+The short run's figures do not agree with the long one. The small-signal gains agree
+within 0.003 dB, but the short run reads P1dB 0.63 dB lower in the high mode and 1.23 dB
+lower in the low-power mode. Within each 50 ns level the gain still rose by 0.10 to
+0.14 dB from 1 ns to 49 ns, and each level of the long run started from the state that
+the previous one had built up, so even the long run is not the settled continuous-wave
+figure. The circuit's AC-coupled nodes carry the memory: the follower gates (20 kohm with
+Cf of 1.5 pF, 30 ns), M2's gate (Rb2 with Cc, 48 ns) and the port's DC block (1 nF with
+50 ohm and Ls's loss, 67 ns) all shift their mean when the drains and the pin swing
+unevenly, and the gain rises as they do. The settling check of the short run (0.05 and
+0.09 dB between the top step's two windows) shows this drift. The fast part of a step is
+over within 1 ns: in the long run the gain changed by 0.004 to 0.008 dB from the first to
+the second nanosecond after a step, the slow drift's own rate.
+
+The compress benches therefore give the compression of a tone over its first 2 ns at each
+level, and their rows say so. That is the case of a blocker that turns on, and it is what
+the model is fitted to. A continuous-wave P1dB needs microseconds of simulation per level
+and is not in the sign-off. It lies at least 0.6 dB (high mode) and 1.2 dB (low-power mode)
+above the rows' figures at tt.
+
+Saturation of the model
+-----------------------
+
+The bench fits the saturation's bound and order per mode by least squares over the nine
+levels of its own compression run, with the model's gain computed as the describing
+function of the held cubic and the saturation at the pin amplitudes of its linear input
+network. Orders from 1.5 to 10 are tried on a grid of 17, each with a golden-section search
+of ln(vsat) over 1 mV to 10 V (36 steps), and the best is refined by 24 golden steps in
+the order. The fit takes about 3 s per mode. At tt it gave:
+
+============================== ========= =========
+Figure at tt                   high      low-power
+============================== ========= =========
+vsat (V at the pin)            0.117     0.114
+Order p                        2.10      3.10
+Misfit, rms over the levels    0.040 dB  0.025 dB
+============================== ========= =========
+
+Below order 1.5 the saturation's own third-order term would move small-signal IM3, so the
+grid starts there. With the saturation in place the model's IIP3 in the high mode moved
+from 3.15 to 3.10 dBm at tt. With this run's parameters the cubic alone loses 0.50 dB at
+-9 dBm in the high mode, where the transistors lose 1.01 dB, and gains 0.84 dB at 0 dBm
+and 1.05 dB at +1 dBm in the low-power mode, where they lose 7.55 dB at +1 dBm.
+
+Deck pool of the model bench
+----------------------------
+
+The two compression decks made the bench run five decks at once beside its block runs. A
+pool of three was added, which waits on each deck's pipe for its end. The first run still
+started every deck at once: the decks ran as ``sh -c 'exec ngspice ... > log'``, and with
+``exec`` the pipe's only writer is replaced by ngspice with its output in the log, so the
+pipe reached its end at once. The decks now run as ``sh -c '"$@" > log; exit $?'``, so sh
+holds the pipe until ngspice ends, and close still returns ngspice's exit status.
+
+Source amplitude read from the run
+----------------------------------
+
+At -30 dBm the source's amplitude read 19.96 mV over the window against 20.00 mV set, since
+the linearized 10 ps samples lower a 2 GHz fundamental by about 0.1 %. The gain is taken
+against the source's amplitude read in the same window, so the output and the source
+carry the same error. A source that lies more than 1 % from its step's level is refused,
+so a deck whose envelope and settings disagree can't pass.
+
+Blocker
+-------
+
+In the blocker decks a -40 dBm tone at 2 GHz runs alone to 5 ns, and a 2.4 GHz blocker at
+the transistors' P1dB of the same run starts at 5 ns. The window of 2.5 ns holds whole
+periods of both tones and of their spacing. At tt the wanted tone's gain changed by
+-2.15 dB in the high mode and -2.59 dB in the low-power mode, and the model's by -2.38 and
+-3.25 dB. The circuit drifts here as in the compression run: a second window with the
+blocker, 2.5 ns later, read 0.03 dB (high mode) and 0.17 dB (low-power mode) more gain.
+Before the saturation the model's gain rose by 0.8 dB under a -3 dBm blocker in the
+low-power mode.
+
+Bad input samples
+-----------------
+
+With one NaN or infinity on x or on lna_input's EMF, the testbench's new bad-sample test
+read the output as not finite for 19996 of the 20000 steps after it, and never finite
+again (tests/model.test, model-12, on the model before the fix). The delay history of lna
+and the states of lna_input took the value, and every later step read it back. Each
+input sample is now tested and a value that is not finite is taken as 0 before it
+reaches a state, with one warning per instance. The same tests now read no output step
+that is not finite.
+
+The testbench's repeat count for the bad samples was first a longint, which Verilator
+refused under -Wall (WIDTHTRUNC on the repeat expression). It is an int now.

@@ -599,6 +599,38 @@ test model-10.16 {garbled saturation order} -body {
         {*line 16: key sat_order_hp value "2,5" is not a finite number*} +test=tone
 } -result {}
 
+# The fitted parameters of a tt run: where the cubic alone gained 0.84 dB in the low-power
+# mode at 0 dBm, the model now loses about what the transistors lose.
+proc source_loss {path mode dbm} {
+    set small [dict get [figures $path +test=source +mode=$mode +amp_v=[expr {sqrt(0.4 * 10 ** (-3.0))}]] gain_src_db]
+    set large [dict get [figures $path +test=source +mode=$mode +amp_v=[expr {sqrt(0.4 * 10 ** ($dbm / 10.0))}]] gain_src_db]
+    expr {$small - $large}
+}
+
+test model-10.17 {bench parameters, low-power mode from -1 to +1 dBm} -body {
+    compare [dict create loss_m1 [source_loss [case bench_tt_saturated] 0 -1.0] \
+        loss_p1 [source_loss [case bench_tt_saturated] 0 1.0]] {loss_m1 5.69 0.3 loss_p1 7.55 0.3}
+} -result {}
+
+test model-10.18 {bench parameters, high mode at -9 dBm} -body {
+    compare [dict create loss [source_loss [case bench_tt_saturated] 1 -9.0]] {loss 1.01 0.2}
+} -result {}
+
+# (g1 + g2) vsat is 0.953 V in the high mode and 0.978 V in the low-power mode. At 100 MHz
+# the poles pass the clipped wave whole, and the low-power mode reaches its bound.
+test model-10.19 {bench parameters, overdrive bounded in both modes} -body {
+    set result {}
+    foreach {mode bound} [list 1 [expr {(4.55158965 + 3.59174374) * 0.117021618}] \
+            0 [expr {(4.54874388 + 4.04953593) * 0.113750577}]] {
+        foreach frequency {2e9 1e8} {
+            set peak [dict get [figures [case bench_tt_saturated] +test=peak +amp_v=5.0 +mode=$mode \
+                +freq_hz=$frequency] peak_v]
+            lappend result [expr {$peak <= $bound}]
+        }
+    }
+    lappend result [expr {$peak > 0.99 * $bound}]
+} -result {1 1 1 1 1}
+
 # BLOCKER
 # A 1 mV tone beside a blocker of B at the pin gains 1 + 3/2 a3 B^2. The pin sees emf/2.
 proc desensitized {a3 blocker} {

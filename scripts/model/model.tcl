@@ -596,28 +596,30 @@ foreach mode {hp lp} level {1 0} {
 
 # BLOCKER
 # The wanted tone's gain over 2.5 to 5 ns alone, and over 7.5 to 10 ns with the blocker.
-foreach mode {hp lp} level {1 0} run $blockerRuns {
-    finish_deck $run
-    set wave [file join $folder blocker_${mode}_wave.txt]
-    set gain {}
-    foreach {start stop} {2.5e-9 5e-9 7.5e-9 10e-9 10e-9 12.5e-9} {
-        lassign [amplitudes_of $wave $start $stop 2e9 vout] output
-        lassign [amplitudes_of $wave $start $stop 2e9 vsrc] source
-        lappend gain [expr {[amplitude_db $output "$wave: output at 2 GHz"] - [amplitude_db $source "$wave: source at 2 GHz"]}]
-    }
-    set change [expr {[lindex $gain 1] - [lindex $gain 0]}]
-    dict set spice blocker_spice_${mode}_db $change
-    dict set spice blocker_settle_${mode}_db [expr {[lindex $gain 2] - [lindex $gain 1]}]
+if {$corner eq "tt"} {
+    foreach mode {hp lp} level {1 0} run $blockerRuns {
+        finish_deck $run
+        set wave [file join $folder blocker_${mode}_wave.txt]
+        set gain {}
+        foreach {start stop} {2.5e-9 5e-9 7.5e-9 10e-9 10e-9 12.5e-9} {
+            lassign [amplitudes_of $wave $start $stop 2e9 vout] output
+            lassign [amplitudes_of $wave $start $stop 2e9 vsrc] source
+            lappend gain [expr {[amplitude_db $output "$wave: output at 2 GHz"] - [amplitude_db $source "$wave: source at 2 GHz"]}]
+        }
+        set change [expr {[lindex $gain 1] - [lindex $gain 0]}]
+        dict set spice blocker_spice_${mode}_db $change
+        dict set spice blocker_settle_${mode}_db [expr {[lindex $gain 2] - [lindex $gain 1]}]
 
-    set figures [run_model +test=blocker +mode=$level +freq_hz=2e9 +amp_v=[format %.9g [emf_of_dbm $wantedDbm 50.0]] \
-            +blocker_hz=2.4e9 +blocker_v=[format %.9g [emf_of_dbm [dict get $spice p1db_spice_${mode}_dbm] 50.0]]]
-    set model [model_figure $figures change_db]
-    dict set spice blocker_${mode}_db $model
-    dict set spice blocker_err_${mode}_db [expr {abs($model - $change)}]
-    if {$change == 0} {
-        fail "$wave: the blocker leaves the transistors' gain exactly unchanged, so no sign can be compared"
+        set figures [run_model +test=blocker +mode=$level +freq_hz=2e9 +amp_v=[format %.9g [emf_of_dbm $wantedDbm 50.0]] \
+                +blocker_hz=2.4e9 +blocker_v=[format %.9g [emf_of_dbm [dict get $spice p1db_spice_${mode}_dbm] 50.0]]]
+        set model [model_figure $figures change_db]
+        dict set spice blocker_${mode}_db $model
+        dict set spice blocker_err_${mode}_db [expr {abs($model - $change)}]
+        if {$change == 0} {
+            fail "$wave: the blocker leaves the transistors' gain exactly unchanged, so no sign can be compared"
+        }
+        dict set spice blocker_ratio_$mode [expr {$model / $change}]
     }
-    dict set spice blocker_ratio_$mode [expr {$model / $change}]
 }
 
 # REPORT
