@@ -197,7 +197,7 @@ compressive a3 holds its extremum (2/3 of that input) and an expansive one holds
 it. The saturation after it follows the transistors' compression: its bound vsat and its
 order p are fitted per mode to a single-tone compression run, and the output never
 exceeds (abs(g1) + abs(g2)) vsat for either sign of a3. Its first term beyond c is of
-order 2p + 1, and the fit keeps p at 1.5 or more, so it leaves small-signal IM3 to the
+order 2p + 1, and the fit keeps p at 2 or more, so it leaves small-signal IM3 to the
 cubic. n is white Gaussian noise with the added
 share (F - 1)/F of the output density at 2 GHz, and Gs is the gain from the supply's AC
 part. model/lna_input.sv is the input network on its own (the source resistance, Ls with
@@ -288,11 +288,12 @@ model has these limits:
 - a3 is memoryless. In the low-power mode the IM3 lies far from the phase of the linear
   response (a3_phase_lp_deg in the bench's log), so a3_lp is a rough figure.
 - The saturation is fitted to the gain over the first 2 ns at each level, the onset of
-  a blocker. Under a large tone the circuit's AC-coupled nodes (the follower gates, M2's
-  gate and the port's DC block) shift for more than 50 ns and its gain rises meanwhile.
-  Held 50 ns at each level, the transistors' P1dB at tt is -8.42 dBm in the high mode
-  and -5.93 dBm in the low-power mode (design notes, Short and long compression runs),
-  so for a continuous tone the model states at least 0.6 and 1.2 dB more compression.
+  a blocker. Under a large tone M1 and M2 rectify, the drains' means fall, and Cf
+  carries the step to the follower gates, which return to vdd through 20 kohm over some 100 ns. The
+  circuit's gain rises meanwhile, by 2.5 dB at +1 dBm in the low-power mode. Held 50 ns
+  at each level, the transistors' P1dB at tt is -8.42 dBm in the high mode and -5.93 dBm
+  in the low-power mode (design notes, Short and long compression runs), so for a
+  continuous tone the model states about 0.6 and 1.2 dB more compression.
 - The saturation is memoryless and real, so the model has no AM-PM conversion, and its
   compression does not change with frequency. It is fitted at 2 GHz from -30 to +1 dBm.
   Beyond that its output is bounded at (abs(g1) + abs(g2)) vsat, 0.95 V (high mode) and
@@ -302,3 +303,38 @@ model has these limits:
   current follows vb2 instead: entering low-power mode vb2 settles within 5 % in 2.42 us,
   before Msw opens, and entering high mode it takes 2.35 us after Msw has closed (tt,
   model bench).
+
+At large signals the model bench runs the compression bench's own deck on the whole
+circuit in each mode and fits the saturation to it at the same corner. The transistors'
+figures below are those of compress_hp and compress_lp, which run the same deck, and each
+level is measured after 1 ns. The blocker case runs at tt only: a -40 dBm tone at 2 GHz,
+then a 2.4 GHz blocker at the transistors' P1dB of that mode, and the change of the
+tone's gain 2.5 ns after the blocker starts.
+
+======================================== ========= ========= ========= =========
+Figure                                   tt        tt        ss_hot    ss_hot
+                                         high      low-power high      low-power
+======================================== ========= ========= ========= =========
+Input P1dB, transistors (dBm)            -9.05     -7.16     -10.10    -8.14
+Input P1dB, model (dBm)                  -9.16     -7.16     -10.05    -8.12
+Loss 3 dB above P1dB, transistors (dB)   2.40      2.94      2.22      2.74
+Loss 3 dB above P1dB, model (dB)         2.36      2.97      2.11      2.78
+Saturation bound vsat (mV at the pin)    117       114       122       109
+Saturation order p                       2.10      3.10      2.00      3.34
+Fit misfit, rms over 9 levels (dB)       0.040     0.025     0.083     0.026
+Blocker's change of gain, transistors    -2.15 dB  -2.59 dB  tt only   tt only
+Blocker's change of gain, model          -2.38 dB  -3.25 dB  tt only   tt only
+Model's IIP3, two tones (dBm)            3.10                1.28
+======================================== ========= ========= ========= =========
+
+The figures are from ``signoff sim signoff/lna.toml model --corner tt`` and
+``--corner ss_hot`` (model against the extracted core), and the transistors' P1dB also
+from ``signoff sim signoff/lna.toml compress_hp`` and ``compress_lp`` at the same corners
+(extracted core), which gave the same figures. The model holds P1dB within 0.12 dB and
+the loss 3 dB above it within 0.12 dB at both corners, and gives the
+blocker's effect with the transistors' sign, 0.23 dB (high mode) and 0.66 dB (low-power
+mode) too large at tt. Before the saturation, the model's gain rose by 0.8 dB under a
+-3 dBm blocker in the low-power mode, where the transistors' falls. The circuit's gain
+was still rising when each window closed (0.05 to 0.11 dB between the top level's last
+two nanoseconds, and 0.03 and 0.17 dB between two windows with the blocker), and for a
+continuous tone it compresses less than the model (see the limits above).

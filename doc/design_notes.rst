@@ -852,8 +852,7 @@ the tone and is measured over its last nanosecond after 1 ns of settling (2 ns a
 +1 dBm), against the source's own amplitude in the same window. scripts/bench/compress.tcl
 reads the input P1dB as the level where the loss against -30 dBm first reaches 1 dB,
 linearly between steps, and refuses a run whose top step lies less than 6 dB above it.
-At tt each bench takes 68 s (high mode) and 66 s (low-power mode) of CPU time, against
-82 s for iip3_hp. A large-signal nanosecond costs about 3.4 s, twice what the small tones
+Each bench takes 65 to 68 s of CPU time at tt and at ss_hot, against 82 s for iip3_hp. A large-signal nanosecond costs about 3.4 s, twice what the small tones
 of iip3_hp cost.
 
 The first trial held each level for 8 ns (88 ns, 284 s). Its gain per nanosecond still
@@ -883,22 +882,40 @@ Top step over its last two ns    0.052     0.001     0.088     0.001
 
 The short run's figures do not agree with the long one. The small-signal gains agree
 within 0.003 dB, but the short run reads P1dB 0.63 dB lower in the high mode and 1.23 dB
-lower in the low-power mode. Within each 50 ns level the gain still rose by 0.10 to
-0.14 dB from 1 ns to 49 ns, and each level of the long run started from the state that
-the previous one had built up, so even the long run is not the settled continuous-wave
-figure. The circuit's AC-coupled nodes carry the memory: the follower gates (20 kohm with
-Cf of 1.5 pF, 30 ns), M2's gate (Rb2 with Cc, 48 ns) and the port's DC block (1 nF with
-50 ohm and Ls's loss, 67 ns) all shift their mean when the drains and the pin swing
-unevenly, and the gain rises as they do. The settling check of the short run (0.05 and
-0.09 dB between the top step's two windows) shows this drift. The fast part of a step is
-over within 1 ns: in the long run the gain changed by 0.004 to 0.008 dB from the first to
-the second nanosecond after a step, the slow drift's own rate.
+lower in the low-power mode. Within each 50 ns level of the long run the gain still rose
+by 0.10 to 0.14 dB from 1 ns to 49 ns, and each level started from the state that the
+previous one had left.
+
+A third run found the cause: the low-power mode from its operating point straight to
++1 dBm for 150 ns (965 s of CPU time), with the mean of each bias and coupling node over
+each nanosecond. M1 and M2 rectify the large swing, so the drains' means fall at once from
+0.79 V to 0.32 V (vd1) and 0.40 V (vd2). Cf carries that step to the follower gates, whose
+means fall from vdd to 0.79 V (gfp) and 0.85 V (gfn), and the followers' outputs fall from
+0.53 to 0.29 V with them. The gates then return to vdd through their 20 kohm with Cf's 1.5 pF (30 ns), and the
+gain rises with them:
+
+============================ ======= ======= ======= ======= =======
+Time after the step (ns)     1       10      40      90      148
+============================ ======= ======= ======= ======= =======
+Gain from the source (dB)    -1.97   -0.98   0.14    0.44    0.49
+Mean of gfp (V)              0.789   0.889   1.078   1.175   1.196
+Mean of outp (V)             0.295   0.333   0.453   0.522   0.538
+============================ ======= ======= ======= ======= =======
+
+The port's DC block and M2's gate are not the cause: their means move by 18 mV and
+1.3 mV over the run. After 148 ns the gain (0.49 dB, a loss of 5.98 dB) agrees within
+0.03 dB with the long run's at +1 dBm, whose earlier levels had already moved the gates
+most of the way, so the long run lies close to the continuous-wave figures at its upper
+levels. The settling check of the short run (0.05 and 0.09 dB between the top step's two
+windows) shows this drift. The fast part of a step is over within 1 ns: in the long run
+the gain changed by 0.004 to 0.008 dB from the first to the second nanosecond after a
+step, the slow drift's own rate.
 
 The compress benches therefore give the compression of a tone over its first 2 ns at each
 level, and their rows say so. That is the case of a blocker that turns on, and it is what
 the model is fitted to. A continuous-wave P1dB needs microseconds of simulation per level
-and is not in the sign-off. It lies at least 0.6 dB (high mode) and 1.2 dB (low-power mode)
-above the rows' figures at tt.
+and is not in the sign-off. At tt it lies about 0.6 dB (high mode) and 1.2 dB (low-power
+mode) above the rows' figures.
 
 Saturation of the model
 -----------------------
@@ -906,26 +923,38 @@ Saturation of the model
 The bench fits the saturation's bound and order per mode by least squares over the nine
 levels of its own compression run, with the model's gain computed as the describing
 function of the held cubic and the saturation at the pin amplitudes of its linear input
-network. Orders from 1.5 to 10 are tried on a grid of 17, each with a golden-section search
+network. Orders from 2 to 10 are tried on a grid of 17, each with a golden-section search
 of ln(vsat) over 1 mV to 10 V (36 steps), and the best is refined by 24 golden steps in
-the order. The fit takes about 3 s per mode. At tt it gave:
+the order. The fit takes about 3 s per mode.
 
-============================== ========= =========
-Figure at tt                   high      low-power
-============================== ========= =========
-vsat (V at the pin)            0.117     0.114
-Order p                        2.10      3.10
-Misfit, rms over the levels    0.040 dB  0.025 dB
-============================== ========= =========
+The grid first started at order 1.5. At ss_hot the high mode then took order 1.71, and
+the saturation's own distortion took 0.22 dB off the model's IIP3 (1.11 against 1.33 dBm
+with the saturation removed from the same parameter file). From order 2 on, the
+saturation's first term is of the fifth order. The fit at ss_hot then gives order 2.00
+with a misfit of 0.083 dB against 0.074 dB, P1dB 0.06 dB from the transistors' against
+0.16 dB, and an IIP3 of 1.28 dBm. At tt the fit is the same either way:
 
-Below order 1.5 the saturation's own third-order term would move small-signal IM3, so the
-grid starts there. With the saturation in place the model's IIP3 in the high mode moved
-from 3.15 to 3.10 dBm at tt. With this run's parameters the cubic alone loses 0.50 dB at
--9 dBm in the high mode, where the transistors lose 1.01 dB, and gains 0.84 dB at 0 dBm
-and 1.05 dB at +1 dBm in the low-power mode, where they lose 7.55 dB at +1 dBm.
+============================== ========= ========= ========= =========
+Figure                         tt        tt        ss_hot    ss_hot
+                               high      low-power high      low-power
+============================== ========= ========= ========= =========
+vsat (mV at the pin)           117       114       122       109
+Order p                        2.10      3.10      2.00      3.34
+Misfit, rms over the levels    0.040 dB  0.025 dB  0.083 dB  0.026 dB
+============================== ========= ========= ========= =========
+
+With the saturation in place the model's IIP3 in the high mode moved from 3.15 to
+3.10 dBm at tt. With this run's parameters the cubic alone loses 0.50 dB at -9 dBm in the
+high mode, where the transistors lose 1.01 dB, and gains 0.84 dB at 0 dBm and 1.05 dB at
++1 dBm in the low-power mode, where they lose 7.55 dB at +1 dBm.
 
 Deck pool of the model bench
 ----------------------------
+
+With the compression and blocker decks the model bench took 238 s of wall time and 517 s
+of CPU time at tt, and 143 s and 352 s at ss_hot, where no blocker runs
+(``signoff sim signoff/lna.toml model``, on a machine shared with other runs). At tt the
+compression decks add about 140 s of CPU time and the blocker decks about 80 s.
 
 The two compression decks made the bench run five decks at once beside its block runs. A
 pool of three was added, which waits on each deck's pipe for its end. The first run still

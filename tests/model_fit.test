@@ -349,11 +349,18 @@ test model_fit-7.9 {fitted losses of a compressive cubic} -body {
     near $got {0 0 0 0 0 0 0 0 0} 1e-3
 } -result {}
 
-test model_fit-7.10 {too few levels} -body {
+test model_fit-7.10 {order kept at 2 or more for a softer characteristic} -body {
+    set got [result "$synthetic
+        set targets \[model_losses \$pins 0.0 0.1 1.2\]
+        puts \[lindex \[fit_saturation \$pins \$targets 0.0 test\] 1\]"]
+    expr {$got >= 2.0 && $got < 2.01}
+} -result {1}
+
+test model_fit-7.11 {too few levels} -body {
     fails {fit_saturation {0.01 0.1} {0 1} -1.0 test} {*three or more levels*}
 } -result {}
 
-test model_fit-7.11 {pin amplitude of zero} -body {
+test model_fit-7.12 {pin amplitude of zero} -body {
     fails {fit_saturation {0.0 0.1 0.2} {0 1 2} -1.0 test} {*pin amplitude 0.0 V is not above 0*}
 } -result {}
 

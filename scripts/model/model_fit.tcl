@@ -331,9 +331,9 @@ proc best_bound {pins targets a3 order} {
 }
 
 # Saturation bound and order fitted to the transistors' gain loss against level by least
-# squares: orders from 1.5 to 10 on a grid, then a golden search around the best. An order
-# below 1.5 would add a third-order term of its own and move small-signal IM3. Returns
-# {sat_v order rms_db}.
+# squares: orders from 2 to 10 on a grid, then a golden search around the best. Below order
+# 2 the saturation's first term lies below the fifth order and moves small-signal IM3 (an
+# order of 1.7 took 0.22 dB off the model's IIP3 at ss_hot). Returns {sat_v order rms_db}.
 proc fit_saturation {pins targets a3 what} {
     if {[llength $pins] < 3 || [llength $pins] != [llength $targets]} {
         fail "$what: the saturation fit needs three or more levels"
@@ -345,7 +345,7 @@ proc fit_saturation {pins targets a3 what} {
     }
     set orders {}
     for {set index 0} {$index <= 16} {incr index} {
-        lappend orders [expr {1.5 * (10.0 / 1.5) ** ($index / 16.0)}]
+        lappend orders [expr {2.0 * 5.0 ** ($index / 16.0)}]
     }
     set best {}
     foreach order $orders {
