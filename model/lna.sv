@@ -75,8 +75,8 @@ module lna #(
   endfunction
 
   // Saturation after the cubic, c / (1 + |c / sat_v|^(2 p))^(1 / (2 p)), bounded at sat_v.
-  // Its first term past c is of order 2 p + 1, so for an order above 1 the cubic alone
-  // sets small-signal IM3.
+  // Its first term past c is of order 2 p + 1, so from order 2 on (the bench's fit keeps
+  // it there) the cubic alone sets small-signal IM3.
   function automatic real saturate(real value, int index);
     real ratio;
     ratio = value / sat_v[index];

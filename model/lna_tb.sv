@@ -37,6 +37,7 @@ module lna_tb;
   bit noisy_source = 1'b0;       // both models driven by the noisy input network
   bit inject_pin = 1'b0;         // bad_value in place of x_pin
   bit inject_emf = 1'b0;         // bad_value in place of emf
+  bit inject_ripple = 1'b0;      // bad_value in place of v_ripple
   real bad_value = 0.0;
   longint sample = 0;
 
@@ -118,7 +119,7 @@ module lna_tb;
     end
     x_pin = inject_pin ? bad_value : pin_amp * wave;
     emf = inject_emf ? bad_value : emf_amp * wave;
-    v_ripple = ripple_amp * $cos(2.0 * PI * tone_hz[0] * time_s);
+    v_ripple = inject_ripple ? bad_value : ripple_amp * $cos(2.0 * PI * tone_hz[0] * time_s);
 
     #(STEP_PS);
     sample++;
@@ -601,8 +602,9 @@ module lna_tb;
     report("blocker_out_v", amplitude_y[1]);
   endtask
 
-  // A tone, then bad_s of samples that are not finite on the pin (+target=lna) or on the
-  // source EMF (+target=input), then a watch of WINDOW_S. recovery_s runs from the last bad
+  // A tone, then bad_s of samples that are not finite on the pin (+target=lna), on the
+  // source EMF (+target=input) or on the supply's AC part (+target=ripple), then a watch
+  // of WINDOW_S. recovery_s runs from the last bad
   // sample to the last output that is not finite, and is 0 when every output stayed finite.
   task automatic run_bad();
     real hz[4];
@@ -629,18 +631,20 @@ module lna_tb;
     hz[0] = freq_hz;
     tone_hz[0] = freq_hz;
     tone_count = 1;
-    if (target == "lna") pin_amp = amp_v;
+    if (target == "lna" || target == "ripple") pin_amp = amp_v;
     else if (target == "input") begin
       emf_amp = amp_v;
       quiet_from_source = 1'b1;
-    end else $fatal(1, "+target=%s is not one of lna input", target);
+    end else $fatal(1, "+target=%s is not one of lna input ripple", target);
     settle(SETTLE_S);
 
-    if (target == "lna") inject_pin = 1'b1;
-    else inject_emf = 1'b1;
+    inject_pin = target == "lna";
+    inject_emf = target == "input";
+    inject_ripple = target == "ripple";
     repeat (bad_steps) advance();
     inject_pin = 1'b0;
     inject_emf = 1'b0;
+    inject_ripple = 1'b0;
     last_bad = sample - 1;
 
     // The output stands for the step before the testbench acts, so the watch starts one

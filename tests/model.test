@@ -695,11 +695,16 @@ foreach target {lna input} instance {quiet clean_input} {
     }
 }
 
-test model-12.13 {bad samples through the noisy input as well} -body {
+test model-12.13 {NaN on the supply's AC part} -body {
+    set got [bad_samples [case flat] quiet nan +target=ripple +bad_s=1e-9]
+    compare $got [list warnings 1 0 nonfinite_steps 0 0 finite_end 1 0 gain_db [db 1.5] 0.01]
+} -result {}
+
+test model-12.14 {bad samples through the noisy input as well} -body {
     dict get [bad_samples [case flat] noisy_input nan +target=input +bad_s=1e-9] warnings
 } -result {1}
 
-test model-12.14 {unknown kind of bad sample} -body {
+test model-12.15 {unknown kind of bad sample} -body {
     fails [case flat] "*+bad=zero is not one of nan inf -inf*" +test=bad +bad=zero
 } -result {}
 
