@@ -333,8 +333,9 @@ from ``signoff sim signoff/lna.toml compress_hp`` and ``compress_lp`` at the sam
 (extracted core), which gave the same figures. The model holds P1dB within 0.12 dB and
 the loss 3 dB above it within 0.12 dB at both corners, and gives the
 blocker's effect with the transistors' sign, 0.23 dB (high mode) and 0.66 dB (low-power
-mode) too large at tt. Before the saturation, the model's gain rose by 0.8 dB under a
--3 dBm blocker in the low-power mode, where the transistors' falls. The circuit's gain
+mode) too large at tt. Before the saturation, the design review found the model's gain
+raised by 0.8 dB under a -3 dBm blocker in the low-power mode, where the transistors'
+falls. The circuit's gain
 was still rising when each window closed (0.05 to 0.11 dB between the top level's last
 two nanoseconds, and 0.03 and 0.17 dB between two windows with the blocker), and for a
 continuous tone it compresses less than the model (see the limits above).

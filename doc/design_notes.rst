@@ -852,8 +852,8 @@ the tone and is measured over its last nanosecond after 1 ns of settling (2 ns a
 +1 dBm), against the source's own amplitude in the same window. scripts/bench/compress.tcl
 reads the input P1dB as the level where the loss against -30 dBm first reaches 1 dB,
 linearly between steps, and refuses a run whose top step lies less than 6 dB above it.
-Each bench takes 65 to 68 s of CPU time at tt and at ss_hot, against 82 s for iip3_hp. A large-signal nanosecond costs about 3.4 s, twice what the small tones
-of iip3_hp cost.
+Each bench takes 65 to 68 s of CPU time at tt and at ss_hot, against 82 s for iip3_hp. A
+large-signal nanosecond costs about 3.4 s, twice what the small tones of iip3_hp cost.
 
 The first trial held each level for 8 ns (88 ns, 284 s). Its gain per nanosecond still
 rose by 0.02 to 0.04 dB a nanosecond at the upper levels, so the short run was laid out
@@ -891,8 +891,8 @@ A third run found the cause: the low-power mode from its operating point straigh
 each nanosecond. M1 and M2 rectify the large swing, so the drains' means fall at once from
 0.79 V to 0.32 V (vd1) and 0.40 V (vd2). Cf carries that step to the follower gates, whose
 means fall from vdd to 0.79 V (gfp) and 0.85 V (gfn), and the followers' outputs fall from
-0.53 to 0.29 V with them. The gates then return to vdd through their 20 kohm with Cf's 1.5 pF (30 ns), and the
-gain rises with them:
+0.53 to 0.29 V with them. The gates then return to vdd through their 20 kohm with Cf's
+1.5 pF (30 ns), and the gain rises with them:
 
 ============================ ======= ======= ======= ======= =======
 Time after the step (ns)     1       10      40      90      148
@@ -948,13 +948,8 @@ With the saturation in place the model's IIP3 in the high mode moved from 3.15 t
 high mode, where the transistors lose 1.01 dB, and gains 0.84 dB at 0 dBm and 1.05 dB at
 +1 dBm in the low-power mode, where they lose 7.55 dB at +1 dBm.
 
-Deck pool of the model bench
-----------------------------
-
-With the compression and blocker decks the model bench took 238 s of wall time and 517 s
-of CPU time at tt, and 143 s and 352 s at ss_hot, where no blocker runs
-(``signoff sim signoff/lna.toml model``, on a machine shared with other runs). At tt the
-compression decks add about 140 s of CPU time and the blocker decks about 80 s.
+Deck pool and run time of the model bench
+-----------------------------------------
 
 The two compression decks made the bench run five decks at once beside its block runs. A
 pool of three was added, which waits on each deck's pipe for its end. The first run still
@@ -963,11 +958,16 @@ started every deck at once: the decks ran as ``sh -c 'exec ngspice ... > log'``,
 pipe reached its end at once. The decks now run as ``sh -c '"$@" > log; exit $?'``, so sh
 holds the pipe until ngspice ends, and close still returns ngspice's exit status.
 
+With the compression and blocker decks the model bench took 238 s of wall time and 517 s
+of CPU time at tt, and 143 s and 352 s at ss_hot, where no blocker runs
+(``signoff sim signoff/lna.toml model``, on a machine shared with other runs). At tt the
+compression decks add about 140 s of CPU time and the blocker decks about 80 s.
+
 Source amplitude read from the run
 ----------------------------------
 
 At -30 dBm the source's amplitude read 19.96 mV over the window against 20.00 mV set, since
-the linearized 10 ps samples lower a 2 GHz fundamental by about 0.1 %. The gain is taken
+the linearized 10 ps samples lower a 2 GHz fundamental by about 0.2 %. The gain is taken
 against the source's amplitude read in the same window, so the output and the source
 carry the same error. A source that lies more than 1 % from its step's level is refused,
 so a deck whose envelope and settings disagree can't pass.
@@ -981,8 +981,8 @@ periods of both tones and of their spacing. At tt the wanted tone's gain changed
 -2.15 dB in the high mode and -2.59 dB in the low-power mode, and the model's by -2.38 and
 -3.25 dB. The circuit drifts here as in the compression run: a second window with the
 blocker, 2.5 ns later, read 0.03 dB (high mode) and 0.17 dB (low-power mode) more gain.
-Before the saturation the model's gain rose by 0.8 dB under a -3 dBm blocker in the
-low-power mode.
+Before the saturation the design review found the model's gain raised by 0.8 dB under
+a -3 dBm blocker in the low-power mode (DR-45).
 
 Bad input samples
 -----------------
@@ -995,5 +995,5 @@ input sample is now tested and a value that is not finite is taken as 0 before i
 reaches a state, with one warning per instance. The same tests now read no output step
 that is not finite.
 
-The testbench's repeat count for the bad samples was first a longint, which Verilator
-refused under -Wall (WIDTHTRUNC on the repeat expression). It is an int now.
+The testbench's repeat count for the bad samples was first a longint, and Verilator
+stopped the build on a WIDTHTRUNC warning for the repeat expression. It is an int now.
