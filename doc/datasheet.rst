@@ -279,8 +279,9 @@ core). Without T the model's phase would lead the transistors' by 3.1 to 15.0 de
 over the band in the high mode and by 3.2 to 16.5 degrees in the low-power mode at tt.
 The model rows of the tables give the result at every corner, and the model's IIP3
 against level is recorded in doc/runs/model_iip3.txt (make model-iip3). Its IIP3 in the
-high mode, from two tones through lna_input, is 2.8 dBm at tt and lies 0.3 to 0.9 dB
-below iip3_hp at the four corners (the model bench and iip3_hp in the same run). The
+high mode, from two tones through lna_input, is 3.10 dBm at tt with the saturation
+(table below) and lay 0.3 to 0.9 dB below iip3_hp at the four corners without it (the
+model bench and iip3_hp in the same run). The
 model has these limits:
 
 - n is white at its 2 GHz density, while the transistors' added noise falls above the
