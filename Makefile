@@ -72,6 +72,13 @@ test: layout
 	tclsh tests/all.tcl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
+# The compression benches at tt with each level held 50 ns, beside their own short runs,
+# kept as a recorded run outside CI. It takes about 25 minutes.
+.PHONY: compress-long
+compress-long: layout
+	mkdir -p doc/runs
+	SIGNOFF=$(SIGNOFF) tclsh scripts/runs/compress_long.tcl 50 doc/runs/compress_long.txt
+
 # REAL-NUMBER MODEL
 MODEL_SOURCES := model/lna_params.sv model/lna_input.sv model/lna.sv model/lna_tb.sv
 MODEL_BUILD ?= build/model

@@ -864,9 +864,11 @@ Short and long compression runs
 -------------------------------
 
 The long run holds each of the same levels for 50 ns (450 ns, 1248 s and 1286 s of CPU
-time), with the window over the last nanosecond of each. It was run once at tt from the
-decks of ``signoff sim signoff/lna.toml compress_hp --corner tt`` (and compress_lp) with
-the envelope and windows stretched, and read by the same script.
+time), with the window over the last nanosecond of each. It was first run by hand from
+the decks of ``signoff sim signoff/lna.toml compress_hp --corner tt`` (and compress_lp)
+with the envelope and windows stretched, and read by the same script. ``make
+compress-long`` (scripts/runs/compress_long.tcl) now does the same and keeps both runs'
+figures in doc/runs/compress_long.txt.
 
 ================================ ========= ========= ========= =========
 Figure at tt                     high      high      low-power low-power
