@@ -227,8 +227,8 @@ exit, and so do a negative delay and a delay longer than the 1022 steps that the
 keeps. An input sample that is not finite (NaN or either infinity on x, v_ripple or the
 EMF of lna_input) is taken as 0, so it never reaches a delay line or a state, and the
 first one is reported once per instance with ``$warning``. The output is finite again at
-the next step. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna and
-lna_input default to different seeds (1 and 2), so that the two placed with their
+the next step. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna
+and lna_input default to different seeds (1 and 2), so that the two placed with their
 defaults draw independent noise. The model is built with Verilator
 (``verilator --binary --timing``, make model). Icarus 13 refuses the unpacked structures
 of the parameter set.
@@ -279,21 +279,20 @@ core). Without T the model's phase would lead the transistors' by 3.1 to 15.0 de
 over the band in the high mode and by 3.2 to 16.5 degrees in the low-power mode at tt.
 The model rows of the tables give the result at every corner, and the model's IIP3
 against level is recorded in doc/runs/model_iip3.txt (make model-iip3). Its IIP3 in the
-high mode, from two tones through lna_input, is 3.10 dBm at tt with the saturation
-(table below) and lay 0.3 to 0.9 dB below iip3_hp at the four corners without it (the
-model bench and iip3_hp in the same run). The
-model has these limits:
+high mode, from two tones through lna_input, is 3.10 dBm at tt with the saturation (table
+below) and lay 0.3 to 0.9 dB below iip3_hp at the four corners without it (the model
+bench and iip3_hp in the same run). The model has these limits:
 
 - n is white at its 2 GHz density, while the transistors' added noise falls above the
   band with the drain poles.
 - a3 is memoryless. In the low-power mode the IM3 lies far from the phase of the linear
   response (a3_phase_lp_deg in the bench's log), so a3_lp is a rough figure.
 - The saturation is fitted to the gain over the first 2 ns at each level, the onset of
-  a blocker. Under a large tone M1 and M2 rectify, the drains' means fall, and Cf
-  carries the step to the follower gates, which return to vdd through 20 kohm over some 100 ns. The
-  circuit's gain rises meanwhile, by 2.5 dB at +1 dBm in the low-power mode. Held 50 ns
-  at each level, the transistors' P1dB at tt is -8.42 dBm in the high mode and -5.93 dBm
-  in the low-power mode (design notes, Short and long compression runs), so for a
+  a blocker. Under a large tone M1 and M2 rectify, the drains' means fall, and Cf carries
+  the step to the follower gates, which return to vdd through 20 kohm over some 100 ns.
+  The circuit's gain rises meanwhile, by 2.5 dB at +1 dBm in the low-power mode. Held 50
+  ns at each level, the transistors' P1dB at tt is -8.42 dBm in the high mode and -5.93
+  dBm in the low-power mode (design notes, Short and long compression runs), so for a
   continuous tone the model states about 0.6 and 1.2 dB more compression.
 - The saturation is memoryless and real, so the model has no AM-PM conversion, and its
   compression does not change with frequency. It is fitted at 2 GHz from -30 to +1 dBm.
@@ -332,11 +331,10 @@ The figures are from ``signoff sim signoff/lna.toml model --corner tt`` and
 ``--corner ss_hot`` (model against the extracted core), and the transistors' P1dB also
 from ``signoff sim signoff/lna.toml compress_hp`` and ``compress_lp`` at the same corners
 (extracted core), which gave the same figures. The model holds P1dB within 0.12 dB and
-the loss 3 dB above it within 0.12 dB at both corners, and gives the
-blocker's effect with the transistors' sign, 0.23 dB (high mode) and 0.66 dB (low-power
-mode) too large at tt. Before the saturation, the design review found the model's gain
-raised by 0.8 dB under a -3 dBm blocker in the low-power mode, where the transistors'
-falls. The circuit's gain
-was still rising when each window closed (0.05 to 0.11 dB between the top level's last
-two nanoseconds, and 0.03 and 0.17 dB between two windows with the blocker), and for a
-continuous tone it compresses less than the model (see the limits above).
+the loss 3 dB above it within 0.12 dB at both corners, and gives the blocker's effect
+with the transistors' sign, 0.23 dB (high mode) and 0.66 dB (low-power mode) too large at
+tt. Before the saturation, the design review found the model's gain raised by 0.8 dB
+under a -3 dBm blocker in the low-power mode, where the transistors' falls. The circuit's
+gain was still rising when each window closed (0.05 to 0.11 dB between the top level's
+last two nanoseconds, and 0.03 and 0.17 dB between two windows with the blocker), and for
+a continuous tone it compresses less than the model (see the limits above).
