@@ -86,11 +86,11 @@ foreach {mode channel} $runs {
     if {[catch {exec [info nameofexecutable] [file join $scripts bench compress.tcl] [file join $work $mode]} figures]} {
         fail "compress.tcl failed on the long $mode run: $figures"
     }
-    lappend record "compress_$mode, each level held $hold ns:" $figures "" \
+    lappend record "compress_$mode, each level held [format %g $hold] ns:" $figures "" \
         "compress_$mode as the bench runs it:" [dict get $short $mode] ""
 }
 
 set channel [open $output w]
-puts $channel "Recorded by make compress-long: compress_hp and compress_lp at tt on the extracted core, as\nsignoff sim runs them and with each level held $hold ns in the same deck.\n"
+puts $channel "Recorded by make compress-long: compress_hp and compress_lp at tt on the extracted core, as\nsignoff sim runs them and with each level held [format %g $hold] ns in the same deck.\n"
 puts -nonewline $channel [join $record \n]
 close $channel
