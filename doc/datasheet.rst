@@ -185,14 +185,20 @@ Real-number model
 model/lna.sv is a real-number SystemVerilog model of the amplifier for the radio's chip
 simulations. It takes the pin voltage x = v(rfin) and gives y = v(outp) - v(outn):
 
-    y = G H c(x(t - T)) + n + Gs v_ripple,   G H = g1 / (1 + s/w1) + g2 / (1 + s/w2)
+    y = G H f(x(t - T)) + n + Gs v_ripple,   G H = g1 / (1 + s/w1) + g2 / (1 + s/w2)
+
+    f(x) = c / (1 + abs(c / vsat)^(2 p))^(1 / (2 p)),   c = x + a3 x^3
 
 Each drain path (M1's through outp, M2's through outn) has its own gain and pole, and
 every parameter switches with the mode pin. T is a delay per mode, which carries the
-phase that the two poles miss (the followers and the wiring). c(x) = x + a3 x^3 for an
-input up to sqrt(1/(3 abs(a3))) in size, and c holds its value beyond, so the output
-stays bounded for either sign of a3: a compressive a3 holds its extremum (2/3 of that
-input) and an expansive one holds 4/3 of it. n is white Gaussian noise with the added
+phase that the two poles miss (the followers and the wiring). The cubic c sets
+small-signal IM3. It holds its value for an input beyond sqrt(1/(3 abs(a3))), so a
+compressive a3 holds its extremum (2/3 of that input) and an expansive one holds 4/3 of
+it. The saturation after it follows the transistors' compression: its bound vsat and its
+order p are fitted per mode to a single-tone compression run, and the output never
+exceeds (abs(g1) + abs(g2)) vsat for either sign of a3. Its first term beyond c is of
+order 2p + 1, and the fit keeps p at 2 or more, so it leaves small-signal IM3 to the
+cubic. n is white Gaussian noise with the added
 share (F - 1)/F of the output density at 2 GHz, and Gs is the gain from the supply's AC
 part. model/lna_input.sv is the input network on its own (the source resistance, Ls with
 its loss, and the core's Rin and Cin at the pin) for a radio that needs the gain from the
@@ -218,8 +224,11 @@ The parameters are read at time 0 from the file that the PARAMS parameter or the
 ``+lna_params=PATH`` names. A missing file, a missing, unknown or repeated key, or a
 value that is not a finite number stops the simulation with a message and a non-zero
 exit, and so do a negative delay and a delay longer than the 1022 steps that the model
-keeps. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna and
-lna_input default to different seeds (1 and 2), so that the two placed with their
+keeps. An input sample that is not finite (NaN or either infinity on x, v_ripple or the
+EMF of lna_input) is taken as 0, so it never reaches a delay line or a state, and the
+first one is reported once per instance with ``$warning``. The output is finite again at
+the next step. NOISE_ON = 0 gives a noiseless copy, and SEED sets the noise sequence. lna
+and lna_input default to different seeds (1 and 2), so that the two placed with their
 defaults draw independent noise. The model is built with Verilator
 (``verilator --binary --timing``, make model). Icarus 13 refuses the unpacked structures
 of the parameter set.
@@ -237,7 +246,13 @@ at each corner from block runs of the extracted core in each mode:
 - two tones of 30 mV EMF at 2.0 and 2.2 GHz, whose IM3 at both products against the
   pin's tones gives a3,
 - a transient of lna_bias with lna_core from the operating point of each mode, in which
-  the pin changes and Msw's gate (r2hp_b) crosses half of vdd, for the entry delays.
+  the pin changes and Msw's gate (r2hp_b) crosses half of vdd, for the entry delays,
+- the whole circuit's single-tone compression at 2 GHz from the 50-ohm source, with the
+  stimulus and measurement of compress_hp and compress_lp (benches/lib/compress.sp), to
+  which vsat and p are fitted by least squares over the gain loss at every level. The
+  loss is taken from the source, and the model is fitted at the pin amplitudes that its
+  linear input network gives, so the pin's own compression is folded into the
+  saturation.
 
 The whole circuit's transfer over 0.7 to 2.7 GHz is run only to compare: the gain at
 0.7, 2 and 2.7 GHz and the phase at every point of the sweep. The model's noise figure
@@ -264,17 +279,62 @@ core). Without T the model's phase would lead the transistors' by 3.1 to 15.0 de
 over the band in the high mode and by 3.2 to 16.5 degrees in the low-power mode at tt.
 The model rows of the tables give the result at every corner, and the model's IIP3
 against level is recorded in doc/runs/model_iip3.txt (make model-iip3). Its IIP3 in the
-high mode, from two tones through lna_input, is 2.8 dBm at tt and lies 0.3 to 0.9 dB
-below iip3_hp at the four corners (the model bench and iip3_hp in the same run). The
-model has these limits:
+high mode, from two tones through lna_input, is 3.10 dBm at tt with the saturation (table
+below) and lay 0.3 to 0.9 dB below iip3_hp at the four corners without it (the model
+bench and iip3_hp in the same run). The model has these limits:
 
 - n is white at its 2 GHz density, while the transistors' added noise falls above the
   band with the drain poles.
 - a3 is memoryless. In the low-power mode the IM3 lies far from the phase of the linear
   response (a3_phase_lp_deg in the bench's log), so a3_lp is a rough figure.
-- The bound of the cubic keeps the output finite, but it is not fitted to the circuit's
-  compression, so beyond about the intercept the model's output is not the transistors'.
+- The saturation is fitted to the gain over the first 2 ns at each level, the onset of
+  a blocker. Under a large tone M1 and M2 rectify, the drains' means fall, and Cf carries
+  the step to the follower gates, which return to vdd through 20 kohm over some 100 ns.
+  The circuit's gain rises meanwhile, by 2.5 dB at +1 dBm in the low-power mode. Held 50
+  ns at each level, the transistors' P1dB at tt is -8.42 dBm in the high mode and -5.93
+  dBm in the low-power mode (design notes, Short and long compression runs), so for a
+  continuous tone the model states about 0.6 and 1.2 dB more compression.
+- The saturation is memoryless and real, so the model has no AM-PM conversion, and its
+  compression does not change with frequency. It is fitted at 2 GHz from -30 to +1 dBm.
+  Beyond that its output is bounded at (abs(g1) + abs(g2)) vsat, 0.95 V (high mode) and
+  0.98 V (low-power mode) at tt, where the transistors reach peaks of 0.84 and 0.62 V at
+  +1 dBm.
 - The model changes every parameter at once when Msw switches. In the circuit M2's
   current follows vb2 instead: entering low-power mode vb2 settles within 5 % in 2.42 us,
   before Msw opens, and entering high mode it takes 2.35 us after Msw has closed (tt,
   model bench).
+
+At large signals the model bench runs the compression bench's own deck on the whole
+circuit in each mode and fits the saturation to it at the same corner. The transistors'
+figures below are those of compress_hp and compress_lp, which run the same deck, and each
+level is measured after 1 ns. The blocker case runs at tt only: a -40 dBm tone at 2 GHz,
+then a 2.4 GHz blocker at the transistors' P1dB of that mode, and the change of the
+tone's gain 2.5 ns after the blocker starts.
+
+======================================== ========= ========= ========= =========
+Figure                                   tt        tt        ss_hot    ss_hot
+                                         high      low-power high      low-power
+======================================== ========= ========= ========= =========
+Input P1dB, transistors (dBm)            -9.05     -7.16     -10.10    -8.14
+Input P1dB, model (dBm)                  -9.16     -7.16     -10.05    -8.12
+Loss 3 dB above P1dB, transistors (dB)   2.40      2.94      2.22      2.74
+Loss 3 dB above P1dB, model (dB)         2.36      2.97      2.11      2.78
+Saturation bound vsat (mV at the pin)    117       114       122       109
+Saturation order p                       2.10      3.10      2.00      3.34
+Fit misfit, rms over 9 levels (dB)       0.040     0.025     0.083     0.026
+Blocker's change of gain, transistors    -2.15 dB  -2.59 dB  tt only   tt only
+Blocker's change of gain, model          -2.38 dB  -3.25 dB  tt only   tt only
+Model's IIP3, two tones (dBm)            3.10                1.28
+======================================== ========= ========= ========= =========
+
+The figures are from ``signoff sim signoff/lna.toml model --corner tt`` and
+``--corner ss_hot`` (model against the extracted core), and the transistors' P1dB also
+from ``signoff sim signoff/lna.toml compress_hp`` and ``compress_lp`` at the same corners
+(extracted core), which gave the same figures. The model holds P1dB within 0.12 dB and
+the loss 3 dB above it within 0.12 dB at both corners, and gives the blocker's effect
+with the transistors' sign, 0.23 dB (high mode) and 0.66 dB (low-power mode) too large at
+tt. Before the saturation, the design review found the model's gain raised by 0.8 dB
+under a -3 dBm blocker in the low-power mode, where the transistors' falls. The circuit's
+gain was still rising when each window closed (0.05 to 0.11 dB between the top level's
+last two nanoseconds, and 0.03 and 0.17 dB between two windows with the blocker), and for
+a continuous tone it compresses less than the model (see the limits above).

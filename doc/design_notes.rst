@@ -778,6 +778,21 @@ R2hp's units and scale its current by their counts. In doc/runs/rc.txt at tt tha
 5.83 mA on the RC view against 5.89 mA from the probe, and 5.90 mA on both on the
 capacitance-only view.
 
+R2's drop was still not M2's current on the RC view: the unit probe takes its voltages at
+the labels of vd2 and r2x, so the drop also held the wiring's, and the drawn units carry
+postsim=1 while the probe's unit does not. ac_hp, ac_lp, bias and core_currents now read
+M2's current as the sum of its cascode fingers' drain currents. After the operating point
+the deck calls scripts/bench/finger_current.tcl through ngspice's shell, which finds the
+fingers by their nets in the run's netlist (gate on vbc, channel between vd2 and s2, in
+either orientation) and writes an ngspice script that sums their ids; the deck then
+sources it. A script that finds no finger writes nothing, so the deck's source fails and
+voids the run. ac_hp prints R2's drop (m2_r2_drop_ma) and the one-finger probe
+(m2_probe_ma) beside it. doc/runs/rc.txt (``make rc``, layout of commit bb3f029) at tt:
+5.765 mA from the 60 fingers on the RC view against 5.824 mA from R2's drop and 5.891 mA
+from the probe, and 5.895 mA on all three on the capacitance-only view. The finger sum
+needs PSP's ids to be positive in either orientation of a finger, which
+tests/finger_current.test shows with 1 mA through two fingers written each way round.
+
 Balance retrim after the common centroid
 ----------------------------------------
 
@@ -1312,8 +1327,8 @@ vb1 is the closest. Its 30 gates have 19.5 um2, so the macro's line to vb1 may a
 more than about 290 um2 of metal before M1's gates reach 200. A diode on vb1, or a jump to
 TopMetal2 near the core, is needed if it does.
 
-Failures met on the way
------------------------
+Faults met while adding the current-density and antenna checks
+--------------------------------------------------------------
 
 - The first path table held each column's Metal1 strip to the whole column current, which
   put the sinks' inner columns at 1.51 of the 0.36 mA limit (0.54 mA at ff_cold). The
@@ -1337,3 +1352,162 @@ Failures met on the way
   carry each gate's ratios as tagged numbers. It now takes the untagged shapes only.
 - The first antenna test sheet had LU.b markers, because its gates had no substrate tie
   within 20 um. Each gate case now has a tie.
+
+Compression benches and the model at large signals
+--------------------------------------------------
+
+compress_hp and compress_lp drive one 2 GHz tone from the 50-ohm port in nine steps of
+available power (-30, -15, -11, -9, -7, -5, -3, -1 and +1 dBm) in one 20 ns transient. The
+stimulus and the measurement are in benches/lib/compress.sp, which the model bench
+includes unchanged in its own decks of the whole circuit. Every step starts at a zero of
+the tone and is measured over its last nanosecond after 1 ns of settling (2 ns at -30 and
++1 dBm), against the source's own amplitude in the same window. scripts/bench/compress.tcl
+reads the input P1dB as the level where the loss against -30 dBm first reaches 1 dB,
+linearly between steps, and refuses a run whose top step lies less than 6 dB above it.
+Each bench takes 65 to 68 s of CPU time at tt and at ss_hot, against 82 s for iip3_hp. A
+large-signal nanosecond costs about 3.4 s, twice what the small tones of iip3_hp cost.
+
+The first trial held each level for 8 ns (88 ns, 284 s). Its gain per nanosecond still
+rose by 0.02 to 0.04 dB a nanosecond at the upper levels, so the short run was laid out
+around a fixed settling time of 1 ns instead, and a longer run was made to see how far
+the short one lies from a settled circuit.
+
+Short and long compression runs
+-------------------------------
+
+The long run holds each of the same levels for 50 ns (450 ns, 1248 s and 1286 s of CPU
+time), with the window over the last nanosecond of each. It was first run by hand from
+the decks of ``signoff sim signoff/lna.toml compress_hp --corner tt`` (and compress_lp)
+with the envelope and windows stretched, and read by the same script. ``make
+compress-long`` (scripts/runs/compress_long.tcl) now does the same and keeps both runs'
+figures in doc/runs/compress_long.txt.
+
+================================ ========= ========= ========= =========
+Figure at tt                     high      high      low-power low-power
+                                 20 ns run 450 ns    20 ns run 450 ns
+================================ ========= ========= ========= =========
+Input P1dB (dBm)                 -9.05     -8.42     -7.16     -5.93
+Loss at -7 dBm (dB)              1.85      1.50      1.06      0.49
+Loss at -3 dBm (dB)              4.45      3.78      3.86      2.77
+Loss at +1 dBm (dB)              7.88      6.84      7.55      6.00
+Loss 3 dB above P1dB (dB)        2.40      2.30      2.94      2.83
+Top step over its last two ns    0.052     0.001     0.088     0.001
+================================ ========= ========= ========= =========
+
+The short run's figures do not agree with the long one. The small-signal gains agree
+within 0.003 dB, but the short run reads P1dB 0.63 dB lower in the high mode and 1.23 dB
+lower in the low-power mode. Within each 50 ns level of the long run the gain still rose
+by 0.10 to 0.14 dB from 1 ns to 49 ns, and each level started from the state that the
+previous one had left.
+
+A third run found the cause: the low-power mode from its operating point straight to
++1 dBm for 150 ns (965 s of CPU time), with the mean of each bias and coupling node over
+each nanosecond. M1 and M2 rectify the large swing, so the drains' means fall at once from
+0.79 V to 0.32 V (vd1) and 0.40 V (vd2). Cf carries that step to the follower gates, whose
+means fall from vdd to 0.79 V (gfp) and 0.85 V (gfn), and the followers' outputs fall from
+0.53 to 0.29 V with them. The gates then return to vdd through their 20 kohm with Cf's
+1.5 pF (30 ns), and the gain rises with them:
+
+============================ ======= ======= ======= ======= =======
+Time after the step (ns)     1       10      40      90      148
+============================ ======= ======= ======= ======= =======
+Gain from the source (dB)    -1.97   -0.98   0.14    0.44    0.49
+Mean of gfp (V)              0.789   0.889   1.078   1.175   1.196
+Mean of outp (V)             0.295   0.333   0.453   0.522   0.538
+============================ ======= ======= ======= ======= =======
+
+The port's DC block and M2's gate are not the cause: their means move by 18 mV and
+1.3 mV over the run. After 148 ns the gain (0.49 dB, a loss of 5.98 dB) agrees within
+0.03 dB with the long run's at +1 dBm, whose earlier levels had already moved the gates
+most of the way, so the long run lies close to the continuous-wave figures at its upper
+levels. The settling check of the short run (0.05 and 0.09 dB between the top step's two
+windows) shows this drift. The fast part of a step is over within 1 ns: in the long run
+the gain changed by 0.004 to 0.008 dB from the first to the second nanosecond after a
+step, the slow drift's own rate.
+
+The compress benches therefore give the compression of a tone over its first 2 ns at each
+level, and their rows say so. That is the case of a blocker that turns on, and it is what
+the model is fitted to. A continuous-wave P1dB needs microseconds of simulation per level
+and is not in the sign-off. At tt it lies about 0.6 dB (high mode) and 1.2 dB (low-power
+mode) above the rows' figures.
+
+Saturation of the model
+-----------------------
+
+The bench fits the saturation's bound and order per mode by least squares over the nine
+levels of its own compression run, with the model's gain computed as the describing
+function of the held cubic and the saturation at the pin amplitudes of its linear input
+network. Orders from 2 to 10 are tried on a grid of 17, each with a golden-section search
+of ln(vsat) over 1 mV to 10 V (36 steps), and the best is refined by 24 golden steps in
+the order. The fit takes about 3 s per mode.
+
+The grid first started at order 1.5. At ss_hot the high mode then took order 1.71, and
+the saturation's own distortion took 0.22 dB off the model's IIP3 (1.11 against 1.33 dBm
+with the saturation removed from the same parameter file). From order 2 on, the
+saturation's first term is of the fifth order. The fit at ss_hot then gives order 2.00
+with a misfit of 0.083 dB against 0.074 dB, P1dB 0.06 dB from the transistors' against
+0.16 dB, and an IIP3 of 1.28 dBm. At tt the fit is the same either way:
+
+============================== ========= ========= ========= =========
+Figure                         tt        tt        ss_hot    ss_hot
+                               high      low-power high      low-power
+============================== ========= ========= ========= =========
+vsat (mV at the pin)           117       114       122       109
+Order p                        2.10      3.10      2.00      3.34
+Misfit, rms over the levels    0.040 dB  0.025 dB  0.083 dB  0.026 dB
+============================== ========= ========= ========= =========
+
+With the saturation in place the model's IIP3 in the high mode moved from 3.15 to
+3.10 dBm at tt. With this run's parameters the cubic alone loses 0.50 dB at -9 dBm in the
+high mode, where the transistors lose 1.01 dB, and gains 0.84 dB at 0 dBm and 1.05 dB at
++1 dBm in the low-power mode, where they lose 7.55 dB at +1 dBm.
+
+Deck pool and run time of the model bench
+-----------------------------------------
+
+The two compression decks made the bench run five decks at once beside its block runs. A
+pool of three was added, which waits on each deck's pipe for its end. The first run still
+started every deck at once: the decks ran as ``sh -c 'exec ngspice ... > log'``, and with
+``exec`` the pipe's only writer is replaced by ngspice with its output in the log, so the
+pipe reached its end at once. The decks now run as ``sh -c '"$@" > log; exit $?'``, so sh
+holds the pipe until ngspice ends, and close still returns ngspice's exit status.
+
+With the compression and blocker decks the model bench took 238 s of wall time and 517 s
+of CPU time at tt, and 143 s and 352 s at ss_hot, where no blocker runs
+(``signoff sim signoff/lna.toml model``, on a machine shared with other runs). At tt the
+compression decks add about 140 s of CPU time and the blocker decks about 80 s.
+
+Source amplitude read from the run
+----------------------------------
+
+At -30 dBm the source's amplitude read 19.96 mV over the window against 20.00 mV set, since
+the linearized 10 ps samples lower a 2 GHz fundamental by about 0.2 %. The gain is taken
+against the source's amplitude read in the same window, so the output and the source
+carry the same error. A source that lies more than 1 % from its step's level is refused,
+so a deck whose envelope and settings disagree can't pass.
+
+Blocker
+-------
+
+In the blocker decks a -40 dBm tone at 2 GHz runs alone to 5 ns, and a 2.4 GHz blocker at
+the transistors' P1dB of the same run starts at 5 ns. The window of 2.5 ns holds whole
+periods of both tones and of their spacing. At tt the wanted tone's gain changed by
+-2.15 dB in the high mode and -2.59 dB in the low-power mode, and the model's by -2.38 and
+-3.25 dB. The circuit drifts here as in the compression run: a second window with the
+blocker, 2.5 ns later, read 0.03 dB (high mode) and 0.17 dB (low-power mode) more gain.
+Before the saturation the design review found the model's gain raised by 0.8 dB under
+a -3 dBm blocker in the low-power mode (DR-45).
+
+Bad input samples
+-----------------
+
+With one NaN or infinity on x or on lna_input's EMF, the testbench's new bad-sample test
+read the output as not finite for 19996 of the 20000 steps after it, and never finite
+again (tests/model.test, model-12, on the model before the fix). The delay history of lna
+and the states of lna_input took the value, and every later step read it back. Each
+input sample is now tested and a value that is not finite is taken as 0 before it
+reaches a state, with one warning per instance. The same tests now read no output step
+that is not finite.
+
+The testbench's repeat count for the bad samples was first a longint, and Verilator
+stopped the build on a WIDTHTRUNC warning for the repeat expression. It is an int now.
