@@ -784,7 +784,7 @@ postsim=1 while the probe's unit does not. ac_hp, ac_lp, bias and core_currents 
 M2's current as the sum of its cascode fingers' drain currents. After the operating point
 the deck calls scripts/bench/finger_current.tcl through ngspice's shell, which finds the
 fingers by their nets in the run's netlist (gate on vbc, channel between vd2 and s2, in
-either orientation) and writes an ngspice script that sums their ids; the deck then
+either orientation) and writes an ngspice script that sums their ids. The deck then
 sources it. A script that finds no finger writes nothing, so the deck's source fails and
 voids the run. ac_hp prints R2's drop (m2_r2_drop_ma) and the one-finger probe
 (m2_probe_ma) beside it. doc/runs/rc.txt (``make rc``, layout of commit bb3f029) at tt:

@@ -51,6 +51,8 @@ array set explicit_mode {
     wide_space_mx    both
     wide_space_mx10  both
     wide_space_tm2   both
+    antenna          both
+    current_density  both
 }
 
 # TOML
