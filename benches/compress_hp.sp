@@ -1,4 +1,4 @@
-compress_hp: single-tone compression at 2 GHz from the 50-ohm port, high mode, -30 to +1 dBm
+compress_hp: single-tone compression at 2 GHz from the 50-ohm port, high mode, -30 to +5 dBm
 .include circuits/lna.sp
 .include benches/lib/port.sp
 .include benches/lib/iref.sp

@@ -295,7 +295,7 @@ bench and iip3_hp in the same run). The model has these limits:
   dBm in the low-power mode (design notes, Short and long compression runs), so for a
   continuous tone the model states about 0.6 and 1.2 dB more compression.
 - The saturation is memoryless and real, so the model has no AM-PM conversion, and its
-  compression does not change with frequency. It is fitted at 2 GHz from -30 to +1 dBm.
+  compression does not change with frequency. It is fitted at 2 GHz from -30 to +5 dBm.
   Beyond that its output is bounded at (abs(g1) + abs(g2)) vsat, 0.95 V (high mode) and
   0.98 V (low-power mode) at tt, where the transistors reach peaks of 0.84 and 0.62 V at
   +1 dBm.

@@ -1356,16 +1356,25 @@ Faults met while adding the current-density and antenna checks
 Compression benches and the model at large signals
 --------------------------------------------------
 
-compress_hp and compress_lp drive one 2 GHz tone from the 50-ohm port in nine steps of
-available power (-30, -15, -11, -9, -7, -5, -3, -1 and +1 dBm) in one 20 ns transient. The
+compress_hp and compress_lp drive one 2 GHz tone from the 50-ohm port in eleven steps of
+available power (-30, -15, -11, -9, -7, -5, -3, -1, +1, +3 and +5 dBm) in one 24 ns
+transient. The
 stimulus and the measurement are in benches/lib/compress.sp, which the model bench
 includes unchanged in its own decks of the whole circuit. Every step starts at a zero of
 the tone and is measured over its last nanosecond after 1 ns of settling (2 ns at -30 and
-+1 dBm), against the source's own amplitude in the same window. scripts/bench/compress.tcl
++5 dBm), against the source's own amplitude in the same window. scripts/bench/compress.tcl
 reads the input P1dB as the level where the loss against -30 dBm first reaches 1 dB,
 linearly between steps, and refuses a run whose top step lies less than 6 dB above it.
 Each bench takes 65 to 68 s of CPU time at tt and at ss_hot, against 82 s for iip3_hp. A
 large-signal nanosecond costs about 3.4 s, twice what the small tones of iip3_hp cost.
+
+The ladder first ended at +1 dBm. The planted fault of M2's low-power leg then stopped
+the model bench at ff_cold instead of failing its row: the faulted circuit's low-power
+P1dB (-1.84 dBm) put the loss 3 dB above it at +1.16 dBm, above the top step, and a
+bench that stops at one corner is no catch. The steps at +3 and +5 dBm (4 ns, about 14 s
+of CPU time a run) hold every P1dB up to -1 dBm with its 6 dB. With them the faulted copy's
+model bench ran through at ff_cold (``signoff sim signoff/lna.toml model --corner ff_cold``
+on a patched copy).
 
 The first trial held each level for 8 ns (88 ns, 284 s). Its gain per nanosecond still
 rose by 0.02 to 0.04 dB a nanosecond at the upper levels, so the short run was laid out
@@ -1434,7 +1443,7 @@ mode) above the rows' figures.
 Saturation of the model
 -----------------------
 
-The bench fits the saturation's bound and order per mode by least squares over the nine
+The bench fits the saturation's bound and order per mode by least squares over the
 levels of its own compression run, with the model's gain computed as the describing
 function of the held cubic and the saturation at the pin amplitudes of its linear input
 network. Orders from 2 to 10 are tried on a grid of 17, each with a golden-section search
