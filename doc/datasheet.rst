@@ -265,21 +265,21 @@ the spread of the figure as the standard error over 20 groups of the run.
 Figure                           tt        tt        ss_hot    ss_hot
                                  high      low-power high      low-power
 ================================ ========= ========= ========= =========
-Delay T (ps)                     14.8      16.2      15.6      16.8
-Phase error at 2 GHz (degree)    0.02      0.05      0.01      0.07
-Worst phase error, band (degree) 0.65      0.89      0.68      0.99
-Noise figure at 2 GHz (dB)       2.684     3.714     3.414     4.575
-Spread of the noise figure (dB)  0.027     0.033     0.032     0.038
-Transistors' noise figure (dB)   2.668     3.726     3.396     4.590
+Delay T (ps)                     15.6      16.7      16.5      17.4
+Phase error at 2 GHz (degree)    0.05      0.04      0.04      0.06
+Worst phase error, band (degree) 0.82      0.80      0.82      0.97
+Noise figure at 2 GHz (dB)       2.825     3.918     3.588     4.831
+Spread of the noise figure (dB)  0.028     0.034     0.033     0.039
+Transistors' noise figure (dB)   2.805     3.930     3.566     4.846
 Entry delay                      10.8 ns   4.40 us   19.0 ns   4.51 us
 ================================ ========= ========= ========= =========
 
-The figures are from ``signoff sim signoff/lna.toml model`` at tt and ss_hot (extracted
-core). Without T the model's phase would lead the transistors' by 3.1 to 15.0 degrees
+The figures are from the model bench at tt and ss_hot in the CI run of this revision
+(``signoff run signoff/lna.toml``, model against the extracted core). Without T the model's phase would lead the transistors' by 3.1 to 15.0 degrees
 over the band in the high mode and by 3.2 to 16.5 degrees in the low-power mode at tt.
 The model rows of the tables give the result at every corner, and the model's IIP3
 against level is recorded in doc/runs/model_iip3.txt (make model-iip3). Its IIP3 in the
-high mode, from two tones through lna_input, is 3.10 dBm at tt with the saturation (table
+high mode, from two tones through lna_input, is 3.09 dBm at tt with the saturation (table
 below) and lay 0.3 to 0.9 dB below iip3_hp at the four corners without it (the model
 bench and iip3_hp in the same run). The model has these limits:
 
@@ -296,9 +296,9 @@ bench and iip3_hp in the same run). The model has these limits:
   continuous tone the model states about 0.6 and 1.2 dB more compression.
 - The saturation is memoryless and real, so the model has no AM-PM conversion, and its
   compression does not change with frequency. It is fitted at 2 GHz from -30 to +5 dBm.
-  Beyond that its output is bounded at (abs(g1) + abs(g2)) vsat, 0.95 V (high mode) and
-  0.98 V (low-power mode) at tt, where the transistors reach peaks of 0.84 and 0.62 V at
-  +1 dBm.
+  Beyond that its output is bounded at (abs(g1) + abs(g2)) vsat, 0.97 V in both modes
+  at tt, where the transistors reach peaks of 0.85 V (high mode) and 0.65 V (low-power
+  mode) at +5 dBm and the model 0.80 and 0.68 V.
 - The model changes every parameter at once when Msw switches. In the circuit M2's
   current follows vb2 instead: entering low-power mode vb2 settles within 5 % in 2.42 us,
   before Msw opens, and entering high mode it takes 2.35 us after Msw has closed (tt,
@@ -315,26 +315,26 @@ tone's gain 2.5 ns after the blocker starts.
 Figure                                   tt        tt        ss_hot    ss_hot
                                          high      low-power high      low-power
 ======================================== ========= ========= ========= =========
-Input P1dB, transistors (dBm)            -9.05     -7.16     -10.10    -8.14
-Input P1dB, model (dBm)                  -9.16     -7.16     -10.05    -8.12
+Input P1dB, transistors (dBm)            -9.03     -7.13     -10.09    -8.12
+Input P1dB, model (dBm)                  -9.19     -7.09     -9.97     -8.05
 Loss 3 dB above P1dB, transistors (dB)   2.40      2.94      2.22      2.74
-Loss 3 dB above P1dB, model (dB)         2.36      2.97      2.11      2.78
-Saturation bound vsat (mV at the pin)    117       114       122       109
-Saturation order p                       2.10      3.10      2.00      3.34
-Fit misfit, rms over 9 levels (dB)       0.040     0.025     0.083     0.026
-Blocker's change of gain, transistors    -2.15 dB  -2.59 dB  tt only   tt only
-Blocker's change of gain, model          -2.38 dB  -3.25 dB  tt only   tt only
-Model's IIP3, two tones (dBm)            3.10                1.28
+Loss 3 dB above P1dB, model (dB)         2.36      3.03      2.07      2.82
+Saturation bound vsat (mV at the pin)    119       113       123       107
+Saturation order p                       2.03      3.44      2.00      3.74
+Fit misfit, rms over 11 levels (dB)      0.052     0.062     0.102     0.063
+Blocker's change of gain, transistors    -2.05 dB  -2.59 dB  tt only   tt only
+Blocker's change of gain, model          -2.38 dB  -3.36 dB  tt only   tt only
+Model's IIP3, two tones (dBm)            3.09                1.29
 ======================================== ========= ========= ========= =========
 
-The figures are from ``signoff sim signoff/lna.toml model --corner tt`` and
-``--corner ss_hot`` (model against the extracted core), and the transistors' P1dB also
-from ``signoff sim signoff/lna.toml compress_hp`` and ``compress_lp`` at the same corners
-(extracted core), which gave the same figures. The model holds P1dB within 0.12 dB and
-the loss 3 dB above it within 0.12 dB at both corners, and gives the blocker's effect
-with the transistors' sign, 0.23 dB (high mode) and 0.66 dB (low-power mode) too large at
+The figures are from the model bench and from compress_hp and compress_lp at tt and
+ss_hot in the CI run of this revision (``signoff run signoff/lna.toml``, model against
+the extracted core). At the four corners the model holds P1dB within 0.34 dB (ss_cold,
+high mode) and the loss 3 dB above it within 0.19 dB, and gives the blocker's effect with
+the transistors' sign, 0.33 dB (high mode) and 0.77 dB (low-power mode) too large at
 tt. Before the saturation, the design review found the model's gain raised by 0.8 dB
 under a -3 dBm blocker in the low-power mode, where the transistors' falls. The circuit's
-gain was still rising when each window closed (0.05 to 0.11 dB between the top level's
-last two nanoseconds, and 0.03 and 0.17 dB between two windows with the blocker), and for
+gain was still rising when each window closed (0.07 to 0.14 dB between the top level's
+last two nanoseconds at the four corners, and 0.11 and 0.12 dB between two windows with
+the blocker at tt), and for
 a continuous tone it compresses less than the model (see the limits above).

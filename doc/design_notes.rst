@@ -368,7 +368,9 @@ against the 50-ohm source. In the same run, at tt in the high mode, it lies 62 d
 pin and adds to the output's IM3, which lies 59 dB below the tones. With the pin's IM3
 taken out, a3 was -9.5 V^-2, and the model driven by clean tones through its input
 block gave an IIP3 some 1.3 dB below the transistors' (iip3_hp, 3.4 dBm at tt). The pin's IM3 is now
-folded into a3 (-7.1 V^-2), so the model gives 2.8 dBm.
+folded into a3 (-7.1 V^-2 in that run), so the model gave 2.8 dBm. In the CI run of this
+revision, with the redrawn core and the saturation after the cubic, a3 is -6.55 V^-2 at tt
+and the model gives 3.09 dBm against iip3_hp's 3.67 dBm.
 
 Model phase ahead of the transistors
 ------------------------------------
@@ -728,8 +730,10 @@ vd1 against vd2 on the interleaved array
 With vd1's bus 1.5 um below vd2's, Magic's extraction put 13.3 fF between them, and the
 two drains swing in antiphase. With the bus 3 um lower and M2c's straps 1 um wide it was
 10.0 fF. In variants of that layout, removing R1's stubs took 5.7 fF away and removing
-M2c's crossings 2.3 fF. R1's stubs are now 0.34 um wide, which leaves 9.0 fF. Metal1 stubs
-cut it to 7.5 fF but put 3.6 fF more on vd1 to vss, so they were not kept.
+M2c's crossings 2.3 fF. R1's stubs are now 0.34 um wide, which left 9.0 fF. Metal1 stubs
+cut it to 7.5 fF but put 3.6 fF more on vd1 to vss, so they were not kept. The via arrays
+of the wiring repair brought it to 10.07 fF, and the buses widened for current density to
+11.37 fF (the extracted netlist of the CI run of this revision).
 
 Other faults met while drawing
 ------------------------------

@@ -24,6 +24,14 @@ The others come from doc/runs/rc.txt (``make rc``, Magic's extraction with wire 
 resistance beside the capacitance-only view), doc/runs/m1_share.txt (``make m1-share``)
 and the CI run of signoff/lna.toml, as each line says.
 
+DR-45 to DR-51 come from a review of the wiring repair, which found where the IP still fell
+short for a radio team: the model at large signals, bad input samples, M2's current on the
+RC view, current density, antenna rules and stale figures. Their figures come from the CI
+run of this revision (``signoff run`` on signoff/lna.toml and signoff/lna_core.toml, with
+lna_core extracted from its layout and lna_bias and lna_ls as schematics), from the
+recorded runs doc/runs/rc.txt, doc/runs/compress_long.txt and doc/runs/antenna_ratios.txt,
+and from the tests, as each line says.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -390,3 +398,90 @@ and the CI run of signoff/lna.toml, as each line says.
        the band (design notes, Output balance).
      - balance_amp_hp 1.52 dB and balance_phase_hp 16.1 degrees at tt, missed stretch
        rows in the CI run. tests/balance.test.
+   * - DR-45
+     - The low-power a3 is expansive, so the model's gain rose with level (+0.84 dB at
+       0 dBm at tt, where the transistors are 6.3 dB down) and a -3 dBm blocker at
+       2.4 GHz raised its gain for a -40 dBm tone by 0.8 dB.
+     - serious
+     - compress_hp and compress_lp step one 2 GHz tone from -30 to +5 dBm on the
+       extracted core. A saturation c / (1 + abs(c / vsat)^(2p))^(1 / (2p)) follows the
+       held cubic c, with vsat and p fitted per mode by the model bench to its own run of
+       the same deck at the same corner, the pin's compression folded in, and p held at
+       2 or more so that the cubic keeps small-signal IM3. The output is bounded at
+       (abs(g1) + abs(g2)) vsat. The rows' P1dB is the compression over the first 2 ns at
+       each level, the onset of a blocker. Held 50 ns a level the transistors' P1dB is
+       higher (design notes, Short and long compression runs), so for a continuous tone
+       the model states more compression than the circuit has. A settled
+       continuous-wave P1dB is not in the sign-off.
+     - Own rows model_p1db_lp and model_loss3_lp at every corner: at most 0.14 dB
+       and 0.13 dB (limits 0.5 and 1 dB). model_blocker_lp at tt:
+       0.77 dB, with the change of the tone's gain -3.36 dB on the
+       model against -2.59 dB on the transistors (model_blocker_sign_lp
+       1.30, same sign). doc/runs/compress_long.txt (``make
+       compress-long``). tests/compress.test, tests/model.test model-10.1 to model-11.5,
+       tests/model_fit.test.
+   * - DR-46
+     - The high-mode model lost 0.51 dB at the transistors' input P1dB (-8.9 dBm at tt)
+       and 1 dB only at about -6.1 dBm, so blocker budgets run on it were 2 to 3 dB
+       optimistic.
+     - serious
+     - As DR-45. The transistors' P1dB is reported per mode (p1db_hp, p1db_lp).
+     - Own rows model_p1db_hp and model_loss3_hp at every corner: at most 0.34 dB
+       and 0.19 dB. p1db_hp -9.03 dBm at tt, -12.56 dBm at
+       worst (ss_cold). model_blocker_hp at tt: 0.33 dB
+       (-2.38 dB on the model against -2.05 dB).
+   * - DR-47
+     - One NaN sample on the model's input left its output at NaN for the rest of the
+       run, with no message.
+     - moderate
+     - lna and lna_input take a sample of x, v_ripple or the source EMF that is not
+       finite as 0 before it reaches the delay line or a state, and warn once per
+       instance and input.
+     - tests/model.test model-12.1 to model-12.15: NaN and both infinities on both
+       modules, one warning, every output step finite and the output back on the clean
+       run's within 2 ns.
+   * - DR-48
+     - M2's current from R2's drop read 5.831 mA on the RC view where M2's fingers
+       carried 5.765 mA, because the unit probe takes its voltages at the labels.
+     - moderate
+     - ac_hp, ac_lp, bias and core_currents read M2's current as the sum of its cascode
+       fingers' drain currents. scripts/bench/finger_current.tcl finds the fingers by
+       their nets in the run's netlist and writes an ngspice script that the deck
+       sources after its operating point. R2's drop and the one-finger probe stay beside
+       it.
+     - doc/runs/rc.txt at tt: 5.765 mA from the 60 fingers on the RC view against
+       5.824 mA from R2's drop and 5.891 mA from the probe, 5.895 mA on all three on the
+       capacitance-only view. tests/finger_current.test, with 1 mA through two fingers
+       written each way round in ngspice.
+   * - DR-49
+     - Current density was checked nowhere. At ff_cold vd2's 1.2 um Metal3 bus carried
+       2.955 mA left of M2c's first strap (1.23 of its limit) and r2x's 2.403 mA (1.00).
+     - serious
+     - layout/lna_core.tcl lists every DC path with its width or via area and its share
+       of the branch currents, and ``make layout`` counts the cuts in the GDS. The
+       core_currents bench prints the branch currents of one operating point and
+       scripts/bench/current_density.tcl holds each path to the SG13G2 Process
+       Specification (section 2.15). r2x's bus is 2 um wide along its length and vd2's
+       left of M2c's straps. gain_hp lost 0.032 dB at ss_hot.
+     - Own row current_density in signoff/lna_core.toml: 0 of 348 paths over
+       at ff_cold, the worst at 0.906 of its limit. The table is in the design
+       notes (Current density of the drawn core). tests/current_density.test.
+   * - DR-50
+     - Antenna rules were checked nowhere, and M1's gates reached a cumulative ratio of
+       175 to 190 against 200.
+     - moderate
+     - scripts/bench/rule_decks.tcl runs the kit's antenna deck on the drawn cell beside
+       the own decks, and ``make antenna-ratios`` records every gate net's ratio per
+       metal.
+     - Own row antenna: 0 violations in the CI run. doc/runs/antenna_ratios.txt:
+       the worst ratio is 185.15 on vb1 (M1's gates) at TopMetal1 and TopMetal2 against
+       200, and 131.6 on g2 at Metal5. tests/rule_decks.test holds a layout with one
+       violation.
+   * - DR-51
+     - Stale figures in the datasheet's model table, the design notes (a3, vd1 to vd2)
+       and the about text of m1_share_hp_mismatch.
+     - minor
+     - The figures follow this revision's CI run, and the about text names the method
+       in use.
+     - doc/datasheet_tables.rst from ``make datasheet`` on the CI run, the datasheet's
+       model table and the README's results from the same run.

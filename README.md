@@ -39,52 +39,60 @@ The figures come from the CI run of this revision (`.ci/run` on a clean clone, w
 
 | Row | Limit | View | tt | Worst corner |
 |---|---|---|---|---|
-| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 14.3 dB | 13.2 dB (ss_hot) |
-| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 10.9 dB | 9.8 dB (ss_hot) |
+| Gain, high mode, least over 0.7 to 2.7 GHz | at least 12 dB | extracted | 14.2 dB | 13.1 dB (ss_hot) |
+| Gain, low-power mode, least over 0.7 to 2.7 GHz | reported | extracted | 10.8 dB | 9.8 dB (ss_hot) |
 | S11, high mode | at most -8 dB | extracted | -10.0 dB | -9.9 dB (ff_cold) |
 | S11, low-power mode | at most -8 dB | extracted | -11.1 dB | -10.8 dB (ff_cold) |
-| Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted | 2.80 dB | 3.56 dB (ss_hot) |
+| Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted | 2.81 dB | 3.57 dB (ss_hot) |
 | Noise figure at 2 GHz, high mode | at most 4.0 dB | extracted with wire resistance (doc/runs/rc.txt) | 2.96 dB | 3.73 dB (ss_hot) |
 | Noise figure at 2 GHz, high mode | at most 4.0 dB | schematic | 2.63 dB | 3.35 dB (ff, 1.08 V, 85 C, bcs) |
-| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted | 3.92 dB | 4.83 dB (ss_hot) |
-| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted with wire resistance (doc/runs/rc.txt) | 4.10 dB | 5.02 dB (ss_hot) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted | 3.93 dB | 4.85 dB (ss_hot) |
+| Noise figure at 2 GHz, low-power mode | at most 5.5 dB | extracted with wire resistance (doc/runs/rc.txt) | 4.12 dB | 5.03 dB (ss_hot) |
 | Noise figure at 2 GHz, low-power mode | at most 5.5 dB | schematic | 3.51 dB | 4.30 dB (ss_hot) |
 | Noise figure, high mode, 10 mismatch samples | at most 4.0 dB | extracted | 2.90 dB (worst sample) | tt only |
-| M1's share of the output noise at 2 GHz (M1's own devices), high and low-power mode | reported | extracted | 0.33 %, 3.2 % | 0.59 %, 3.3 % (ss_hot) |
+| M1's share of the output noise at 2 GHz (M1's own devices), high and low-power mode | reported | extracted | 0.34 %, 3.3 % | 0.60 %, 3.3 % (ss_hot) |
 | IIP3, high mode, tones at 2.0 and 2.2 GHz | at least -12 dBm | extracted | 3.7 dBm | 0.2 dBm (ss_cold) |
-| VDD ripple, 1 to 100 MHz, both modes, 10 mismatch samples | at most -20 dB | extracted | -30.5 dB | -25.4 dB (ss_cold) |
+| Input P1dB at 2 GHz over the first 2 ns of each level, high and low-power mode | reported | extracted | -9.0, -7.1 dBm | -12.6, -10.5 dBm (ss_cold) |
+| VDD ripple, 1 to 100 MHz, both modes, 10 mismatch samples | at most -20 dB | extracted | -30.1 dB | -25.4 dB (ss_cold) |
 | Supply power, high mode | at most 18 mW | extracted | 16.4 mW | tt only |
-| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | extracted | 721, 1391 | 721, 1391 (tt) |
+| Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | extracted | 727, 1406 | 727, 1406 (tt) |
 | Greatest abs(Delta), high and low-power mode | below 1 | extracted | 0.20, 0.19 | 0.21, 0.21 (ff_cold) |
-| Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 15.6 dB | 14.4 dB (ss_hot) |
+| Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 15.5 dB | 14.4 dB (ss_hot) |
 | Power-up settling | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
-| Drain balance of the drawn core | at most 2 dB | extracted | 0.22 dB | 0.54 dB (ss_cold) |
-| Stretch: noise figure at 2 GHz, high mode | at most 3.0 dB | extracted | 2.80 dB (met) | tt only |
-| Stretch: S11 over 0.6 to 3 GHz, high mode | at most -10 dB | extracted | -8.88 dB (missed) | tt only |
+| Drain balance of the drawn core | at most 2 dB | extracted | 0.24 dB | 0.56 dB (ss_cold) |
+| Stretch: noise figure at 2 GHz, high mode | at most 3.0 dB | extracted | 2.81 dB (met) | tt only |
+| Stretch: S11 over 0.6 to 3 GHz, high mode | at most -10 dB | extracted | -8.89 dB (missed) | tt only |
 | Stretch: S11 over 0.6 to 3 GHz, low-power mode | at most -10 dB | extracted | -9.85 dB (missed) | tt only |
-| M1's share of the output noise, high mode, 10 mismatch samples | at most 3 % | extracted | 0.46 % (worst sample) | tt only |
+| M1's share of the output noise, high mode, 10 mismatch samples | at most 3 % | extracted | 0.47 % (worst sample) | tt only |
 | Vds - Vdsat of M1, M1c, M2 and M2c, high mode | at least 0.05 V | extracted | 0.103, 0.329, 0.080, 0.268 V | 0.089 V (M1, ss_hot), 0.060 V (M2, ss_hot) |
 | Vds - Vdsat of M1, M1c, M2 and M2c, high mode | at least 0.05 V | schematic | 0.103, 0.329, 0.080, 0.268 V | 0.056 V (M2, tt, 1.08 V, 85 C, wcs), 0.063 V (M2c, ff, 1.08 V, 85 C, wcs) |
 | Vds - Vdsat of the follower sinks | at least 0.05 V | extracted | 0.292 V | 0.140 V (ss_cold) |
 | Least Vds - Vdsat of the bias's mirrors and cascodes, both modes | at least 0.05 V | extracted | 0.080 V | 0.056 V (ss_hot) |
 | Change of M1's current at 1.08 and 1.32 V | -3 to 3 % | extracted | -0.88 %, +0.78 % | -0.93 % (ss_hot, 1.08 V) |
-| Msw opens after vb2 has settled, entering low-power mode | margin at least 0 us | extracted | 1.97 us | 1.47 us (ff_cold) |
+| Msw opens after vb2 has settled, entering low-power mode | margin at least 0 us | extracted | 1.96 us | 1.47 us (ff_cold) |
 | Least Vds - Vdsat of M2 and M2c during both mode changes | at least 0.05 V | extracted | 0.080, 0.268 V | 0.060 V (M2, ss_hot) |
 | Supply current with no reference current | at most 10 uA | extracted | 0.13 uA | 0.15 uA (ss_hot) |
 | M2's current with the mode pin open | at most 2.5 mA | extracted | 2.21 mA | 2.21 mA (tt) |
-| Least real part at the follower gates, 0.1 to 40 GHz, high and low-power mode | above 0 ohm | extracted | 0.75, 0.78 ohm | 0.61, 0.64 ohm (ss_cold) |
-| Stretch: output balance over 0.7 to 2.7 GHz, high mode | at most 1 dB and 10 degrees | extracted | 1.52 dB, 16.1 degrees (missed) | 1.57 dB, 17.3 degrees (ff_cold) |
-| Output balance over 0.7 to 2.7 GHz, low-power mode | reported | extracted | 2.46 dB, 14.7 degrees | 2.46 dB (tt), 16.0 degrees (ss_hot) |
+| Least real part at the follower gates, 0.1 to 40 GHz, high and low-power mode | above 0 ohm | extracted | 0.74, 0.78 ohm | 0.60, 0.64 ohm (ss_cold) |
+| Stretch: output balance over 0.7 to 2.7 GHz, high mode | at most 1 dB and 10 degrees | extracted | 1.52 dB, 16.3 degrees (missed) | 1.57 dB, 17.4 degrees (ff_cold) |
+| Output balance over 0.7 to 2.7 GHz, low-power mode | reported | extracted | 2.52 dB, 14.6 degrees | 2.52 dB (tt), 15.9 degrees (ss_hot) |
 | Markers of our own LU.b and wide-metal spacing decks | 0 | layout | 0 | 0 (a count, the same at every corner) |
+| Gates over the kit's antenna ratios | 0 | layout | 0 | 0 (a count, the same at every corner) |
+| DC paths of the drawn core over the SG13G2 Process Specification's current densities (348 paths) | 0 | layout, currents extracted | row at ff_cold only | 0 (ff_cold), the worst path at 0.91 of its limit |
 | Model against transistors, gain at 2 GHz, high mode | at most 1 dB | model | 0.038 dB | 0.039 dB (ss_cold) |
-| Model against transistors, gain at 2 GHz, low-power mode | at most 1 dB | model | 0.022 dB | 0.025 dB (ff_cold) |
-| Model against transistors, phase at 2 GHz, high and low-power mode | at most 5 degrees | model | 0.043, 0.049 degrees | 0.050 (ss_cold), 0.068 degrees (ss_hot) |
+| Model against transistors, gain at 2 GHz, low-power mode | at most 1 dB | model | 0.023 dB | 0.026 dB (ff_cold) |
+| Model against transistors, phase at 2 GHz, high and low-power mode | at most 5 degrees | model | 0.046, 0.042 degrees | 0.053 (ss_cold), 0.064 degrees (ss_hot) |
 | Model against transistors, worst gain at 0.7, 2 and 2.7 GHz, both modes | reported | model | 0.09 dB | 0.11 dB (ss_hot) |
-| Model's noise figure at 2 GHz, high and low-power mode | at most 4.0 and 5.5 dB | model | 2.82 dB, 3.91 dB | 3.58 dB, 4.82 dB (ss_hot) |
-| Model's IIP3, high mode | reported | model | 3.2 dBm | -0.7 dBm (ss_cold) |
+| Model against transistors, input P1dB, high and low-power mode | at most 0.5 dB | model | 0.16, 0.04 dB | 0.34, 0.14 dB (ss_cold) |
+| Model against transistors, gain loss 3 dB above the transistors' P1dB, high and low-power mode | at most 1 dB | model | 0.04, 0.08 dB | 0.19, 0.13 dB (ss_cold) |
+| Model against transistors, change of a -40 dBm tone's gain under a 2.4 GHz blocker at P1dB, high and low-power mode | at most 1 dB, the same sign | model | 0.33, 0.77 dB (-2.38 against -2.05 dB, -3.36 against -2.59 dB) | tt only |
+| Model's noise figure at 2 GHz, high and low-power mode | at most 4.0 and 5.5 dB | model | 2.82 dB, 3.92 dB | 3.59 dB, 4.83 dB (ss_hot) |
+| Model's IIP3, high mode | reported | model | 3.1 dBm | -0.7 dBm (ss_cold) |
 | Model's noise figure against noise_hp's, high mode | reported (at most 0.5 dB) | model | 0.020 dB | 0.022 dB (ss_hot) |
 
-The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). Every row that has a limit is met at every corner of its configuration, on the capacitance-only and on the RC view. The stretch rows missed are S11 over 0.6 to 3 GHz in both modes and the output balance in the high mode (design notes, Output balance). The noise figure at ss_hot stays above the 3.3 dB aim (design notes, Noise figure margin at ss_hot). The model's IIP3 (the model bench's two-tone through lna_input) lies 0.3 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
+The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). Every row that has a limit is met at every corner of its configuration, on the capacitance-only and on the RC view. The stretch rows missed are S11 over 0.6 to 3 GHz in both modes and the output balance in the high mode (design notes, Output balance). The noise figure at ss_hot stays above the 3.3 dB aim (design notes, Noise figure margin at ss_hot). The model's IIP3 (the model bench's two-tone through lna_input) lies 0.1 to 0.9 dB below the transistors' iip3_hp at the four corners, and its IIP3 against level at tt is recorded in doc/runs/model_iip3.txt (`make model-iip3`).
+
+The compression benches (compress_hp, compress_lp) step one 2 GHz tone from -30 to +5 dBm and measure each level over its second nanosecond, so their P1dB is that of a tone that has just turned on, the onset of a blocker, and the model's saturation is fitted to it. Under a lasting tone the circuit compresses less, because M1 and M2 rectify, the drains' means fall, and the follower gates take some 100 ns to return to vdd through their 20 kohm. Held 50 ns at each level the transistors' P1dB at tt is 0.6 dB (high mode) and 1.2 dB (low-power mode) higher (doc/runs/compress_long.txt, `make compress-long`), so for a lasting tone the model states more compression than the circuit has. A settled continuous-wave P1dB is not in the sign-off (design notes, Short and long compression runs). The model takes an input sample that is not finite as 0 and warns once.
 
 The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). The CI run took 814 s on 8 cores, and `.ci/run` prints its own wall time as its last line. CI was not timed on 2 cores for this revision.
 
@@ -100,6 +108,7 @@ make test     # the layout, the Tcl measurement tests, then signoff run on every
 make crossings  # ac_hp and bias at the crossing corners, once, recorded in doc/runs/crossings.txt
 make model      # builds the model's testbench with Verilator in build/model
 make model-iip3 # the model bench at tt, then the model's IIP3 against level in doc/runs/model_iip3.txt
+make compress-long # compress_hp and compress_lp at tt with each level held 50 ns, in doc/runs/compress_long.txt
 make plots      # gain, S11 and noise-figure curves at tt (plots/lna_plots.toml), then doc/plot_*.png
 make datasheet  # doc/datasheet_tables.rst from the values that make test leaves in build/signoff
 make rc         # wire and via resistance: benches on Magic's RC extraction beside the capacitance-only view, in doc/runs/rc.txt
@@ -119,7 +128,7 @@ The drawn core is signed off on its own with `signoff run signoff/lna_core.toml`
 |---|---|
 | circuits/ | lna (top), lna_core, lna_bias and lna_ls in SPICE, written by hand except the repeated lines of lna_core (one per rppd unit of R1 and R2 and per gate-ring cell of M1 and M2), which were typed out by a one-off edit that is not kept |
 | benches/ | one ngspice deck per bench, and the port, reference and mixer load in benches/lib |
-| scripts/ | Tcl, by kind. bench/ holds what runs with the benches: kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3), compress.tcl (single-tone compression), bias.tcl (bias supply change and mirror headroom), balance.tcl (output balance), m1_share.tcl (M1's share from its own devices) and current_density.tcl (current density of the drawn core's DC paths) after their decks, finger_current.tcl (the sum of a finger group's currents, which a deck calls after its operating point), and rule_decks.tcl (counts of the own rule decks and the kit's antenna deck) as a command bench. model/ holds the model bench (model.tcl) and its extraction (model_fit.tcl). runs/ holds the recorded runs outside CI: rc.tcl with rc_gates.tcl, rc_paths.tcl, rc_netlist.tcl and rc_report.tcl (`make rc`), model_iip3.tcl (`make model-iip3`) and antenna_ratios.py (`make antenna-ratios`). doc/ holds plots.tcl and datasheet.tcl (the datasheet's plots and tables). lib/ holds the helpers that the others share (post_common.tcl, fourier.tcl, compression.tcl, core_devices.tcl) |
+| scripts/ | Tcl, by kind. bench/ holds what runs with the benches: kdelta.tcl (mixed-mode K and Delta), iip3.tcl (two-tone IIP3), compress.tcl (single-tone compression), bias.tcl (bias supply change and mirror headroom), balance.tcl (output balance), m1_share.tcl (M1's share from its own devices) and current_density.tcl (current density of the drawn core's DC paths) after their decks, finger_current.tcl (the sum of a finger group's currents, which a deck calls after its operating point), and rule_decks.tcl (counts of the own rule decks and the kit's antenna deck) as a command bench. model/ holds the model bench (model.tcl) and its extraction (model_fit.tcl). runs/ holds the recorded runs outside CI: rc.tcl with rc_gates.tcl, rc_paths.tcl, rc_netlist.tcl and rc_report.tcl (`make rc`), model_iip3.tcl (`make model-iip3`), compress_long.tcl (`make compress-long`) and antenna_ratios.py (`make antenna-ratios`). doc/ holds plots.tcl and datasheet.tcl (the datasheet's plots and tables). lib/ holds the helpers that the others share (post_common.tcl, fourier.tcl, compression.tcl, core_devices.tcl) |
 | model/ | the real-number model (lna.sv), its input network (lna_input.sv), the parameter reader (lna_params.sv) and its measurement testbench (lna_tb.sv) |
 | tests/ | tcltest cases for the scripts, the model and the rule decks, their inputs in tests/cases, and the planted faults in tests/faults |
 | layout/ | lna_core.tcl (Magic script of the core, which also lists its DC paths), extblock.py (adds EXTBlock over rppd), paths.py (counts each listed via array's cuts in the GDS) and render.py (draws doc/lna_core.png) |
