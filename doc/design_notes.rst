@@ -1388,27 +1388,30 @@ the short one lies from a settled circuit.
 Short and long compression runs
 -------------------------------
 
-The long run holds each of the same levels for 50 ns (450 ns, 1248 s and 1286 s of CPU
-time), with the window over the last nanosecond of each. It was first run by hand from
-the decks of ``signoff sim signoff/lna.toml compress_hp --corner tt`` (and compress_lp)
-with the envelope and windows stretched, and read by the same script. ``make
-compress-long`` (scripts/runs/compress_long.tcl) now does the same and keeps both runs'
-figures in doc/runs/compress_long.txt.
+The long run holds each of the same levels for 50 ns, with the window over the last
+nanosecond of each. It was first run by hand on the nine levels up to +1 dBm (450 ns,
+1248 s and 1286 s of CPU time) from the decks of ``signoff sim signoff/lna.toml
+compress_hp --corner tt`` (and compress_lp) with the envelope and windows stretched, and
+read by the same script. ``make compress-long`` (scripts/runs/compress_long.tcl) now does
+the same on the bench's own deck and keeps both runs' figures in
+doc/runs/compress_long.txt. Its record of the eleven levels (550 ns) on the layout of this
+revision gives:
 
 ================================ ========= ========= ========= =========
 Figure at tt                     high      high      low-power low-power
-                                 20 ns run 450 ns    20 ns run 450 ns
+                                 24 ns run 550 ns    24 ns run 550 ns
 ================================ ========= ========= ========= =========
-Input P1dB (dBm)                 -9.05     -8.42     -7.16     -5.93
-Loss at -7 dBm (dB)              1.85      1.50      1.06      0.49
-Loss at -3 dBm (dB)              4.45      3.78      3.86      2.77
-Loss at +1 dBm (dB)              7.88      6.84      7.55      6.00
+Input P1dB (dBm)                 -9.03     -8.40     -7.13     -5.90
+Loss at -7 dBm (dB)              1.85      1.50      1.05      0.48
+Loss at -3 dBm (dB)              4.44      3.76      3.84      2.75
+Loss at +1 dBm (dB)              7.93      6.83      7.62      5.97
+Loss at +5 dBm (dB)              11.65     10.19     11.56     9.42
 Loss 3 dB above P1dB (dB)        2.40      2.30      2.94      2.83
-Top step over its last two ns    0.052     0.001     0.088     0.001
+Top step over its last two ns    0.066     0.001     0.108     0.001
 ================================ ========= ========= ========= =========
 
 The short run's figures do not agree with the long one. The small-signal gains agree
-within 0.003 dB, but the short run reads P1dB 0.63 dB lower in the high mode and 1.23 dB
+within 0.003 dB, but the short run reads P1dB 0.63 dB lower in the high mode and 1.24 dB
 lower in the low-power mode. Within each 50 ns level of the long run the gain still rose
 by 0.10 to 0.14 dB from 1 ns to 49 ns, and each level started from the state that the
 previous one had left.
@@ -1433,7 +1436,7 @@ The port's DC block and M2's gate are not the cause: their means move by 18 mV a
 1.3 mV over the run. After 148 ns the gain (0.49 dB, a loss of 5.98 dB) agrees within
 0.03 dB with the long run's at +1 dBm, whose earlier levels had already moved the gates
 most of the way, so the long run lies close to the continuous-wave figures at its upper
-levels. The settling check of the short run (0.05 and 0.09 dB between the top step's two
+levels. The settling check of the short run (0.07 and 0.11 dB between the top step's two
 windows) shows this drift. The fast part of a step is over within 1 ns: in the long run
 the gain changed by 0.004 to 0.008 dB from the first to the second nanosecond after a
 step, the slow drift's own rate.
