@@ -1,7 +1,8 @@
 core_currents: branch currents of the drawn core for its current-density check, high mode
 * The bias and Ls are not drawn in this configuration, so their schematics are included.
-* Every current comes from the pin or from a one-unit probe at a real device's terminal
-* voltages, because the extracted core renames its devices.
+* The extracted core renames its devices, so M1's current comes from the pin, M2's from
+* its cascode fingers found by their nets, and the others from one-unit probes at a real
+* device's terminal voltages.
 .param mode_hi=1
 .include benches/lib/rf_setup.sp
 .include circuits/lna_bias.sp
