@@ -61,7 +61,9 @@ Mode pin
 ~~~~~~~~
 
 The mode pin drives an inverter with a weak long-channel pull-down to vss, so an open
-pin gives the low-power mode. With the pin open, the auxiliary device carries 2.21 mA at
+pin gives the low-power mode. The pull-down takes 9 uA at tt from a pin held high, the
+figure given beside the device in the schematic of lna_bias. No bench of the sign-off
+measures the pin's current. With the pin open, the auxiliary device carries 2.21 mA at
 tt and the whole IP draws 9.96 mA (bad_inputs in ``signoff run signoff/lna.toml``,
 extracted core). With the pin driven, the auxiliary device carries 5.90 mA in the high
 mode and 2.21 mA in the low-power mode (ac_hp and ac_lp at tt, same run).
@@ -78,11 +80,13 @@ Reference current
 ~~~~~~~~~~~~~~~~~
 
 Every bias line is mirrored from the 50 uA at iref. Without it the IP stays off rather
-than biasing itself: with iref held to vss by 1 Mohm only and the mode pin high, the
-supply current after power-up is 0.13 uA at tt (bad_inputs in
-``signoff run signoff/lna.toml``, extracted core). The reference must therefore be
-present whenever the amplifier is expected to work. After power-up the supply current
-settles within 5 % in 5.4 us at tt (startup, same run).
+than biasing itself: with iref held to vss by 1 Mohm only and the mode pin high, vdd's
+current after power-up is 0.13 uA at tt (bad_inputs in ``signoff run signoff/lna.toml``,
+extracted core). That figure is vdd's current alone. While the pin is high, the mode
+pin's pull-down draws its 9 uA from the pin's driver besides. The reference must
+therefore be present whenever the amplifier is expected to work. After power-up from a
+1 us VDD ramp the supply current settles within 5 % in 5.4 us at tt, counted from VDD at
+90 % (startup, same run).
 
 Results
 -------

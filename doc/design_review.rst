@@ -485,3 +485,9 @@ and from the tests, as each line says.
        in use.
      - doc/datasheet_tables.rst from ``make datasheet`` on the CI run, the datasheet's
        model table and the README's results from the same run.
+   * - DR-52
+     - The start-up figure did not name its 1 us VDD ramp, and the no-reference figure
+       left out the mode pin's 9 uA pull-down.
+     - minor
+     - The datasheet, the README and both about texts now name them.
+     - Documents only, no run.

@@ -58,7 +58,7 @@ The figures come from the CI run of this revision (`.ci/run` on a clean clone, w
 | Least K, 0.1 to 10 GHz, high and low-power mode | above 1 | extracted | 727, 1406 | 727, 1406 (tt) |
 | Greatest abs(Delta), high and low-power mode | below 1 | extracted | 0.20, 0.19 | 0.21, 0.21 (ff_cold) |
 | Whole circuit in transient, gain at 2 GHz | at least 12 dB | extracted | 15.5 dB | 14.4 dB (ss_hot) |
-| Power-up settling | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
+| Power-up settling from a 1 us VDD ramp | at most 20 us | extracted | 5.4 us | 7.2 us (ss_cold) |
 | Drain balance of the drawn core | at most 2 dB | extracted | 0.24 dB | 0.56 dB (ss_cold) |
 | Stretch: noise figure at 2 GHz, high mode | at most 3.0 dB | extracted | 2.81 dB (met) | tt only |
 | Stretch: S11 over 0.6 to 3 GHz, high mode | at most -10 dB | extracted | -8.89 dB (missed) | tt only |
@@ -71,7 +71,7 @@ The figures come from the CI run of this revision (`.ci/run` on a clean clone, w
 | Change of M1's current at 1.08 and 1.32 V | -3 to 3 % | extracted | -0.88 %, +0.78 % | -0.93 % (ss_hot, 1.08 V) |
 | Msw opens after vb2 has settled, entering low-power mode | margin at least 0 us | extracted | 1.96 us | 1.47 us (ff_cold) |
 | Least Vds - Vdsat of M2 and M2c during both mode changes | at least 0.05 V | extracted | 0.080, 0.268 V | 0.060 V (M2, ss_hot) |
-| Supply current with no reference current | at most 10 uA | extracted | 0.13 uA | 0.15 uA (ss_hot) |
+| Current from vdd with no reference current, mode pin high (the pin's pull-down draws besides) | at most 10 uA | extracted | 0.13 uA | 0.15 uA (ss_hot) |
 | M2's current with the mode pin open | at most 2.5 mA | extracted | 2.21 mA | 2.21 mA (tt) |
 | Least real part at the follower gates, 0.1 to 40 GHz, high and low-power mode | above 0 ohm | extracted | 0.74, 0.78 ohm | 0.60, 0.64 ohm (ss_cold) |
 | Stretch: output balance over 0.7 to 2.7 GHz, high mode | at most 1 dB and 10 degrees | extracted | 1.52 dB, 16.3 degrees (missed) | 1.57 dB, 17.4 degrees (ff_cold) |
