@@ -94,7 +94,7 @@ The low-power mode draws 9.9 mA at tt against 13.7 mA in the high mode (func). E
 
 The compression benches (compress_hp, compress_lp) step one 2 GHz tone from -30 to +5 dBm and measure each level over its second nanosecond, so their P1dB is that of a tone that has just turned on, the onset of a blocker, and the model's saturation is fitted to it. Under a lasting tone the circuit compresses less, because M1 and M2 rectify, the drains' means fall, and the follower gates take some 100 ns to return to vdd through their 20 kohm. Held 50 ns at each level the transistors' P1dB at tt is 0.6 dB (high mode) and 1.2 dB (low-power mode) higher (doc/runs/compress_long.txt, `make compress-long`), so for a lasting tone the model states more compression than the circuit has. A settled continuous-wave P1dB is not in the sign-off (design notes, Short and long compression runs). The model takes an input sample that is not finite as 0 and warns once.
 
-The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). The CI run took 1533 s on 8 cores (155 CPU-minutes, with `make compress-long` running at the lowest priority beside it for its first 12 minutes), and `.ci/run` prints its own wall time as its last line. CI was not timed on 2 cores for this revision. Its CPU time points to well over the 30-minute aim there.
+The drawn core (doc/lna_core.png) is 250 by 186 um, 46,500 um2 (signoff's lna_core.area_um2), and passes the kit's DRC and LVS in signoff/lna_core.toml. The crossings of the specification's ranges are recorded in doc/runs/crossings.txt (`make crossings`). The CI run of this revision took 1368 s on 8 cores by its own count (142 CPU-minutes, with nothing else running), and `.ci/run` prints its own wall time as its last line. CI was not timed on 2 cores for this revision. Its CPU time points to well over the 30-minute aim there.
 
 ## Use
 
